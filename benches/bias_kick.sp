@@ -1,0 +1,26 @@
+bias kick on vbp
+vsup vs 0 {vdd}
+rsup vs vdd 0.2
+
+* reference mirror
+iref0 rd 0 50u
+xpr rd rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xpm iref rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+
+xbias vdd 0 iref vbp vvar vbn vcmb bias
+
+* core tail copy
+xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10
+vtd td 0 {vdd-0.25}
+
+* enable edge charge, 25 fc
+ikick 0 vbp pulse(0 25u 10n 20p 20p 1n)
+
+.control
+tran 20p 200n
+let v0 = vecmax(v(vbp) * (time lt 9n))
+let vpeak = vecmax(v(vbp) * (time gt 10n))
+let step = (vpeak - v0) * 1e3
+echo "vbp_step_mv = $&step"
+.endc
+.end

@@ -1,0 +1,38 @@
+bias output noise
+vsup vs 0 {vdd}
+rsup vs vdd 0.2
+
+* reference mirror
+iref0 rd 0 dc 50u ac 1
+xpr rd rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xpm iref rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+
+xbias vdd 0 iref vbp vvar vbn vcmb bias
+
+* core tail copy, drain current sensed as a voltage
+xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10
+vtd td 0 {vdd-0.25}
+htail tn 0 vtd 1
+
+* buffer tail copy
+xbtail bd vbn 0 0 sg13_lv_nmos w=120u l=0.3u ng=30
+vbd bd 0 0.3
+
+* gate loads
+rvl vvar gv 20k
+xgv 0 gv 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+rcl vcmb gc 20k
+xgc 0 gc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+
+.control
+noise v(vvar) iref0 lin 1 1meg 1meg
+let vvar_nv = onoise_spectrum * 1e9
+echo "vvar_nv_1mhz = $&vvar_nv"
+noise v(vbp) iref0 lin 1 1meg 1meg
+let vbp_nv = onoise_spectrum * 1e9
+echo "vbp_nv_1mhz = $&vbp_nv"
+noise v(tn) iref0 lin 1 1meg 1meg
+let tail_pa = onoise_spectrum * 1e12
+echo "tail_pa_1mhz = $&tail_pa"
+.endc
+.end

@@ -1,0 +1,96 @@
+gaito whole circuit, start-up from enable at the nominal setting
+.param band=2 vtune=0.6 enref=0 dv=0
+.param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
+.param seedrms=3.7u
+
+* supply, 0.2 ohm source
+vsup vdds 0 {vdd+dv}
+rsup vdds vdd 0.2
+
+* iref from a pmos mirror, so the pin never sees more than vdd
+ibase nr 0 50u
+xmr1 nr nr vdd vdd sg13_lv_pmos w=4u l=1u
+xmr2 iref nr vdd vdd sg13_lv_pmos w=4u l=1u
+
+* vtune through 1k with 2 pf at the pin
+vtsrc vts 0 {vtune}
+rvt vts vtune 1k
+cvt vtune 0 2p
+
+* logic pins from the corner supply, 1k and 50 ps edges
+ven ens 0 pwl(0 {enref*(vdd+dv)} 1n {enref*(vdd+dv)} 1.05n {vdd+dv})
+ren ens en 1k
+vb0 b0s 0 {bit0*(vdd+dv)}
+rb0 b0s b0 1k
+vb1 b1s 0 {bit1*(vdd+dv)}
+rb1 b1s b1 1k
+
+.include $ROOT/cells/gaito.spice
+xdut vdd 0 iref en b0 b1 vtune clkp clkn gaito
+
+* load: copy of the buffer input pair on its own supply, 20 ff of wire a side
+vload vl 0 {vdd+dv}
+xmlp dlp clkp sl 0 sg13_lv_nmos w=18u l=0.13u ng=4
+xmln dln clkn sl 0 sg13_lv_nmos w=18u l=0.13u ng=4
+xrlp vl dlp 0 rppd w=2u l=1.6u b=0
+xrln vl dln 0 rppd w=2u l=1.6u b=0
+iltail sl 0 2m
+cwlp clkp 0 20f
+cwln clkn 0 20f
+
+* start-up seed: white current of 4kT/rp for a 600 ohm tank, a new value every ps
+iseed xdut.outp xdut.outn dc 0 trrandom(2 1p 0 {seedrms} 0)
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp)
+
+* reference run with en high at the operating point
+alterparam enref=1
+reset
+tran 0.5p 12n 0 0.5p
+let tank = v(xdut.outp) - v(xdut.outn)
+let clk = v(clkp) - v(clkn)
+wrdata osc_ref.txt tank clk
+
+* start-up from en low
+alterparam enref=0
+reset
+tran 0.5p 14n 0 0.5p
+let tank = v(xdut.outp) - v(xdut.outn)
+let clk = v(clkp) - v(clkn)
+wrdata osc_start.txt tank clk
+* operating figures; a failed meas keeps its old value, so each starts impossible
+let iref_v = -1
+let vvar_v = -1
+let vbp_v = -1
+let idd = 1
+let vsd = -1
+let vcoil = -1
+meas tran iref_v find v(iref) at=0.9n >> meas.log
+meas tran vvar_v find v(xdut.vvar) at=0.9n >> meas.log
+meas tran vbp_v find v(xdut.vbp) at=0.9n >> meas.log
+meas tran idd avg i(vsup) from=11n to=14n >> meas.log
+let vsdtail = v(vdd) - v(xdut.xcore.td)
+meas tran vsd avg vsdtail from=11n to=14n >> meas.log
+let vcoilt = v(xdut.tail) - v(xdut.com)
+meas tran vcoil avg vcoilt from=11n to=14n >> meas.log
+if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or vsd < 0 or vcoil < 0
+  echo "error: an operating figure was not measured"
+  quit 1
+end
+
+* the mean coil voltage over its series resistance is the mean core current
+let idd_ma = -idd*1e3
+let tail_vsd_mv = vsd*1e3
+let core_ma = vcoil/7.57*1e3
+echo "iref_v = $&iref_v"
+echo "vvar_v = $&vvar_v"
+echo "vbp_v = $&vbp_v"
+echo "idd_ma = $&idd_ma"
+echo "tail_vsd_mv = $&tail_vsd_mv"
+echo "core_ma = $&core_ma"
+.endc
+.end

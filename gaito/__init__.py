@@ -1,0 +1,1 @@
+"""Measurement and post-processing code of the Gaito VCO."""

@@ -1,0 +1,416 @@
+"""Measurements on sampled waveforms of the Gaito benches.
+
+Times are in seconds and voltages in volts. Time steps may be non-uniform, as
+ngspice writes them, but must strictly increase. Every function raises instead
+of returning a zero or NaN figure.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+SETTLE_SPAN = 3e-9
+MIN_AMPLITUDE = 0.2
+MAX_RIPPLE_PCT = 3.0
+MAX_DRIFT_PCT = 1.0
+STARTUP_FRACTION = 0.9
+BAND_WINDOW_GHZ = (13.6, 14.4)
+BAND_COUNT = 4
+
+MIN_SAMPLES = 4
+MIN_SAMPLES_PER_CYCLE = 5
+MIN_SETTLED_CYCLES = 3
+
+
+class MeasurementError(Exception):
+    """A figure could not be measured."""
+
+
+class WaveformError(MeasurementError, ValueError):
+    """The input is missing, malformed or too short."""
+
+
+class NotOscillating(MeasurementError):
+    """The tank holds no steady oscillation, so no figure may be reported."""
+
+
+@dataclass(frozen=True)
+class Settling:
+    """Envelope statistics over the final window (amplitude in V peak)."""
+
+    amplitude: float
+    ripple_pct: float
+    drift_pct: float
+    cycles: int
+
+
+@dataclass(frozen=True)
+class Coverage:
+    f_low_ghz: float
+    f_high_ghz: float
+    overlap_mhz: float
+
+
+# input checks
+
+def waveform(t, x, min_samples=MIN_SAMPLES):
+    """Return t and x as float arrays, or raise WaveformError."""
+    if t is None or x is None:
+        raise WaveformError("waveform is missing")
+    try:
+        t = np.asarray(t, dtype=float)
+        x = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise WaveformError(f"waveform is not numeric ({error})") from None
+    if t.ndim != 1 or x.ndim != 1:
+        raise WaveformError("time and signal must be one-dimensional")
+    if t.size != x.size:
+        raise WaveformError(f"time has {t.size} samples but the signal has {x.size}")
+    if t.size < min_samples:
+        raise WaveformError(f"{t.size} samples, at least {min_samples} are needed")
+
+    bad = ~(np.isfinite(t) & np.isfinite(x))
+    if bad.any():
+        raise WaveformError(f"non-finite value at sample {np.flatnonzero(bad)[0]}")
+    steps = np.diff(t)
+    if (steps <= 0).any():
+        index = np.flatnonzero(steps <= 0)[0]
+        raise WaveformError(f"time does not increase after sample {index} (t = {t[index]:.9g} s)")
+    return t, x
+
+
+def _number(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise WaveformError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise WaveformError(f"{name} is not finite")
+    return value
+
+
+def _interval(t, start, stop):
+    start = t[0] if start is None else _number(start, "window start")
+    stop = t[-1] if stop is None else _number(stop, "window stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise WaveformError(
+            f"window {start:.9g} to {stop:.9g} s is not inside the record "
+            f"{t[0]:.9g} to {t[-1]:.9g} s")
+    return start, stop
+
+
+def _final(t, span):
+    span = _number(span, "window span")
+    if span <= 0:
+        raise WaveformError("window span must be positive")
+    if span > t[-1] - t[0]:
+        raise WaveformError(
+            f"record of {(t[-1] - t[0]) * 1e9:.4g} ns is shorter than the "
+            f"{span * 1e9:.4g} ns window")
+    return t[-1] - span, t[-1]
+
+
+# crossings and cycles
+
+def _crossings(t, x, level, rising):
+    high = x >= level
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    x0, x1 = x[index], x[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - x0) / (x1 - x0) * (t1 - t0)
+
+
+def crossings(t, x, level=0.0, edge="rising"):
+    """Times where x crosses level, linearly interpolated between samples."""
+    t, x = waveform(t, x)
+    level = _number(level, "level")
+    if edge not in ("rising", "falling"):
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    return _crossings(t, x, level, edge == "rising")
+
+
+def _cycles(t, x, start, stop):
+    rising = _crossings(t, x, 0.0, True)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 2:
+        raise NotOscillating(
+            f"no whole cycle between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return rising
+
+
+def frequency(t, x, start=None, stop=None):
+    """Mean frequency in Hz over the whole cycles between start and stop."""
+    t, x = waveform(t, x)
+    rising = _cycles(t, x, *_interval(t, start, stop))
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def duty_cycle(t, x, start=None, stop=None):
+    """Mean fraction of each whole cycle in which x is positive."""
+    t, x = waveform(t, x)
+    rising = _cycles(t, x, *_interval(t, start, stop))
+    falling = _crossings(t, x, 0.0, False)
+
+    # levels alternate, so exactly one falling edge lies inside each cycle
+    index = np.searchsorted(falling, rising[:-1], side="right")
+    if index[-1] >= falling.size or (falling[index] >= rising[1:]).any():
+        raise WaveformError("a cycle has no falling crossing")
+    high = falling[index] - rising[:-1]
+    return float(np.mean(high / np.diff(rising)))
+
+
+# envelope
+
+def _vertex(t, x, index):
+    # parabola through the extreme sample and its neighbours, for non-uniform steps
+    if index == 0 or index == t.size - 1:
+        return x[index]
+    h0 = t[index - 1] - t[index]
+    h2 = t[index + 1] - t[index]
+    d0 = x[index - 1] - x[index]
+    d2 = x[index + 1] - x[index]
+    det = h0 * h2 * (h0 - h2)
+    a = (d0 * h2 - d2 * h0) / det
+    b = (d2 * h0 * h0 - d0 * h2 * h2) / det
+    if a == 0:
+        return x[index]
+    return x[index] - b * b / (4 * a)
+
+
+def _envelope(t, x, rising):
+    first = np.searchsorted(t, rising[:-1], side="right")
+    last = np.searchsorted(t, rising[1:], side="left")
+    amplitudes = np.zeros(rising.size - 1)
+    for cycle, (lo, hi) in enumerate(zip(first, last)):
+        if hi <= lo:
+            continue
+        segment = x[lo:hi]
+        top = max(_vertex(t, x, lo + int(np.argmax(segment))), 0.0)
+        bottom = min(_vertex(t, x, lo + int(np.argmin(segment))), 0.0)
+        amplitudes[cycle] = (top - bottom) / 2
+    stamps = (rising[:-1] + rising[1:]) / 2
+    return stamps, amplitudes, last - first
+
+
+def envelope(t, x, start=None, stop=None):
+    """Half of max minus min in each whole cycle, stamped at the cycle's middle.
+
+    Returns the stamps (s) and amplitudes (V peak) of the cycles between
+    rising zero crossings inside start and stop.
+    """
+    t, x = waveform(t, x)
+    rising = _cycles(t, x, *_interval(t, start, stop))
+    stamps, amplitudes, _ = _envelope(t, x, rising)
+    return stamps, amplitudes
+
+
+def _settling(t, x, span):
+    start, stop = _final(t, span)
+    rising = _cycles(t, x, start, stop)
+    stamps, amplitudes, counts = _envelope(t, x, rising)
+    if stamps.size < MIN_SETTLED_CYCLES:
+        raise NotOscillating(
+            f"only {stamps.size} whole cycles in the final {span * 1e9:.4g} ns")
+    if counts.min() < MIN_SAMPLES_PER_CYCLE:
+        raise WaveformError(
+            f"a cycle in the final window holds {counts.min()} samples, "
+            f"at least {MIN_SAMPLES_PER_CYCLE} are needed")
+
+    mean = float(np.mean(amplitudes))
+    if mean <= 0:
+        raise NotOscillating("the envelope is zero in the final window")
+    ripple = float(np.ptp(amplitudes)) / mean * 100
+    centred = stamps - stamps.mean()
+    slope = np.dot(centred, amplitudes - mean) / np.dot(centred, centred)
+    drift = float(slope * (stop - start)) / mean * 100
+    return Settling(mean, ripple, drift, int(stamps.size))
+
+
+def settling(t, x, span=SETTLE_SPAN):
+    """Envelope statistics over the last span seconds, without any refusal.
+
+    drift_pct is the change of a straight line fitted to the envelope across
+    the window, in % of its mean (positive when growing).
+    """
+    t, x = waveform(t, x)
+    return _settling(t, x, span)
+
+
+def settled_amplitude(t, x, span=SETTLE_SPAN):
+    """Mean envelope (V peak) over the last span seconds."""
+    return settling(t, x, span).amplitude
+
+
+def ripple_pct(t, x, span=SETTLE_SPAN):
+    """Peak-to-peak change of the envelope over the last span seconds, in % of its mean."""
+    return settling(t, x, span).ripple_pct
+
+
+def swing_pp(t, x, span=SETTLE_SPAN):
+    """Mean over the cycles of the last span seconds of max minus min (V)."""
+    return 2 * settling(t, x, span).amplitude
+
+
+# refusal
+
+def require_oscillation(t, x, span=SETTLE_SPAN, min_amplitude=MIN_AMPLITUDE,
+                        max_ripple_pct=MAX_RIPPLE_PCT, max_drift_pct=MAX_DRIFT_PCT):
+    """Return the settling of the tank x, or raise NotOscillating.
+
+    The settled amplitude (half of peak-to-peak) must be above min_amplitude,
+    the ripple below max_ripple_pct and the drift below max_drift_pct in
+    magnitude, all over the last span seconds.
+    """
+    t, x = waveform(t, x)
+    start, _ = _final(t, span)
+
+    # check the raw swing first, because white noise crosses zero too often to be cut into cycles
+    tail = x[t >= start]
+    half = float(np.ptp(tail)) / 2
+    if half <= min_amplitude:
+        raise NotOscillating(
+            f"tank swings {half * 1e3:.4g} mV peak in the final {span * 1e9:.4g} ns, "
+            f"not above {min_amplitude * 1e3:.4g} mV")
+
+    settled = _settling(t, x, span)
+    if settled.amplitude <= min_amplitude:
+        raise NotOscillating(
+            f"settled tank amplitude {settled.amplitude * 1e3:.4g} mV is not above "
+            f"{min_amplitude * 1e3:.4g} mV")
+    if settled.ripple_pct >= max_ripple_pct:
+        raise NotOscillating(
+            f"envelope ripple {settled.ripple_pct:.3g}% is not below {max_ripple_pct:.3g}%")
+    if abs(settled.drift_pct) >= max_drift_pct:
+        trend = "grows" if settled.drift_pct > 0 else "decays"
+        raise NotOscillating(
+            f"envelope {trend} by {abs(settled.drift_pct):.3g}% across the final "
+            f"{span * 1e9:.4g} ns, the bound is {max_drift_pct:.3g}%")
+    return settled
+
+
+def settled_frequency(t, x, span=SETTLE_SPAN):
+    """Frequency in Hz over the last span seconds of a tank that passes the refusal."""
+    t, x = waveform(t, x)
+    require_oscillation(t, x, span)
+    return frequency(t, x, *_final(t, span))
+
+
+# start-up
+
+def startup_time(t, x, enable, final_amplitude, fraction=STARTUP_FRACTION,
+                 min_amplitude=MIN_AMPLITUDE):
+    """Seconds from enable until the envelope first reaches fraction of final_amplitude.
+
+    The envelope is interpolated between cycle middles. A final amplitude not
+    above min_amplitude is refused, because a noise floor would be reached at
+    once.
+    """
+    t, x = waveform(t, x)
+    enable = _number(enable, "enable time")
+    final_amplitude = _number(final_amplitude, "final amplitude")
+    fraction = _number(fraction, "fraction")
+    if not 0 < fraction <= 1:
+        raise ValueError("fraction must be in (0, 1]")
+    if final_amplitude <= min_amplitude:
+        raise NotOscillating(
+            f"final amplitude {final_amplitude * 1e3:.4g} mV is not above "
+            f"{min_amplitude * 1e3:.4g} mV")
+    if not t[0] <= enable < t[-1]:
+        raise WaveformError(f"enable time {enable:.9g} s is outside the record")
+
+    rising = _cycles(t, x, t[0], t[-1])
+    stamps, amplitudes, _ = _envelope(t, x, rising)
+    threshold = fraction * final_amplitude
+    before = stamps < enable
+    if (amplitudes[before] >= threshold).any():
+        raise MeasurementError(
+            f"envelope is already at {fraction:.0%} of {final_amplitude * 1e3:.4g} mV "
+            f"before enable")
+    reached = np.flatnonzero(~before & (amplitudes >= threshold))
+    if reached.size == 0:
+        raise MeasurementError(
+            f"envelope never reaches {threshold * 1e3:.4g} mV "
+            f"(largest {amplitudes.max() * 1e3:.4g} mV)")
+
+    cycle = reached[0]
+    if cycle == 0:
+        crossing = stamps[0]
+    else:
+        s0, s1 = stamps[cycle - 1], stamps[cycle]
+        a0, a1 = amplitudes[cycle - 1], amplitudes[cycle]
+        crossing = s0 + (threshold - a0) / (a1 - a0) * (s1 - s0)
+    return float(max(crossing, enable) - enable)
+
+
+# tune and push
+
+def band_coverage(bands, window_ghz=BAND_WINDOW_GHZ, band_count=BAND_COUNT):
+    """Coverage of the tuning window by the bands.
+
+    bands holds, for each band, its frequencies in GHz at vtune 0.1 and
+    1.1 V in either order. Bands are sorted by their lower edge, and each
+    junction compares the highest edge reached so far with the next lower
+    edge, so a band nested in another makes no false hole. overlap_mhz is
+    the smallest overlap (a hole counts minus its width) among junctions that
+    touch the window. When no junction touches it, overlap_mhz is the best
+    margin of one band over both window edges, negative if none covers it.
+    """
+    try:
+        edges = np.asarray(bands, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("bands must be pairs of frequencies in GHz") from None
+    if edges.ndim != 2 or edges.shape[1] != 2:
+        raise WaveformError("bands must be pairs of frequencies in GHz")
+    if edges.shape[0] != band_count:
+        raise WaveformError(f"{edges.shape[0]} bands given, {band_count} expected")
+    if not np.isfinite(edges).all():
+        raise WaveformError("a band frequency is not finite")
+    if (edges <= 0).any() or (edges > 1000).any():
+        raise WaveformError("band frequencies must be positive and in GHz")
+    window_low, window_high = (_number(value, "window edge") for value in window_ghz)
+    if not window_low < window_high:
+        raise WaveformError("window must run from low to high")
+
+    low = edges.min(axis=1)
+    high = edges.max(axis=1)
+    order = np.argsort(low, kind="stable")
+    low, high = low[order], high[order]
+
+    reach = np.maximum.accumulate(high)[:-1]
+    overlaps = reach - low[1:]
+    top = np.maximum(reach, low[1:])
+    bottom = np.minimum(reach, low[1:])
+    touches = (top >= window_low) & (bottom <= window_high)
+    if touches.any():
+        overlap = overlaps[touches].min()
+    else:
+        overlap = np.max(np.minimum(window_low - low, high - window_high))
+    return Coverage(float(low.min()), float(high.max()), float(overlap * 1e3))
+
+
+def pushing_mhz_per_v(first, second):
+    """Magnitude of the frequency change per volt of vdd, in MHz/V.
+
+    Each point is (vdd in V, frequency in Hz).
+    """
+    points = []
+    for point in (first, second):
+        try:
+            vdd, freq = point
+        except (TypeError, ValueError):
+            raise WaveformError(f"a pushing point is (vdd, frequency), not {point!r}") from None
+        vdd = _number(vdd, "vdd")
+        freq = _number(freq, "frequency")
+        if vdd <= 0:
+            raise WaveformError("vdd must be positive")
+        if freq < 1e6:
+            raise WaveformError(f"frequency {freq:.6g} must be given in Hz")
+        points.append((vdd, freq))
+
+    (v1, f1), (v2, f2) = points
+    if v1 == v2:
+        raise WaveformError("the two points share one vdd")
+    return abs((f2 - f1) / (v2 - v1)) / 1e6
