@@ -16,7 +16,7 @@ xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10
 vtd td 0 {vtest-0.25}
 
 * buffer tail copy
-xbtail bd vbn 0 0 sg13_lv_nmos w=120u l=0.3u ng=30
+xbtail bd vbn 0 0 sg13_lv_nmos w=80u l=0.3u ng=20
 vbd bd 0 0.3
 
 * gate loads

@@ -15,7 +15,7 @@ vtd td 0 {vdd-0.25}
 htail tn 0 vtd 1
 
 * buffer tail copy
-xbtail bd vbn 0 0 sg13_lv_nmos w=120u l=0.3u ng=30
+xbtail bd vbn 0 0 sg13_lv_nmos w=80u l=0.3u ng=20
 vbd bd 0 0.3
 
 * gate loads

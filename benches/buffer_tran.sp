@@ -19,12 +19,7 @@ xrcm6 cm5 cm6 0 rppd w=2u l=1.6u b=0
 xrcm7 cm6 cm7 0 rppd w=2u l=1.6u b=0
 xrcm8 cm7 cm8 0 rppd w=2u l=1.6u b=0
 xrcm9 cm8 cm9 0 rppd w=2u l=1.6u b=0
-xrcm10 cm9 cm10 0 rppd w=2u l=1.6u b=0
-xrcm11 cm10 cm11 0 rppd w=2u l=1.6u b=0
-xrcm12 cm11 cm12 0 rppd w=2u l=1.6u b=0
-xrcm13 cm12 cm13 0 rppd w=2u l=1.6u b=0
-xrcm14 cm13 cm14 0 rppd w=2u l=1.6u b=0
-xrcm15 cm14 vcmb 0 rppd w=2u l=1.6u b=0
+xrcm10 cm9 vcmb 0 rppd w=2u l=1.6u b=0
 
 * tank drive
 vtankp tankp 0 sin(0.45 0.35 14g)
@@ -47,7 +42,7 @@ xrloadn load loadn 0 rppd w=2u l=1.6u b=0
 xmloadp loadn outp loadcs 0 sg13_lv_nmos w=18u l=0.13u ng=4
 xmloadn loadp outn loadcs 0 sg13_lv_nmos w=18u l=0.13u ng=4
 xmloaden loadcs load loadtail 0 sg13_lv_nmos w=80u l=0.13u ng=16
-xmloadtail loadtail vbn 0 0 sg13_lv_nmos w=120u l=0.3u ng=30
+xmloadtail loadtail vbn 0 0 sg13_lv_nmos w=80u l=0.3u ng=20
 cwirep outp 0 20f
 cwiren outn 0 20f
 

@@ -11,7 +11,7 @@ from gaito.osc import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
-STOP_NS = 10.0
+STOP_NS = 20.0
 PUSH_STEP = 0.03
 NOMINAL_VDD = 1.2
 
@@ -19,8 +19,8 @@ NOMINAL_VDD = 1.2
 def netlist_part():
     text = OSC_DECK.read_text()
     body = text.split("\n.control", 1)[0]
-    if ".param band=" not in body:
-        raise SystemExit(f"{OSC_DECK}: no .param band line")
+    if "whole_circuit.sp" not in body:
+        raise SystemExit(f"{OSC_DECK}: does not include the whole-circuit fixture")
     return body
 
 
@@ -29,13 +29,16 @@ def write_deck(folder, name, band, vtune, dv):
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = netlist_part().replace("$ROOT", str(ROOT)).splitlines()
     title, body = lines[0], lines[1:]
-    body = [f".param band={band} vtune={vtune} enref=1 dv={dv}" if line.startswith(".param band=")
-            else line for line in body]
     deck = [title, f".include {header}", f".include {netlist}", *body,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(xdut.outp) v(xdut.outn)",
+            f"alterparam band={band}",
+            f"alterparam vtune={vtune}",
+            "alterparam enref=1",
+            f"alterparam dv={dv}",
+            "reset",
             f"tran 0.5p {STOP_NS}n 0 0.5p",
             "let tank = v(xdut.outp) - v(xdut.outn)",
             f"wrdata {name}.txt tank",

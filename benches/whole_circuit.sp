@@ -1,0 +1,36 @@
+.param band=2 vtune=0.6 enref=0 dv=0
+.param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
+
+* supply, 0.2 ohm source
+vsup vdds 0 {vdd+dv}
+rsup vdds vdd 0.2
+
+* iref from a pmos mirror, so the pin never sees more than vdd
+ibase nr 0 50u
+xmr1 nr nr vdd vdd sg13_lv_pmos w=4u l=1u
+xmr2 iref nr vdd vdd sg13_lv_pmos w=4u l=1u
+
+* vtune through 1k with 2 pf at the pin
+vtsrc vts 0 {vtune}
+rvt vts vtune 1k
+cvt vtune 0 2p
+
+* logic pins from the corner supply, 1k and 50 ps edges
+ven ens 0 pwl(0 {enref*(vdd+dv)} 1n {enref*(vdd+dv)} 1.05n {vdd+dv})
+ren ens en 1k
+vb0 b0s 0 {bit0*(vdd+dv)}
+rb0 b0s b0 1k
+vb1 b1s 0 {bit1*(vdd+dv)}
+rb1 b1s b1 1k
+
+xdut vdd 0 iref en b0 b1 vtune clkp clkn gaito
+
+* load: copy of the buffer input pair on its own supply, 20 ff of wire a side
+vload vl 0 {vdd+dv}
+xmlp dlp clkp sl 0 sg13_lv_nmos w=18u l=0.13u ng=4
+xmln dln clkn sl 0 sg13_lv_nmos w=18u l=0.13u ng=4
+xrlp vl dlp 0 rppd w=2u l=1.6u b=0
+xrln vl dln 0 rppd w=2u l=1.6u b=0
+iltail sl 0 2m
+cwlp clkp 0 20f
+cwln clkn 0 20f

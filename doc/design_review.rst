@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - DR-1
+     - A 3 mA core drives 1.6 V differential peak into the tank, and pairs sized for the budgeted thresholds are too large for the tank. At slow_cold the two thresholds nearly fill 1.14 V, so the tail leaves saturation and current, common mode and carrier follow the supply.
+     - high
+     - The pairs were sized from the tank budget and the start-up margin at slow_cold (NMOS 24/0.2 µm, PMOS 60/0.13 µm), and the core current follows from the amplitude (about 1.1 mA at tt). The DC headroom table is replaced by the loop-gain run and by the mean tail VSD that osc prints. The plan's loop gain of 3 at slow_cold is not reached (see the design notes).
+     - osc prints tail_vsd_mv and core_ma at every corner. The loopgain bench prints loop_gain, the tank's rp_ohm and the DC point (``signoff sim signoff/gaito.toml loopgain --corner slow_cold``). startup and pushing rows at slow_cold.
+   * - DR-2
+     - At en rising, vbp must slew 0.5 V with 0.15 mA through a large gate before the tail conducts, 30 to 70 ns. If en also stops the iref mirror, the pin restarts from 0 V.
+     - high
+     - The bias runs whenever the supply is up. en closes a PMOS switch between the tail source device and the tail node, and the buffer's tail switch, so vbp does not move at an en edge. A trickle device keeps tail and com near their operating point while en is low.
+     - osc at every corner from a DC point with en low and no .ic, printing startup_ns, and vbp_v before the edge.
+   * - DR-3
+     - DC-coupled varactors biased from the tank common mode leave a dead zone above 0.6 V and turn the core current into a tuning input, with 60 to 500 MHz/V of pushing.
+     - high
+     - Varactors are AC-coupled through cap_cmim with their gates on vvar, a vss-referenced NMOS diode stack from iref, filtered and decoupled with cap_cmim.
+     - tune and push at every corner. bias_dc prints vvar_v and dvvar_mv_per_v. The C-V plot in the design notes.
+   * - DR-4
+     - An unfiltered vbp at a 20:1 ratio copies the bias chain's noise into the tail, about -95 to -99 dBc/Hz at slow.
+     - medium
+     - vbp is filtered by 200 kΩ and a 23.6 pF PMOS gate capacitor (corner near 35 kHz), and the mirror ratio is 1:5.
+     - bias_noise prints vbp_nv_1mhz and the tail copy's current noise. The pn bench with the bias block inside .noise comes with the phase-noise work (listed in signoff/pending).
+   * - DR-5
+     - Noise that acts through the tuning gain (vtune source, Rb, bias chain) is missing from the estimate, which would read 1.5 to 3 dB optimistic.
+     - medium
+     - The pn bench will add K²·S_v/(2 fm²) for vtune and vvar and print each term.
+     - Comes with the pn bench and its combiner test (listed in signoff/pending).
+   * - DR-6
+     - A tank with loop gain just under 1 rings on the seed noise, and its crossings read as a carrier. Start-up then reaches 90% of a noise floor at once.
+     - medium
+     - The measurement code refuses to report unless the settled differential amplitude is above 200 mV and steady, and start-up is measured against that floor too. tune and push refuse a band that does not start from the seed noise.
+     - tests/test_measure.py refuses narrowband 14 GHz noise at 0.1 mV rms and a 1 ns ring-down. A narrowed NMOS pair was tried as a planted fault, but a refused run gives no figure, which sign-off counts as an error and not as a catch, so the planted circuit fault is a slipped buffer load (tests/faults/narrow_buffer_swing.patch, row buffer_swing).
+   * - DR-7
+     - Neither the MOS model nor Magic's extraction carries the n-well capacitance of the PMOS wells at com, so the tail resonance sits lower in silicon than in the benches.
+     - medium
+     - The top level places the kit's ddnwpsub diode on com in every run, and the tail coil is sized with it.
+     - The diode is in cells/gaito.spice for every bench. The .ac run of com's impedance comes with the pn work (listed in signoff/pending).
+   * - DR-8
+     - en, b0 and b1 from fixed 1.2 V sources sit 60 mV above vdd at slow and make the band switches stronger than a system would.
+     - low
+     - Every logic pin is driven from the corner's supply through 1 kΩ with 50 ps edges.
+     - osc, tune and push at slow and fast.
+   * - DR-9
+     - pn at tt with both variants runs 66 transients, about 16 minutes on one core.
+     - low
+     - Inject the 16 phases one after another in one transient a node, with a twin of opposite charge.
+     - Comes with the pn bench (listed in signoff/pending).
+   * - DR-10
+     - An ideal 50 µA source can drive iref to several volts when the mirror is off or miswired.
+     - low
+     - Every bench feeds iref from a PMOS mirror from vdd.
+     - osc prints iref_v before the en edge.
+   * - R2-1
+     - vvar drives both varactor gates, so its noise tunes the carrier with the full gain. A plain two-diode stack with 10 pF gives about 30 nV/√Hz at 1 MHz, near -96.5 dBc/Hz at slow.
+     - high
+     - vvar is filtered by 2 MΩ and 13.5 pF (corner near 6 kHz). The pn bench must add vvar's noise from .noise of the whole bias block at the steepest tuning point used.
+     - Row vvar_noise of signoff/gaito.toml holds bias_noise's vvar_nv_1mhz to 2 nV/√Hz at every corner (1.16 at slow). The pn term is listed in signoff/pending.
+   * - R2-2
+     - The en edge kicks the filtered vbp and cuts the core current for microseconds, while a bench that stops after 3 flat nanoseconds reports the reduced amplitude as final.
+     - medium
+     - The tail switch sits on the drain side, so the gate sees only the channel-charge change, and vbp carries 23.6 pF. osc judges start-up against the larger of its own settled amplitude and that of a run whose operating point has en high.
+     - Row enable_kick holds bias_kick's vbp step for 25 fC to 1.5 mV at every corner. osc writes osc_ref.txt and gaito.osc judges start-up against it.
+   * - R2-3
+     - Centring the varactor step at vtune 0.6 V needs vvar above the supply at slow_cold, so the vvar feed leaves saturation and vvar follows vdd.
+     - high
+     - vvar is set near 0.9 V with its feed saturated at 1.14 V. The step sits near vtune 0.4 to 0.5 V, and the band bank and varactors are sized for coverage with that tuning curve.
+     - Row vvar_supply holds bias_dc's dvvar_mv_per_v to 50 mV/V at every corner. tune and push at every corner.

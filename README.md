@@ -1,0 +1,76 @@
+# Gaito
+
+Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a PMOS tail source whose noise is kept out of the tank by tail-noise filtering (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, resonant with that node at twice the carrier. A CML buffer delivers the clock.
+
+```
+                    vdd
+                     |
+  iref ->+------+  [tail pmos]--[en switch]--+-- Ctf to vdd
+         | bias |--vbp (filtered)        tail|
+         +------+                            Lt (tail coil)
+          | vvar  vbn  vcmb                  | com: pmos pair sources and wells (+ n-well diode)
+          |          outp -------------------+---------- outn   pmos pair, cross-coupled
+          |            |       Ltank (625 pH)          |
+          +--Rb--[varactor gates]==Cc== outp, outn; sources and drains on vtune
+          |            |     band bank (b0, b1)        |
+          |          outp ------------------------------ outn   nmos pair, sources at vss
+          v                     | cap_cmim coupled
+      +--------+  clkp, clkn
+      | buffer |-----> load: copy of the buffer input pair and 20 fF per side
+      +--------+
+```
+
+## Results
+
+Every figure below is from the schematic (the core is not drawn yet), simulated in ngspice 45 with the kit's corner models. Run corners1 is `signoff sim signoff/gaito.toml osc tune push --corner tt,slow,fast,slow_cold --samples 0`, with the osc bench at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
+
+| figure | limit | tt | slow | fast | slow_cold | source |
+|---|---|---|---|---|---|---|
+| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.91 | 14.11 | 13.70 | 14.31 | schematic, corners1 |
+| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 6.01 | schematic, corners1 |
+| buffer swing (mVpp differential) | at least 300 | 723 | 592 | 795 | 604 | schematic, corners1 |
+| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.00 | 50.02 | schematic, corners1 |
+| supply current (mA) | at most 12 at tt | 3.63 | 3.06 | 4.04 | 3.02 | schematic, corners1 |
+| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.11 | | 12.95 | | schematic, corners1 |
+| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.10 | | 14.70 | | schematic, corners1 |
+| smallest band overlap (MHz) | at least 0 | 301 | | 357 | | schematic, corners1 |
+| supply pushing (MHz/V) | at most 150 | 1375 | 1550 | 816 | 2099 | schematic, corners1, not met |
+
+The tune bench at slow and slow_cold did not settle within its 10 ns transients in run corners1, so those cells are empty. Its transients are now 14 ns long. Pushing misses its limit at every corner and is listed in signoff/pending, as are the rows and parts not built yet (the phase-noise estimate, the model, the drawn core and the datasheet). The area is reported once the core is drawn. doc/design_notes.md holds the design values and failures, and doc/design_review.rst the review of the plan.
+
+## Ports
+
+| pin | type | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.14 to 1.26 V |
+| iref | input | 50 µA reference current, sunk by the bias block |
+| en | input | enable, CMOS at vdd, high is on; the bias runs while en is low |
+| b0, b1 | input | band select, CMOS at vdd; a high bit switches its capacitor in, so code 3 is the lowest band |
+| vtune | input | tuning voltage, 0.1 to 1.1 V |
+| clkp, clkn | output | differential CML clock |
+
+The top level is `gaito` in cells/gaito.spice, with the port order `vdd vss iref en b0 b1 vtune clkp clkn`. Each block is one file in cells/. The tank and tail coils are lumped models in cells/coils.spice, because the kit has no inductor model.
+
+## Set up and test
+
+```
+make setup
+make test
+```
+
+`make setup` makes a Python environment in .venv with numpy, scipy, matplotlib and pytest. `make test` runs the measurement code's tests. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/.
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make tt BAND=2 VTUNE=0.6` | start-up, frequency and buffer swing of the whole circuit at typical |
+| `make corners` | osc, tune and push at the four corners, kept in runs/ whether they pass or not |
+| `make cv` | the large-signal tank capacitance against vtune at tt and slow_cold, drawn into doc/cv.png |
+| `make test` | the measurement code's tests |
+| `make signoff` | `signoff run` on every configuration |
+| `make layout`, `make pex`, `make pn`, `make model`, `make datasheet` | not built yet, they exit non-zero |
+
+The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`.
