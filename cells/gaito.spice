@@ -3,7 +3,7 @@ xbias vdd vss iref vbp vvar vbn vcmb bias
 xcore vdd vss en outp outn vtune b0 b1 vbp vvar tail com core
 xtank outp outn tank_coil
 xtail tail com tail_coil
-xwell com vss ddnwpsub w=12u l=10u ; n-well of the pmos pair, absent from the mos model
+xwell com vss ddnwpsub w=26u l=6u ; n-well of the pmos pair (two rows of 15 fingers), absent from the mos model
 xbuf vdd vss en outp outn clkp clkn vbn vcmb buffer
 cwp outp vss 15f ; route to coil and buffer
 cwn outn vss 15f

@@ -22,21 +22,22 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), simulated in ngspice 45 with the kit's corner models. Run corners1 is `signoff sim signoff/gaito.toml osc tune push --corner tt,slow,fast,slow_cold --samples 0`, with the osc bench at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
+Every figure below is from the schematic (the core is not drawn yet), simulated in ngspice 45 with the kit's corner models by `make corners`, whose output is kept in runs/corners.md and runs/corners.log. The osc bench runs at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
 
-| figure | limit | tt | slow | fast | slow_cold | source |
-|---|---|---|---|---|---|---|
-| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.91 | 14.11 | 13.70 | 14.31 | schematic, corners1 |
-| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 6.01 | schematic, corners1 |
-| buffer swing (mVpp differential) | at least 300 | 723 | 592 | 795 | 604 | schematic, corners1 |
-| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.00 | 50.02 | schematic, corners1 |
-| supply current (mA) | at most 12 at tt | 3.63 | 3.06 | 4.04 | 3.02 | schematic, corners1 |
-| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.11 | | 12.95 | | schematic, corners1 |
-| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.10 | | 14.70 | | schematic, corners1 |
-| smallest band overlap (MHz) | at least 0 | 301 | | 357 | | schematic, corners1 |
-| supply pushing (MHz/V) | at most 150 | 1375 | 1550 | 816 | 2099 | schematic, corners1, not met |
+| figure | limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.91 | 14.11 | 13.70 | 14.31 |
+| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 6.01 |
+| buffer swing (mVpp differential) | at least 300 | 723 | 592 | 795 | 604 |
+| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.00 | 50.02 |
+| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.39 to 50.50 | | | |
+| supply current (mA) | at most 12 at tt | 3.63 | 3.06 | 4.04 | 3.02 |
+| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.11 | 13.26 | 12.95 | 13.27 |
+| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.10 | 15.51 | 14.70 | 15.55 |
+| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 304 | 282 | 360 | 293 |
+| supply pushing (MHz/V) | at most 150 | 1370 | 1531 | 812 | 2118 |
 
-The tune bench at slow and slow_cold did not settle within its 10 ns transients in run corners1, so those cells are empty. Its transients are now 14 ns long. Pushing misses its limit at every corner and is listed in signoff/pending, as are the rows and parts not built yet (the phase-noise estimate, the model, the drawn core and the datasheet). The area is reported once the core is drawn. doc/design_notes.md holds the design values and failures, and doc/design_review.rst the review of the plan.
+Pushing misses its limit at every corner and is listed in signoff/pending, with the rows and parts not built yet (the phase-noise estimate, the model, the drawn core and the datasheet). The area will be reported once the core is drawn. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.
 
 ## Ports
 

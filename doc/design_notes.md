@@ -42,13 +42,13 @@ The loopgain bench compares the real part of the tank admittance with en high an
 
 | figure | tt | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|
-| small-signal loop gain at the DC point | 2.56 | | 3.60 | 1.49 | loopgain, 600 pH coil |
-| tank parallel resistance (Ω, differential) | 649 | | 670 | 633 | loopgain, 600 pH coil |
-| mean tail VSD in oscillation (mV) | 198 | 137 | 271 | 118 | osc, corners1 |
-| core current (mA) | 1.09 | 0.82 | 1.29 | 0.80 | osc, corners1 |
-| settled tank amplitude (mV, differential peak) | 802 | 635 | 885 | 694 | osc, corners1 |
+| small-signal loop gain at the DC point | 2.79 | 1.65 | 4.22 | 1.57 | loopgain |
+| tank parallel resistance (Ω, differential) | 741 | 649 | 828 | 712 | loopgain |
+| mean tail VSD in oscillation (mV) | 198 | 137 | 271 | 118 | osc, make corners |
+| core current (mA) | 1.09 | 0.82 | 1.29 | 0.80 | osc, make corners |
+| settled tank amplitude (mV, differential peak) | 802 | 635 | 885 | 694 | osc, make corners |
 
-The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.49. It still starts within 6.0 ns at slow_cold, so the start-up row holds, but the margin is thin and the next sizing pass must raise it.
+The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.57, and 1.65 at slow. It still starts within 6.0 ns at slow_cold, so the start-up row holds, but the margin is thin and the next sizing pass must raise it. The loopgain bench is run by hand (`signoff sim signoff/gaito.toml loopgain --corner slow_cold`), because no row of the specification uses it.
 
 ## Bias
 
@@ -61,13 +61,19 @@ The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.49.
 | vbp noise at 1 MHz (nV/√Hz) | 2.17 | 2.32 | 2.14 | 1.68 | bias_noise |
 | vbp step for 25 fC (mV) | 1.05 | 1.10 | 1.01 | 1.07 | bias_kick |
 
-vbp is filtered by 200 kΩ of rhigh and a 23.6 pF PMOS gate capacitor, a corner near 34 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The bias_dc figures were taken with the vcmb string of 15 units, and the bias block now uses 10.
+The figures come from `signoff sim signoff/gaito.toml bias_dc bias_noise bias_kick --corner tt,slow,fast,slow_cold`. vbp is filtered by 200 kΩ of rhigh and a 23.6 pF PMOS gate capacitor, a corner near 34 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The last three lines of the table are rows of signoff/gaito.toml (vvar_supply, vvar_noise, enable_kick).
 
 ## Large-signal tank capacitance
 
-The varactor_cv bench drives the tank nodes of the core, held off, with a 14 GHz sine of the amplitude that osc measured (0.40 V per side at tt, 0.35 V at slow_cold) and takes the capacitance from the quadrature current at the carrier. The swing spreads the varactor's step over 0.1 to 0.9 V. `make cv` remakes the plot below.
+The varactor_cv bench drives the tank nodes of the core, held off, with a 14 GHz sine of the amplitude that osc measured (0.40 V per side at tt, 0.35 V at slow_cold) and takes the capacitance from the quadrature current at the carrier. The plot holds the core's side of the tank only (pairs, varactors, band bank at code 2 and wiring), without the buffer and the coil. The swing spreads the varactor's step over 0.1 to 0.9 V. `make cv` remakes the plot below.
 
 ![Tank capacitance per side against vtune](cv.png)
+
+## Benches
+
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. osc runs two transients: a reference with en high at the operating point, and the start-up run from en low with en rising at 1 ns. tune runs eight transients a corner, one for each band at vtune 0.1 V and at 1.1 V, each from the operating point with en high. A vtune step inside one transient would settle with Rb·(Cc + Cv), about 8 ns, so two short runs cost less than one long one. push runs two transients at band 2 and vtune 0.6 V, the setting nearest 14 GHz at tt, 30 mV apart toward nominal.
+
+The seed current across the tank is a trrandom source of 3.7 µA rms with a new value every picosecond, the white density 4kT/Rp of a 600 Ω tank. It was sized from the tank resistance that loopgain measures (650 to 830 Ω), not from a .noise run. The start-up time depends on the seed only through its logarithm.
 
 ## Design failures
 
@@ -76,5 +82,5 @@ The varactor_cv bench drives the tank nodes of the core, held off, with a 14 GHz
 - vvar noise was 2.0 nV/√Hz at slow with 1.48 MΩ and 9.6 pF. The filter was raised to 2 MΩ and 13.5 pF.
 - A 10 µm long PMOS capacitor on vbp added 2.3 nV/√Hz of channel noise. It was split into 4 µm fingers.
 - Start-up at slow_cold took 9.8 ns. With en low the tail node fell to 0.08 V, and the 2 pF Ctf took 3 ns to recharge before the envelope began to grow. A trickle PMOS now keeps tail and com near their operating point while en is low, and start-up fell to 6.0 ns.
-- The tune bench refused band 3 at slow and band 2 at slow_cold with vtune at 0.1 V, because 10 ns runs had not settled. Its transients are now 14 ns long.
-- Pushing is 816 to 2099 MHz/V against 150 MHz/V (run corners1). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% change of iref at tt). With an ideal tail current source the same bench gives 195 MHz/V, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
+- The tune bench refused band 3 at slow and band 2 at slow_cold in 10 ns runs, and band 3 at slow_cold in 14 ns runs, all with vtune at 0.1 V, because the envelope had not settled. The larger tank and lower parallel resistance of band 3 slow its start-up to about 10 ns at slow_cold. Its transients are now 20 ns long.
+- Pushing is 812 to 2118 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
