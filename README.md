@@ -26,16 +26,16 @@ Every figure below is from the schematic (the core is not drawn yet), simulated 
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.91 | 14.11 | 13.70 | 14.31 |
-| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 6.01 |
-| buffer swing (mVpp differential) | at least 300 | 723 | 592 | 795 | 604 |
-| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.00 | 50.02 |
-| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.39 to 50.50 | | | |
-| supply current (mA) | at most 12 at tt | 3.63 | 3.06 | 4.04 | 3.02 |
-| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.11 | 13.26 | 12.95 | 13.27 |
-| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.10 | 15.51 | 14.70 | 15.55 |
-| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 304 | 282 | 360 | 293 |
-| supply pushing (MHz/V) | at most 150 | 1370 | 1531 | 812 | 2118 |
+| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.93 | 14.11 | 13.71 | 14.30 |
+| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 5.93 |
+| buffer swing (mVpp differential) | at least 300 | 724 | 602 | 793 | 613 |
+| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.01 | 50.02 |
+| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.40 to 50.50 | | | |
+| supply current (mA) | at most 12 at tt | 3.62 | 3.07 | 4.04 | 3.04 |
+| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.12 | 13.27 | 12.95 | 13.30 |
+| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.11 | 15.52 | 14.70 | 15.55 |
+| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 305 | 282 | 360 | 293 |
+| supply pushing (MHz/V) | at most 150 | 1322 | 1453 | 822 | 1961 |
 
 Pushing misses its limit at every corner and is listed in signoff/pending, with the rows and parts not built yet (the phase-noise estimate, the model, the drawn core and the datasheet). The area will be reported once the core is drawn. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.
 

@@ -44,11 +44,11 @@ The loopgain bench compares the real part of the tank admittance with en high an
 |---|---|---|---|---|---|
 | small-signal loop gain at the DC point | 2.79 | 1.65 | 4.22 | 1.57 | loopgain |
 | tank parallel resistance (Ω, differential) | 741 | 649 | 828 | 712 | loopgain |
-| mean tail VSD in oscillation (mV) | 198 | 137 | 271 | 118 | osc, make corners |
-| core current (mA) | 1.09 | 0.82 | 1.29 | 0.80 | osc, make corners |
-| settled tank amplitude (mV, differential peak) | 802 | 635 | 885 | 694 | osc, make corners |
+| mean tail VSD in oscillation (mV) | 198 | 139 | 271 | 120 | osc, make corners |
+| core current (mA) | 1.06 | 0.83 | 1.26 | 0.80 | osc, make corners |
+| settled tank amplitude (mV, differential peak) | 810 | 653 | 885 | 717 | osc, make corners |
 
-The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.57, and 1.65 at slow. It still starts within 6.0 ns at slow_cold, so the start-up row holds, but the margin is thin and the next sizing pass must raise it. The loopgain bench is run by hand (`signoff sim signoff/gaito.toml loopgain --corner slow_cold`), because no row of the specification uses it.
+The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.57, and 1.65 at slow. It still starts within 5.9 ns at slow_cold, so the start-up row holds, but the margin is thin and the next sizing pass must raise it. The loopgain bench is run by hand (`signoff sim signoff/gaito.toml loopgain --corner slow_cold`), because no row of the specification uses it.
 
 ## Bias
 
@@ -83,4 +83,4 @@ The seed current across the tank is a trrandom source of 3.7 µA rms with a new 
 - A 10 µm long PMOS capacitor on vbp added 2.3 nV/√Hz of channel noise. It was split into 4 µm fingers.
 - Start-up at slow_cold took 9.8 ns. With en low the tail node fell to 0.08 V, and the 2 pF Ctf took 3 ns to recharge before the envelope began to grow. A trickle PMOS now keeps tail and com near their operating point while en is low, and start-up fell to 6.0 ns.
 - The tune bench refused band 3 at slow and band 2 at slow_cold in 10 ns runs, and band 3 at slow_cold in 14 ns runs, all with vtune at 0.1 V, because the envelope had not settled. The larger tank and lower parallel resistance of band 3 slow its start-up to about 10 ns at slow_cold. Its transients are now 20 ns long.
-- Pushing is 812 to 2118 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
+- Pushing is 822 to 1961 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
