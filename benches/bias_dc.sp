@@ -3,13 +3,13 @@ bias dc operating point
 vsup vs 0 {vtest}
 rsup vs vdd 0.2
 
-* reference mirror
+* reference current
+.include $ROOT/benches/reference.sp
 iref0 rd 0 50u
-xpr rd rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
-xpm ri rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xref vdd rd ri reference_mirror
 viref ri iref 0
 
-xbias vdd 0 iref vbp vvar vbn vcmb bias
+xbias vdd 0 iref vbp vvar vbn vcmb vsw bias
 
 * core tail copy
 xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10
@@ -24,6 +24,8 @@ rvl vvar gv 20k
 xgv 0 gv 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 rcl vcmb gc 20k
 xgc 0 gc 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+rsl vsw gs 20k
+xgs 0 gs 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
 .control
 op
@@ -32,6 +34,8 @@ let buftail = -i(vbd) * 1e3
 * ibias counts the iref current, not the bench diode
 let ibias = (-i(vsup) - i(vtd)) * 1e3 - 0.05
 let vvar0 = v(vvar)
+let vsw0 = v(vsw)
+let iref0 = i(viref)
 
 * second point 30 mv toward nominal, as 1.14 and 1.26 v end the supply range
 let step = -0.03
@@ -43,6 +47,7 @@ echo "vbp_v = $&v(vbp)"
 echo "vvar_v = $&v(vvar)"
 echo "vbn_v = $&v(vbn)"
 echo "vcmb_v = $&v(vcmb)"
+echo "vsw_v = $&v(vsw)"
 echo "iref_v = $&v(iref)"
 echo "tail_ma = $&tail"
 echo "buftail_ma = $&buftail"
@@ -53,5 +58,9 @@ reset
 op
 let dvvar = (v(vvar) - op1.vvar0) / op1.step * 1e3
 echo "dvvar_mv_per_v = $&dvvar"
+let dvsw = (v(vsw) - op1.vsw0) / op1.step * 1e3
+echo "dvsw_mv_per_v = $&dvsw"
+let irefpct = (i(viref) - op1.iref0) / op1.iref0 / op1.step * 100
+echo "iref_pct_per_v = $&irefpct"
 .endc
 .end

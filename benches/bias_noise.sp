@@ -2,12 +2,12 @@ bias output noise
 vsup vs 0 {vdd}
 rsup vs vdd 0.2
 
-* reference mirror
+* reference current
+.include $ROOT/benches/reference.sp
 iref0 rd 0 dc 50u ac 1
-xpr rd rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
-xpm iref rd vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xref vdd rd iref reference_mirror
 
-xbias vdd 0 iref vbp vvar vbn vcmb bias
+xbias vdd 0 iref vbp vvar vbn vcmb vsw bias
 
 * core tail copy, drain current sensed as a voltage
 xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10

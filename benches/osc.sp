@@ -1,7 +1,8 @@
 gaito whole circuit, start-up from enable at the nominal setting
 .include $ROOT/cells/gaito.spice
 .include $ROOT/benches/whole_circuit.sp
-.param seedrms=3.7u
+.param seedrms=3.7u stop_ns=14
+.csparam startstop={stop_ns}
 
 * start-up seed: white current of 4kT/rp for a 600 ohm tank, a new value every ps
 iseed xdut.outp xdut.outn dc 0 trrandom(2 1p 0 {seedrms} 0)
@@ -10,12 +11,53 @@ iseed xdut.outp xdut.outn dc 0 trrandom(2 1p 0 {seedrms} 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp)
+save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold)
 
-* reference run with en high at the operating point
+* run lengths; the reference run is 2 ns shorter than the start-up run
+let stop = startstop * 1e-9
+let refstop = stop - 2e-9
+let from = stop - 3e-9
+let reffrom = refstop - 3e-9
+
+* hold of the tail regulation, by secant steps on the mean tail voltage of the reference run
+* a failed meas keeps its old value, so each starts impossible
 alterparam enref=1
-reset
-tran 0.5p 12n 0 0.5p
+let hold = 1.0
+let prev_hold = 0
+let prev_error = 0
+let settled = 0
+let step = 0
+while step < 5
+  alterparam vhold = $&hold
+  reset
+  tran 0.5p $&refstop 0 0.5p
+  let tail_mean = -1
+  meas tran tail_mean avg v(xdut.tail) from=$&reffrom to=$&refstop >> meas.log
+  if tail_mean < 0
+    echo "error: the tail voltage was not measured"
+    quit 1
+  end
+  let error = tail_mean - hold
+  if abs(error) < 0.2e-3
+    let settled = 1
+    break
+  end
+  let next = tail_mean
+  if step > 0
+    let next = hold - error * (hold - prev_hold) / (error - prev_error)
+  end
+  let prev_hold = hold
+  let prev_error = error
+  let hold = next
+  let step = step + 1
+end
+if settled = 0
+  echo "error: the tail hold did not settle within 0.2 mV"
+  quit 1
+end
+echo "hold_v = $&hold"
+
+* reference run with en high, the last run of the search
 let tank = v(xdut.outp) - v(xdut.outn)
 let clk = v(clkp) - v(clkn)
 wrdata osc_ref.txt tank clk
@@ -23,7 +65,7 @@ wrdata osc_ref.txt tank clk
 * start-up from en low
 alterparam enref=0
 reset
-tran 0.5p 14n 0 0.5p
+tran 0.5p $&stop 0 0.5p
 let tank = v(xdut.outp) - v(xdut.outn)
 let clk = v(clkp) - v(clkn)
 wrdata osc_start.txt tank clk
@@ -37,11 +79,11 @@ let vcoil = -1
 meas tran iref_v find v(iref) at=0.9n >> meas.log
 meas tran vvar_v find v(xdut.vvar) at=0.9n >> meas.log
 meas tran vbp_v find v(xdut.vbp) at=0.9n >> meas.log
-meas tran idd avg i(vsup) from=11n to=14n >> meas.log
+meas tran idd avg i(vsup) from=$&from to=$&stop >> meas.log
 let vsdtail = v(vdd) - v(xdut.xcore.td)
-meas tran vsd avg vsdtail from=11n to=14n >> meas.log
+meas tran vsd avg vsdtail from=$&from to=$&stop >> meas.log
 let vcoilt = v(xdut.tail) - v(xdut.com)
-meas tran vcoil avg vcoilt from=11n to=14n >> meas.log
+meas tran vcoil avg vcoilt from=$&from to=$&stop >> meas.log
 if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or vsd < 0 or vcoil < 0
   echo "error: an operating figure was not measured"
   quit 1

@@ -1,14 +1,18 @@
-.param band=2 vtune=0.6 enref=0 dv=0
+.param band=2 vtune=0.6 enref=0 dv=0 isink=50u vhold=1.0
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2)}
+
+* the tail regulation keeps its hold from earlier operation, so every run starts with the hold
+* where the bench has found it (the mean tail voltage of steady oscillation)
+.ic v(xdut.xbias.hold)={vhold}
 
 * supply, 0.2 ohm source
 vsup vdds 0 {vdd+dv}
 rsup vdds vdd 0.2
 
-* iref from a pmos mirror, so the pin never sees more than vdd
-ibase nr 0 50u
-xmr1 nr nr vdd vdd sg13_lv_pmos w=4u l=1u
-xmr2 iref nr vdd vdd sg13_lv_pmos w=4u l=1u
+* reference current
+.include $ROOT/benches/reference.sp
+ibase nr 0 {isink}
+xref vdd nr iref reference_mirror
 
 * vtune through 1k with 2 pf at the pin
 vtsrc vts 0 {vtune}

@@ -1,7 +1,7 @@
 * lumped coil models; the pdk has no inductor model, so these are ideal l and r
 
 .subckt tank_coil p n
-.param lt=625p rs=3.67 cterm=15f
+.param lt=515p rs=3.02 cterm=15f
 l1 p mid {lt/2}
 r1 mid mid2 {rs}
 l2 mid2 n {lt/2}

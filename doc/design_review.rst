@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,58 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - high
      - vvar is set near 0.9 V with its feed saturated at 1.14 V. The step sits near vtune 0.4 to 0.5 V, and the band bank and varactors are sized for coverage with that tuning curve.
      - Row vvar_supply holds bias_dc's dvvar_mv_per_v to 50 mV/V at every corner. tune and push at every corner.
+   * - RV-1
+     - Pushing is 822 to 1961 MHz/V against 150. Most of it comes through the tail current, because the tail sits in triode in oscillation, and 135 MHz/V through the band-switch gate level.
+     - high
+     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. A replica-regulated tail was tried (attempts 2 and 3, design notes). It met the limit at tt, slow and fast only with a sensed tail node, and no amplifier tried for that loop was both stable and strong enough at slow, so it was not adopted. Pushing stays open with its figure.
+     - push at every corner prints pushing_mhz_per_v and core_pct_per_v (row core_supply). bias_dc prints the reference's change per volt. Both rows are listed in signoff/pending.
+   * - RV-2
+     - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
+     - high
+     - Not reduced yet. The wider tail raised the core current to about 1.5 mA at tt, which keeps the pairs' share of the tank capacitance as it was.
+     - The dfdi bench prints dfdi_mhz_per_ma at every corner. The core-current term of the phase-noise estimate comes with the pn bench (listed in signoff/pending).
+   * - RV-3
+     - Band 3 at vtune 0.1 V needed about 10 ns to settle at slow_cold, and start-up was measured only at the nominal setting.
+     - high
+     - The tail and the band switches were widened for loop gain, and osc runs once more at band 3 and 0.1 V from en low.
+     - Row startup_band3 (osc at band 3 and vtune 0.1 V) at every corner.
+   * - RV-4
+     - The bands reach 14.70 GHz at fast and 13.30 GHz at slow_cold, margins of about 2% that extracted wiring moves downward together.
+     - medium
+     - The band capacitors were enlarged and the coil set to 590 pH on the schematic. The margins after extraction are recorded in the design notes.
+     - tune at every corner, on the extracted core once its layout key is set.
+   * - RV-5
+     - The 20 kΩ gate resistors give about -100 dBc/Hz at tt through 1.05 GHz/V of gate gain.
+     - high
+     - Rb is 10 kΩ of rppd, about 3 dB better. 3 kΩ cost 18% of Rp together with the band-switch change, so the split varactors of the plan are the next step.
+     - The Rb term in the hand estimate of the design notes and in the pn bench later (listed in signoff/pending).
+   * - RV-6
+     - push ran band 2 at 0.6 V at every corner with a 30 mV step, close to the drift of a 20 ns run.
+     - medium
+     - push searches the band and vtune within 100 MHz of 14 GHz at each corner and steps 60 mV toward nominal.
+     - push at every corner, and the search tests in tests/test_tuning.py.
+   * - RV-7
+     - A replica of the pairs' DC stack regulates the wrong point, because the DC point and oscillation differ by about 0.1 V at com.
+     - high
+     - No such replica is used. The fixed-reference replica of attempt 2 showed the same fault (about 10 MHz/V for each millivolt of error).
+     - The push bench's core current at both supplies.
+   * - RV-8
+     - A current held constant over temperature loses gm when hot, so start-up at slow suffers.
+     - high
+     - The tail is a diode copy that follows the process, and it was doubled so that the DC loop gain at slow reaches 2.04.
+     - loopgain at every corner (row loop_gain), and row startup_band3.
+   * - RV-9
+     - A larger Cc does not lower the Rb loading much, since Rb(1 + Cv/Cc)² tends to Rb.
+     - medium
+     - Cc stays at 15.2 µm. The loading of 10 kΩ is carried in the loop gain that loopgain measures.
+     - loopgain prints rp_ohm at every corner.
+   * - RV-10
+     - A single-stage amplifier gives 25 to 40 dB, and a triode tail needs about 55 dB.
+     - high
+     - The amplifiers of attempt 3 either had 63 to 97 dB of loop gain with no phase margin, or were stable with only 6 to 13 dB at slow and slow_cold, so no regulation loop is in the circuit yet and no tailloop bench stands.
+     - The tailloop bench comes with the regulation loop (listed in signoff/pending).
+   * - RV-11
+     - A push refusal at a fifth of the measured shift refuses a design near zero pushing.
+     - medium
+     - push refuses above a fixed 1.8 MHz drift between the last two windows.
+     - The refusal case in tests/test_tuning.py.

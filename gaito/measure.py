@@ -13,6 +13,8 @@ SETTLE_SPAN = 3e-9
 MIN_AMPLITUDE = 0.2
 MAX_RIPPLE_PCT = 3.0
 MAX_DRIFT_PCT = 1.0
+MAX_CARRIER_DRIFT_HZ = 1.8e6
+HOLD_TOLERANCE = 0.05e-3
 STARTUP_FRACTION = 0.9
 BAND_WINDOW_GHZ = (13.6, 14.4)
 BAND_COUNT = 4
@@ -298,6 +300,49 @@ def settled_frequency(t, x, span=SETTLE_SPAN):
     return frequency(t, x, *_final(t, span))
 
 
+def carrier_drift(t, x, span=SETTLE_SPAN):
+    """Frequency of the last span seconds minus that of the span before it, in Hz."""
+    t, x = waveform(t, x)
+    start, stop = _final(t, 2 * span)
+    middle = stop - span
+    return frequency(t, x, middle, stop) - frequency(t, x, start, middle)
+
+
+def steady_carrier(t, x, span=SETTLE_SPAN, max_drift_hz=MAX_CARRIER_DRIFT_HZ):
+    """Frequency in Hz over the last span seconds of a tank that passes the refusal.
+
+    The carrier must also have moved by at most max_drift_hz since the span
+    before. The bound is fixed in Hz, not taken from the shift being measured,
+    so a design with little pushing is not refused for it.
+    """
+    t, x = waveform(t, x)
+    require_oscillation(t, x, span)
+    drift = carrier_drift(t, x, span)
+    if not abs(drift) <= max_drift_hz:
+        raise NotOscillating(
+            f"carrier moved {drift / 1e6:+.3g} MHz between the last two "
+            f"{span * 1e9:.4g} ns windows, the bound is {max_drift_hz / 1e6:.3g} MHz")
+    return frequency(t, x, *_final(t, span))
+
+
+def cycle_mean(t, x, y, span=SETTLE_SPAN):
+    """Mean of y over the whole cycles of x in the last span seconds.
+
+    Whole cycles keep a ripple at the carrier or its harmonics out of the mean,
+    which a fixed window of a few ns does not.
+    """
+    t, x = waveform(t, x)
+    t, y = waveform(t, y)
+    start, stop = _final(t, span)
+    rising = _cycles(t, x, start, stop)
+    first, last = rising[0], rising[-1]
+    inside = (t > first) & (t < last)
+    edges = np.interp([first, last], t, y)
+    times = np.concatenate(([first], t[inside], [last]))
+    values = np.concatenate(([edges[0]], y[inside], [edges[1]]))
+    return float(np.trapezoid(values, times) / (last - first))
+
+
 # start-up
 
 def startup_time(t, x, enable, final_amplitude, fraction=STARTUP_FRACTION,
@@ -414,3 +459,82 @@ def pushing_mhz_per_v(first, second):
     if v1 == v2:
         raise WaveformError("the two points share one vdd")
     return abs((f2 - f1) / (v2 - v1)) / 1e6
+
+
+def _point(point, names, ranges):
+    try:
+        values = tuple(point)
+    except TypeError:
+        values = ()
+    if len(values) != len(names):
+        raise WaveformError(f"a point is ({', '.join(names)}), not {point!r}")
+    values = tuple(_number(value, name) for value, name in zip(values, names))
+    for value, name, (low, high, unit) in zip(values, names, ranges):
+        if not low < value < high:
+            raise WaveformError(f"{name} {value:.6g} is not a plausible value in {unit}")
+    return values
+
+
+VDD_RANGE = (0.0, 10.0, "V")
+CURRENT_RANGE = (0.0, 1.0, "A")
+FREQUENCY_RANGE = (1e6, 1e12, "Hz")
+
+
+def current_change_pct_per_v(first, second):
+    """Magnitude of the current change per volt of vdd, in % of the first point's current.
+
+    Each point is (vdd in V, current in A).
+    """
+    names, ranges = ("vdd", "current"), (VDD_RANGE, CURRENT_RANGE)
+    (v1, i1), (v2, i2) = (_point(point, names, ranges) for point in (first, second))
+    if v1 == v2:
+        raise WaveformError("the two points share one vdd")
+    return abs((i2 - i1) / i1 / (v2 - v1)) * 100
+
+
+def dfdi_mhz_per_ma(first, second):
+    """Signed carrier change over core-current change, in MHz/mA.
+
+    Each point is (core current in A, frequency in Hz).
+    """
+    names, ranges = ("current", "frequency"), (CURRENT_RANGE, FREQUENCY_RANGE)
+    (i1, f1), (i2, f2) = (_point(point, names, ranges) for point in (first, second))
+    if i1 == i2:
+        raise WaveformError("the two points share one current")
+    return (f2 - f1) / (i2 - i1) * 1e-9
+
+
+# tail hold
+
+def next_hold(history, tolerance=HOLD_TOLERANCE):
+    """Next hold voltage for the tail regulation, or None once it has settled.
+
+    history holds (hold, mean tail voltage) in V for each run so far, in order.
+    The hold has settled when the last run's tail voltage lies within tolerance
+    of its hold. The first step takes the measured tail voltage, later steps
+    are secant steps on the last two runs.
+    """
+    points = []
+    for point in history:
+        try:
+            hold, tail = point
+        except (TypeError, ValueError):
+            raise WaveformError(f"a hold point is (hold, tail), not {point!r}") from None
+        hold, tail = _number(hold, "hold"), _number(tail, "tail voltage")
+        if not 0 < hold < 5 or not 0 < tail < 5:
+            raise WaveformError(f"hold {hold:.6g} V or tail {tail:.6g} V is not a supply-level voltage")
+        points.append((hold, tail))
+    if not points:
+        raise WaveformError("no run to settle from")
+
+    hold, tail = points[-1]
+    error = tail - hold
+    if abs(error) < tolerance:
+        return None
+    if len(points) < 2:
+        return tail
+    previous_hold, previous_tail = points[-2]
+    previous_error = previous_tail - previous_hold
+    if error == previous_error or hold == previous_hold:
+        return tail
+    return hold - error * (hold - previous_hold) / (error - previous_error)

@@ -54,3 +54,8 @@ def write_wrdata(path, columns):
     lines = ["".join(f" {name:<15}" for name in names)]
     lines += ["".join(f" {value: .8e} " for value in row) for row in table]
     path.write_text("\n".join(lines) + "\n")
+
+
+def chirp(t, amplitude=0.8, freq=CARRIER, rate=0.0, phase=0.0):
+    """Sine whose frequency moves from freq by rate (Hz/s) over time."""
+    return amplitude * np.sin(2 * np.pi * (freq * t + rate * t * t / 2) + phase)

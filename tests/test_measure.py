@@ -496,3 +496,145 @@ def test_startup_rejects_enable_outside_record(growing):
     for enable in (-1e-9, 11e-9, float("nan")):
         with pytest.raises(WaveformError):
             measure.startup_time(t, x, enable, 0.8)
+
+
+# carrier drift
+
+def drifting(drift_hz, span=3e-9, stop=10e-9, seed=25):
+    # a linear chirp moves its window mean by rate times the 3 ns between window centres
+    t = signals.ngspice_time(stop, 0.5e-12, seed=seed)
+    return t, signals.chirp(t, 0.8, rate=drift_hz / span, phase=0.2)
+
+
+@pytest.mark.parametrize("drift", [1.2e6, -1.2e6, 2.5e6, -2.5e6])
+def test_carrier_drift_known_answer(drift):
+    assert measure.carrier_drift(*drifting(drift)) == pytest.approx(drift, abs=0.1e6)
+
+
+@pytest.mark.parametrize("drift", [1.2e6, -1.2e6])
+def test_small_carrier_drift_passes(drift):
+    t, x = drifting(drift)
+    expected = CARRIER + drift / 3e-9 * 8.5e-9
+    assert measure.steady_carrier(t, x) == pytest.approx(expected, abs=0.1e6)
+
+
+@pytest.mark.parametrize("drift", [2.5e6, -2.5e6])
+def test_large_carrier_drift_is_refused(drift):
+    t, x = drifting(drift)
+    assert measure.require_oscillation(t, x).amplitude == pytest.approx(0.8, rel=1e-3)
+    assert measure.settled_frequency(t, x) > 0
+    with pytest.raises(NotOscillating, match="carrier moved"):
+        measure.steady_carrier(t, x)
+
+
+def test_drift_bound_is_fixed_in_hz():
+    t, x = drifting(1.5e6)
+    measure.steady_carrier(t, x)
+    with pytest.raises(NotOscillating):
+        measure.steady_carrier(t, x, max_drift_hz=1.0e6)
+
+
+def test_steady_carrier_still_refuses_a_dead_tank(noise):
+    with pytest.raises(NotOscillating):
+        measure.steady_carrier(*noise)
+
+
+def test_drift_needs_two_windows():
+    t, x = drifting(0.0, stop=5e-9)
+    with pytest.raises(WaveformError):
+        measure.carrier_drift(t, x)
+    with pytest.raises(WaveformError):
+        measure.steady_carrier(t, x)
+
+
+# cycle mean
+
+def rippled(mean=8.0e-3, ripple=40e-3, stop=8e-9, seed=26):
+    t = signals.ngspice_time(stop, 0.5e-12, seed=seed)
+    tank = signals.sine(t, 0.8, freq=14.37e9, phase=0.5)
+    second = ripple * np.cos(2 * 2 * np.pi * 14.37e9 * t + 0.5)
+    return t, tank, mean + second
+
+
+def test_cycle_mean_removes_the_carrier_ripple():
+    t, tank, coil = rippled()
+    window = t >= t[-1] - 3e-9
+    assert abs(np.mean(coil[window]) - 8.0e-3) > 0.05e-3
+    assert measure.cycle_mean(t, tank, coil) == pytest.approx(8.0e-3, abs=2e-6)
+
+
+def test_cycle_mean_follows_the_signal():
+    t, tank, coil = rippled(mean=-3e-3)
+    assert measure.cycle_mean(t, tank, coil) == pytest.approx(-3e-3, abs=2e-6)
+    assert measure.cycle_mean(t, tank, 2 * coil) == pytest.approx(-6e-3, abs=4e-6)
+
+
+@pytest.mark.parametrize("spoil", ["nan", "length", "dead tank", "short"])
+def test_cycle_mean_rejects_bad_input(spoil):
+    t, tank, coil = rippled()
+    error = WaveformError
+    if spoil == "nan":
+        coil[-100] = np.nan
+    elif spoil == "length":
+        coil = coil[:-1]
+    elif spoil == "dead tank":
+        tank = np.zeros_like(tank)
+        error = NotOscillating
+    else:
+        keep = t < 2e-9
+        t, tank, coil = t[keep], tank[keep], coil[keep]
+    with pytest.raises(error):
+        measure.cycle_mean(t, tank, coil)
+
+
+# core current and df/di
+
+def test_current_change_known_answer():
+    assert measure.current_change_pct_per_v((1.14, 1.000e-3), (1.20, 1.006e-3)) == \
+        pytest.approx(10.0)
+    assert measure.current_change_pct_per_v((1.26, 1.000e-3), (1.20, 1.006e-3)) == \
+        pytest.approx(10.0)
+
+
+def test_current_change_is_taken_from_the_first_point():
+    assert measure.current_change_pct_per_v((1.20, 1.006e-3), (1.14, 1.000e-3)) == \
+        pytest.approx(0.006 / 1.006 / 0.06 * 100)
+    assert measure.current_change_pct_per_v((1.14, 1.000e-3), (1.20, 0.994e-3)) == \
+        pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first,second", [
+    ((1.14, 1e-3), (1.14, 1.1e-3)),
+    ((1.14, 1.0), (1.2, 1.1)),
+    ((1.14, 0.0), (1.2, 1e-3)),
+    ((1.14, -1e-3), (1.2, 1e-3)),
+    ((1.14, float("nan")), (1.2, 1e-3)),
+    ((1.14,), (1.2, 1e-3)),
+    (None, (1.2, 1e-3)),
+    (("1.14", "x"), (1.2, 1e-3)),
+    ((1.14, 1e-3, 0.0), (1.2, 1e-3)),
+])
+def test_current_change_rejects_bad_points(first, second):
+    with pytest.raises(WaveformError):
+        measure.current_change_pct_per_v(first, second)
+
+
+def test_dfdi_known_answer_and_sign():
+    low, high = (1.00e-3, 14.000e9), (1.03e-3, 13.980e9)
+    assert measure.dfdi_mhz_per_ma(low, high) == pytest.approx(-666.67, abs=0.01)
+    assert measure.dfdi_mhz_per_ma(high, low) == pytest.approx(-666.67, abs=0.01)
+    assert measure.dfdi_mhz_per_ma(low, (1.03e-3, 14.009e9)) == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("first,second", [
+    ((1e-3, 14e9), (1e-3, 14.1e9)),
+    ((1.0, 14e9), (1.03, 13.98e9)),
+    ((1e-3, 14.0), (1.03e-3, 13.98)),
+    ((1e-3, float("inf")), (1.03e-3, 14e9)),
+    ((0.0, 14e9), (1.03e-3, 14e9)),
+    ((1e-3,), (1.03e-3, 14e9)),
+    (None, (1.03e-3, 14e9)),
+])
+def test_dfdi_rejects_bad_points(first, second):
+    with pytest.raises(WaveformError):
+        measure.dfdi_mhz_per_ma(first, second)

@@ -75,6 +75,34 @@ The whole-circuit benches share benches/whole_circuit.sp, which holds the source
 
 The seed current across the tank is a trrandom source of 3.7 µA rms with a new value every picosecond, the white density 4kT/Rp of a 600 Ω tank. It was sized from the tank resistance that loopgain measures (650 to 830 Ω), not from a .noise run. The start-up time depends on the seed only through its logarithm.
 
+## Supply pushing
+
+Attempt 1 was the first circuit, with 822 to 1961 MHz/V (make corners, schematic). Attempts 2 and 3 split the remaining paths and tried a regulated tail. The figures of this section are from hand-run transients of the whole schematic at band 2 and vtune 0.6 V, 60 mV toward nominal, with an ideal 50 µA reference into iref so that the bench mirror is out of the figure. They were not run through signoff, and the scripts that ran them are not part of the project. The core current is the mean coil voltage over whole carrier cycles, because a window that cuts a cycle leaves a residue of the coil's 2f0 voltage of about ±3%.
+
+| case | corner | pushing (MHz/V) | core current change (%/V) |
+|---|---|---|---|
+| first circuit | tt | -1344 | -101 |
+| band-switch gates and plate bias on vsw, Rb 3 kΩ | tt | -1178 | -156 |
+| attempt 2: replica drain held at a fixed 0.95 V | tt | 74 | -12 |
+| attempt 2: the same at 0.98 V | tt | 298 | -41 |
+| attempt 2: the same at 1.02 V | tt | 533 | -104 |
+| attempt 2: the same at 0.96 V | slow_cold | -610 | 127 |
+| attempt 3: replica drain held at the sensed tail node | tt | -14 | -0.3 |
+| attempt 3, 160 µm tail | tt | 53 | -5.5 |
+| attempt 3, 160 µm tail | slow | -20 | 1.0 |
+| attempt 3, 160 µm tail | fast | -28 | 0.9 |
+| circuit as it stands (diode bias, 160 µm tail) | tt | -1525 | -175 |
+
+Moving the band-switch gates and the off-state plate bias from vdd to vsw (the vss-referenced top of the vvar stack) cut the band path.
+
+Attempt 2 added a one-finger replica of the tail and its switch, with an amplifier that sets vbp so that the replica carries a tenth of the core current while its drain sits at a fixed reference. The tail sits in triode with 120 to 200 mV across it, so a replica whose drain differs from the real tail node by a few millivolts carries a different share of the current at each supply. The pushing moved by about 10 MHz/V for each millivolt of error, and its zero lay near 0.94 V at tt and above 1.02 V at slow_cold, too far apart for any vss-referenced level.
+
+Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit therefore keeps the diode bias, and the row stays open in signoff/pending. The next step is a two-stage amplifier compensated for a replica gain range of about 37 dB, with the vbp filter outside the replica loop, and the benches' initialisation of the hold node.
+
+## Loop gain and the band bank
+
+The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so their on-resistance rose and Rp fell from 741 to 609 Ω at tt. Doubling both switches restored it (731 Ω). The tail was doubled to 160/0.3 µm to raise the DC current at slow, and the gate resistors were set to 10 kΩ of rppd as a middle point between their noise and the tank loading. The loopgain bench then gives 3.39 at tt, 2.04 at slow, 5.27 at fast and 1.81 at slow_cold (`signoff sim signoff/gaito.toml loopgain`, schematic, before the band capacitors were enlarged), so slow_cold is still short of 2. A 240 µm tail gave only 1.93 there, because at the DC point the pairs sit in weak inversion under a stack that fills the supply. The band capacitors were enlarged by about 27% (5.2 and 7.2 µm squares) and the tank coil moved to 590 pH, which put band 3 at 0.1 V at 13.21 GHz at slow_cold and band 0 at 1.1 V at 14.65 GHz at fast (hand-run transients, schematic).
+
 ## Design failures
 
 - Buffer tail starved. The load rppd measures 242 Ω, so vcmb sat 0.37 V below vdd and the 3 mA tail had no headroom. The tail was cut to a 20:1 copy (2 mA) and the vcmb replica to 10 load units at 0.1 mA, so the replica and the buffer's output common mode agree.
@@ -84,3 +112,5 @@ The seed current across the tank is a trrandom source of 3.7 µA rms with a new 
 - Start-up at slow_cold took 9.8 ns. With en low the tail node fell to 0.08 V, and the 2 pF Ctf took 3 ns to recharge before the envelope began to grow. A trickle PMOS now keeps tail and com near their operating point while en is low, and start-up fell to 6.0 ns.
 - The tune bench refused band 3 at slow and band 2 at slow_cold in 10 ns runs, and band 3 at slow_cold in 14 ns runs, all with vtune at 0.1 V, because the envelope had not settled. The larger tank and lower parallel resistance of band 3 slow its start-up to about 10 ns at slow_cold. Its transients are now 20 ns long.
 - Pushing is 822 to 1961 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
+- Pushing, attempts 2 and 3: a replica-regulated tail met the limit at three corners only with a sensed tail node, and no amplifier tried for that loop was both stable and strong enough at slow, so the diode bias stays (see Supply pushing).
+- Moving the band-switch gates to vsw lowered Rp by 18%, because the switches lost 0.3 V of gate drive. Both switches were doubled.
