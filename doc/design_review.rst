@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-1
      - Pushing is 822 to 1961 MHz/V against 150. Most of it comes through the tail current, because the tail sits in triode in oscillation, and 135 MHz/V through the band-switch gate level.
      - high
-     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. A replica-regulated tail was tried (attempts 2 and 3, design notes). It met the limit at tt, slow and fast only with a sensed tail node, and no amplifier tried for that loop was both stable and strong enough at slow, so it was not adopted. Pushing stays open with its figure.
+     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. A replica-regulated tail was tried (attempts 2 and 3, design notes). The circuit now regulates the tail from a replica whose drain is held at the sensed tail node, and hand-run transients met the limit at every corner on the schematic. Pushing stays open until the push bench confirms it on the extracted core.
      - push at every corner prints pushing_mhz_per_v and core_pct_per_v (row core_supply). bias_dc prints the reference's change per volt. Both rows are listed in signoff/pending.
    * - RV-2
      - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
@@ -125,7 +125,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-10
      - A single-stage amplifier gives 25 to 40 dB, and a triode tail needs about 55 dB.
      - high
-     - The amplifiers of attempt 3 either had 63 to 97 dB of loop gain with no phase margin, or were stable with only 6 to 13 dB at slow and slow_cold, so no regulation loop is in the circuit yet and no tailloop bench stands.
+     - A two-stage amplifier with followers at its inputs and Miller compensation gave 39 to 73 dB and 74 to 90 degrees in hand-run .ac. The tailloop bench that holds this in CI is not built yet.
      - The tailloop bench comes with the regulation loop (listed in signoff/pending).
    * - RV-11
      - A push refusal at a fifth of the measured shift refuses a design near zero pushing.

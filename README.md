@@ -22,7 +22,7 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from the schematic (the core is not drawn yet), simulated in ngspice 45 with the kit's corner models by `make corners`, whose output is kept in runs/corners.md and runs/corners.log. The osc bench runs at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
+Every figure below is from the first schematic, before the regulated tail and the drawn core (area 57.0 × 56.3 µm, 3210 µm², signoff run signoff/core.toml), simulated in ngspice 45 with the kit's corner models by `make corners`, whose output is kept in runs/corners.md and runs/corners.log. The osc bench runs at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -72,6 +72,9 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a
 | `make cv` | the large-signal tank capacitance against vtune at tt and slow_cold, drawn into doc/cv.png |
 | `make test` | the measurement code's tests |
 | `make signoff` | `signoff run` on every configuration |
-| `make layout`, `make pex`, `make pn`, `make model`, `make datasheet` | not built yet, they exit non-zero |
+| `make layout` | the core's GDS from layout/core.tcl in Magic, and doc/layout.png |
+| `make pex` | the extracted core, and osc at tt on it |
+| `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
+| `make pn`, `make model`, `make datasheet` | not built yet, they exit non-zero |
 
 The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`.

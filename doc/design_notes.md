@@ -97,7 +97,7 @@ Moving the band-switch gates and the off-state plate bias from vdd to vsw (the v
 
 Attempt 2 added a one-finger replica of the tail and its switch, with an amplifier that sets vbp so that the replica carries a tenth of the core current while its drain sits at a fixed reference. The tail sits in triode with 120 to 200 mV across it, so a replica whose drain differs from the real tail node by a few millivolts carries a different share of the current at each supply. The pushing moved by about 10 MHz/V for each millivolt of error, and its zero lay near 0.94 V at tt and above 1.02 V at slow_cold, too far apart for any vss-referenced level.
 
-Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit therefore keeps the diode bias, and the row stays open in signoff/pending. The next step is a two-stage amplifier compensated for a replica gain range of about 37 dB, with the vbp filter outside the replica loop, and the benches' initialisation of the hold node.
+Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit now uses a third amplifier: NMOS followers move rep and hold down to a PMOS input pair, a second stage drives the replica gate (vbr) with Miller compensation (6 pF and 5 kΩ), and the 4 MΩ and 20 pF vbp filter sits outside the replica loop, so the loop's bandwidth does not reach the real tail at 1 MHz. A 16 kΩ resistor sinks the replica current and bounds the replica's gain when it saturates. With the loop broken between the amplifier and the replica gate and the hold held at its settled level, hand-run .ac gave 65 dB and 79 degrees at tt, 73 dB and 74 degrees at fast, 44 dB and 90 degrees at slow_cold and 39 dB and 90 degrees at slow. The hand-run transients then gave -42, -115, -36 and -88 MHz/V at tt, slow, fast and slow_cold (schematic, one hold for both supplies), with the core current moving 4.8, 13.5, 1.6 and 14.5 %/V. These figures have not yet been reproduced by the push bench on the extracted core, so both rows stay open in signoff/pending.
 
 ## Loop gain and the band bank
 
@@ -112,5 +112,5 @@ The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so
 - Start-up at slow_cold took 9.8 ns. With en low the tail node fell to 0.08 V, and the 2 pF Ctf took 3 ns to recharge before the envelope began to grow. A trickle PMOS now keeps tail and com near their operating point while en is low, and start-up fell to 6.0 ns.
 - The tune bench refused band 3 at slow and band 2 at slow_cold in 10 ns runs, and band 3 at slow_cold in 14 ns runs, all with vtune at 0.1 V, because the envelope had not settled. The larger tank and lower parallel resistance of band 3 slow its start-up to about 10 ns at slow_cold. Its transients are now 20 ns long.
 - Pushing is 822 to 1961 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
-- Pushing, attempts 2 and 3: a replica-regulated tail met the limit at three corners only with a sensed tail node, and no amplifier tried for that loop was both stable and strong enough at slow, so the diode bias stays (see Supply pushing).
+- Pushing, attempts 2 and 3: a fixed-reference replica could not hold the pushing at every corner, and the first two amplifiers for the sensed-node replica were unstable or too weak at slow. The third amplifier is in the circuit (see Supply pushing).
 - Moving the band-switch gates to vsw lowered Rp by 18%, because the switches lost 0.3 V of gate drive. Both switches were doubled.
