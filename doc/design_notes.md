@@ -114,3 +114,5 @@ The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so
 - Pushing is 822 to 1961 MHz/V against 150 MHz/V (make corners). The tail is close to or in triode at every corner, so the core current moves about 2 mA/V with the supply, and the carrier moves about -640 MHz/mA of core current (a 6% step of the bench's iref at tt, run by hand on a copy of the push deck). With the tail replaced by an ideal 1.09 mA source in another such copy, the deck gives 195 MHz/V at tt, so the tail's output resistance is the main cause and the rest comes from supply-referenced biases. This row is open in signoff/pending.
 - Pushing, attempts 2 and 3: a fixed-reference replica could not hold the pushing at every corner, and the first two amplifiers for the sensed-node replica were unstable or too weak at slow. The third amplifier is in the circuit (see Supply pushing).
 - Moving the band-switch gates to vsw lowered Rp by 18%, because the switches lost 0.3 V of gate drive. Both switches were doubled.
+- The hold search in osc.sp first failed because ngspice does not evaluate an expression after $& in a meas window. The window start is now computed in its own variable.
+- A 0.5 mV tolerance on the hold let the core current sit about 0.1% off its settled value, which is about 10 MHz/V of error in a 60 mV pushing step. The bench tolerance is now 0.05 mV, and a test with a known answer catches the larger bound.
