@@ -9,11 +9,15 @@ iref0 rd 0 50u
 xref vdd rd ri reference_mirror
 viref ri iref 0
 
-xbias vdd 0 iref vbp vvar vbn vcmb vsw bias
+xbias vdd 0 iref vdd tl rep vbr vbp vvar vbn vcmb vsw bias
 
-* core tail copy
-xtail td vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=10
-vtd td 0 {vtest-0.25}
+* core stand-in: the tail, its en switch and the replica, the tail node held at its
+* oscillating mean, 0.24 v below vdd
+xtail td vbp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=20
+xtsw tl 0 td vdd sg13_lv_pmos w=120u l=0.13u ng=20
+vtd tl 0 {vtest-0.24}
+xrep rpd vbr vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
+xrsw rep 0 rpd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * buffer tail copy
 xbtail bd vbn 0 0 sg13_lv_nmos w=80u l=0.3u ng=20

@@ -1,17 +1,19 @@
 gaito whole circuit, start-up from enable at the nominal setting
 .include $ROOT/cells/gaito.spice
 .include $ROOT/benches/whole_circuit.sp
-.param seedrms=3.7u stop_ns=14
+.param seedrms=1.17u stop_ns=14
 .csparam startstop={stop_ns}
 
-* start-up seed: white current of 4kT/rp for a 600 ohm tank, a new value every ps
-iseed xdut.outp xdut.outn dc 0 trrandom(2 1p 0 {seedrms} 0)
+* start-up seed: white current of 4kT/rp for a 600 ohm tank, a new value every 10 ps
+* (50 ghz wide, so 2*seedrms^2*10p = 4kT/rp); a value every ps forces a time step four
+* times shorter than the oscillation needs and makes each run four times slower
+iseed xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {seedrms} 0)
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold)
+save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset)
 
 * run lengths; the reference run is 2 ns shorter than the start-up run
 let stop = startstop * 1e-9
@@ -19,18 +21,21 @@ let refstop = stop - 2e-9
 let from = stop - 3e-9
 let reffrom = refstop - 3e-9
 
-* hold of the tail regulation, by secant steps on the mean tail voltage of the reference run
+* hold of the tail regulation, by secant steps on the mean tail voltage of the reference run,
+* from the settled hold of the nominal die (hset)
 * a failed meas keeps its old value, so each starts impossible
 alterparam enref=1
-let hold = 1.0
+op
+setplot const
+let hold = op1.v(hset)
 let prev_hold = 0
 let prev_error = 0
 let settled = 0
 let step = 0
-while step < 5
+while step < 8
   alterparam vhold = $&hold
   reset
-  tran 0.5p $&refstop 0 0.5p
+  tran 1p $&refstop 0 1p
   let tail_mean = -1
   meas tran tail_mean avg v(xdut.tail) from=$&reffrom to=$&refstop >> meas.log
   if tail_mean < 0
@@ -42,7 +47,8 @@ while step < 5
     let settled = 1
     break
   end
-  let next = tail_mean
+  * the mean tail voltage moves about 0.55 v per volt of hold, so the first step is a newton step
+  let next = hold + error / 0.45
   if step > 0
     let next = hold - error * (hold - prev_hold) / (error - prev_error)
   end
@@ -52,7 +58,7 @@ while step < 5
   let step = step + 1
 end
 if settled = 0
-  echo "error: the tail hold did not settle within 0.2 mV"
+  echo "error: the tail hold did not settle within 0.2 mV in 8 runs"
   quit 1
 end
 echo "hold_v = $&hold"
@@ -65,7 +71,7 @@ wrdata osc_ref.txt tank clk
 * start-up from en low
 alterparam enref=0
 reset
-tran 0.5p $&stop 0 0.5p
+tran 1p $&stop 0 1p
 let tank = v(xdut.outp) - v(xdut.outn)
 let clk = v(clkp) - v(clkn)
 wrdata osc_start.txt tank clk

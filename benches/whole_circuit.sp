@@ -5,6 +5,11 @@
 * where the bench has found it (the mean tail voltage of steady oscillation)
 .ic v(xdut.xbias.hold)={vhold}
 
+* settled hold of the nominal die at band 2 and 0.6 v on the extracted core (osc), by supply and
+* temperature, where a bench's search starts (the same table as hold_guess in gaito/tuning.py)
+bhold hset 0 v = {vdd} > 1.23 ? 0.9252 : ({vdd} > 1.17 ? 0.9661 : (temper < 20 ? 1.0444 : 1.0147))
+rhset hset 0 1meg
+
 * supply, 0.2 ohm source
 vsup vdds 0 {vdd+dv}
 rsup vdds vdd 0.2
@@ -20,7 +25,11 @@ rvt vts vtune 1k
 cvt vtune 0 2p
 
 * logic pins from the corner supply, 1k and 50 ps edges
-ven ens 0 pwl(0 {enref*(vdd+dv)} 1n {enref*(vdd+dv)} 1.05n {vdd+dv})
+* en rises at 1 ns unless enref starts it high; restart benches take it low at offns and
+* high again at onns (both beyond any run unless set)
+.param offns=1e6 onns=2e6
+ven ens 0 pwl(0 {enref*(vdd+dv)} 1n {enref*(vdd+dv)} 1.05n {vdd+dv}
++ {offns*1n} {vdd+dv} {offns*1n+50p} 0 {onns*1n} 0 {onns*1n+50p} {vdd+dv})
 ren ens en 1k
 vb0 b0s 0 {bit0*(vdd+dv)}
 rb0 b0s b0 1k

@@ -1,7 +1,8 @@
 * lumped coil models; the pdk has no inductor model, so these are ideal l and r
 
 .subckt tank_coil p n
-.param lt=515p rs=3.02 cterm=15f
+* re-centred on the extracted core, so that fast's lowest and highest carriers clear 13.6 to 14.4 ghz by about 1.7%
+.param lt=523p rs=3.07 cterm=15f
 l1 p mid {lt/2}
 r1 mid mid2 {rs}
 l2 mid2 n {lt/2}

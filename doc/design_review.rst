@@ -80,27 +80,27 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-1
      - Pushing is 822 to 1961 MHz/V against 150. Most of it comes through the tail current, because the tail sits in triode in oscillation, and 135 MHz/V through the band-switch gate level.
      - high
-     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. A replica-regulated tail was tried (attempts 2 and 3, design notes). The circuit now regulates the tail from a replica whose drain is held at the sensed tail node, and hand-run transients met the limit at every corner on the schematic. Pushing stays open until the push bench confirms it on the extracted core.
-     - push at every corner prints pushing_mhz_per_v and core_pct_per_v (row core_supply). bias_dc prints the reference's change per volt. Both rows are listed in signoff/pending.
+     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. The tail is regulated from a one-finger replica whose drain is held at the sensed tail node (attempt 3 of the design notes). On the extracted core push gives 34 to 111 MHz/V at the four corners (make corners), so pushing is met. The core current still moves up to 28 %/V at slow and slow_cold, where the tail has 70 to 95 mV across it.
+     - Row pushing and row core_supply (push at every corner), runs/corners.md. bias_dc prints the reference's change per volt. core_supply is listed in signoff/pending.
    * - RV-2
      - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
      - high
-     - Not reduced yet. The wider tail raised the core current to about 1.5 mA at tt, which keeps the pairs' share of the tank capacitance as it was.
-     - The dfdi bench prints dfdi_mhz_per_ma at every corner. The core-current term of the phase-noise estimate comes with the pn bench (listed in signoff/pending).
+     - Not reduced further. The regulated tail and the 3 kΩ Rb leave -332 MHz/mA at tt and -225 MHz/mA at slow (dfdi, by hand, extracted core), so the core-current term of the hand estimate is the largest at tt.
+     - The dfdi bench (run by hand, figures in the design notes). The core-current term of the phase-noise estimate comes with the pn bench (listed in signoff/pending).
    * - RV-3
      - Band 3 at vtune 0.1 V needed about 10 ns to settle at slow_cold, and start-up was measured only at the nominal setting.
      - high
-     - The tail and the band switches were widened for loop gain, and osc runs once more at band 3 and 0.1 V from en low.
-     - Row startup_band3 (osc at band 3 and vtune 0.1 V) at every corner.
+     - The tail and the band switches were widened for loop gain, and osc runs once more at band 3 and 0.1 V from en low. The hold search of that run needed more steps at slow_cold (design notes).
+     - Row startup_band3 (osc at band 3 and vtune 0.1 V) at every corner, runs/corners.md.
    * - RV-4
      - The bands reach 14.70 GHz at fast and 13.30 GHz at slow_cold, margins of about 2% that extracted wiring moves downward together.
      - medium
-     - The band capacitors were enlarged and the coil set to 590 pH on the schematic. The margins after extraction are recorded in the design notes.
-     - tune at every corner, on the extracted core once its layout key is set.
+     - After extraction the tank coil was set to 523 pH from 515 pH, which balances fast's margins at both ends of the window; the margins at every corner are in the design notes.
+     - Rows coverage_low, coverage_high and coverage_overlap (tune on the extracted core at every corner), runs/corners.md.
    * - RV-5
      - The 20 kΩ gate resistors give about -100 dBc/Hz at tt through 1.05 GHz/V of gate gain.
      - high
-     - Rb is 10 kΩ of rppd, about 3 dB better. 3 kΩ cost 18% of Rp together with the band-switch change, so the split varactors of the plan are the next step.
+     - Rb is 3 kΩ of rppd per side. With the doubled band switches the tank kept its Rp, and the hand estimate of the design notes puts the Rb term near -114 dBc/Hz. The split varactors of the plan were not needed for this term.
      - The Rb term in the hand estimate of the design notes and in the pn bench later (listed in signoff/pending).
    * - RV-6
      - push ran band 2 at 0.6 V at every corner with a 30 mV step, close to the drift of a 20 ns run.
@@ -115,18 +115,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-8
      - A current held constant over temperature loses gm when hot, so start-up at slow suffers.
      - high
-     - The tail is a diode copy that follows the process, and it was doubled so that the DC loop gain at slow reaches 2.04.
-     - loopgain at every corner (row loop_gain), and row startup_band3.
+     - The core current is set by a 16 kΩ rppd sink on the replica, about 1.2 mA at every corner in oscillation, so it does not fall when hot. The DC loop gain is 1.64 at slow and 1.41 at slow_cold on the extracted core, below the project row of 2, while start-up at band 2 and band 3 stays inside 10 ns there.
+     - loopgain at every corner (row loop_gain, listed in signoff/pending), and row startup_band3.
    * - RV-9
      - A larger Cc does not lower the Rb loading much, since Rb(1 + Cv/Cc)² tends to Rb.
      - medium
-     - Cc stays at 15.2 µm. The loading of 10 kΩ is carried in the loop gain that loopgain measures.
+     - Cc stays at 15.2 µm. The loading of the 3 kΩ Rb is carried in the loop gain that loopgain measures.
      - loopgain prints rp_ohm at every corner.
    * - RV-10
      - A single-stage amplifier gives 25 to 40 dB, and a triode tail needs about 55 dB.
      - high
-     - A two-stage amplifier with followers at its inputs and Miller compensation gave 39 to 73 dB and 74 to 90 degrees in hand-run .ac. The tailloop bench that holds this in CI is not built yet.
-     - The tailloop bench comes with the regulation loop (listed in signoff/pending).
+     - A two-stage amplifier with followers at its inputs and Miller compensation. With the loop broken between the amplifier and the replica gate and the hold at its settled level, the tailloop bench gives 42 to 78 dB and at least 74 degrees at the four corners on the extracted core.
+     - Row tail_phase_margin (tailloop at every corner), and the vbp transients from vdd and vss that tailloop prints; restart rows restart_short and restart_long.
    * - RV-11
      - A push refusal at a fifth of the measured shift refuses a design near zero pushing.
      - medium

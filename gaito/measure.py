@@ -15,6 +15,9 @@ MAX_RIPPLE_PCT = 3.0
 MAX_DRIFT_PCT = 1.0
 MAX_CARRIER_DRIFT_HZ = 1.8e6
 HOLD_TOLERANCE = 0.05e-3
+# the mean tail voltage moves about 0.55 V per volt of hold (0.51 to 0.62 at the four corners,
+# push_settle runs on the extracted core), so the first step is a Newton step with this slope
+HOLD_MAP_SLOPE = 0.55
 STARTUP_FRACTION = 0.9
 BAND_WINDOW_GHZ = (13.6, 14.4)
 BAND_COUNT = 4
@@ -511,8 +514,8 @@ def next_hold(history, tolerance=HOLD_TOLERANCE):
 
     history holds (hold, mean tail voltage) in V for each run so far, in order.
     The hold has settled when the last run's tail voltage lies within tolerance
-    of its hold. The first step takes the measured tail voltage, later steps
-    are secant steps on the last two runs.
+    of its hold. The first step is a Newton step with HOLD_MAP_SLOPE, later
+    steps are secant steps on the last two runs.
     """
     points = []
     for point in history:
@@ -532,7 +535,7 @@ def next_hold(history, tolerance=HOLD_TOLERANCE):
     if abs(error) < tolerance:
         return None
     if len(points) < 2:
-        return tail
+        return hold + error / (1 - HOLD_MAP_SLOPE)
     previous_hold, previous_tail = points[-2]
     previous_error = previous_tail - previous_hold
     if error == previous_error or hold == previous_hold:

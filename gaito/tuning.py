@@ -24,9 +24,20 @@ PUSH_STEP = 0.06
 REFERENCE_A = 50e-6
 DFDI_SETTING = (2, 0.6)
 
-# the hold of the tail regulation starts here and settles within SETTLE_RUNS transients
-HOLD_GUESS = 1.0
+# the hold of the tail regulation starts from the settled hold of the nominal die at the
+# corner (osc on the extracted core, the same table as bhold in benches/whole_circuit.sp)
+# and settles within SETTLE_RUNS transients
 SETTLE_RUNS = 6
+
+
+def hold_guess(vdd, temp):
+    """Settled hold in V of the nominal die at band 2 and 0.6 V, by supply and temperature."""
+    if vdd > 1.23:
+        return 0.9252
+    if vdd > 1.17:
+        return 0.9661
+    return 1.0444 if temp < 20 else 1.0147
+
 
 # dfdi moves the core current by offsetting the hold, since a resistor in the bias sets it
 DFDI_HOLD_STEP = 3e-3
@@ -95,7 +106,7 @@ def write_deck(folder, name, band, vtune, dv, isink, hold, probes):
             f"alterparam isink={isink:.6g}",
             f"alterparam vhold={hold:.6f}",
             "reset",
-            f"tran 0.5p {STOP_NS:g}n 0 0.5p",
+            f"tran 1p {STOP_NS:g}n 0 1p",
             *(f"let {column} = {expression}" for column, (expression, _) in probes.items()),
             f"wrdata {name}.txt {' '.join(probes)}",
             ".endc",
@@ -149,7 +160,7 @@ class Bench:
             self.cache[key] = (name, self.transient(name, band, vtune, dv, isink, hold))
         return self.cache[key]
 
-    def settle(self, name, band, vtune, dv=0.0, isink=REFERENCE_A, start=HOLD_GUESS):
+    def settle(self, name, band, vtune, dv=0.0, isink=REFERENCE_A, start=None):
         """Hold voltage at which the tail regulation is in steady oscillation.
 
         The hold keeps its value from earlier operation, and the loop behind it
@@ -157,6 +168,8 @@ class Bench:
         the hold is moved to the mean tail voltage until the two agree.
         """
         history = []
+        if start is None:
+            start = hold_guess(float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")))
         hold = round(start, 6)
         for count in range(1, SETTLE_RUNS + 1):
             run, data = self.simulate(f"{name}{count}", band, vtune, dv, isink, hold)

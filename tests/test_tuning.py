@@ -186,18 +186,25 @@ def test_push_known_answer(monkeypatch, capsys, environment, vdd, step):
     assert code == 0, err
     values = parse(out)
 
+    # each supply point settles within HOLD_TOLERANCE of the map, so within twice that of its
+    # fixed point (the stand-in's map has slope 0.5), which moves the core current and the carrier
+    hold_error = 2 * measure.HOLD_TOLERANCE
+    carrier_error = abs(DFDI) * CORE * CORE_PER_HOLD * hold_error
     assert values["pushing_mhz_per_v"] == pytest.approx(
-        abs(PUSHING + DFDI * CORE * CORE_PER_V) / 1e6, abs=0.5)
+        abs(PUSHING + DFDI * CORE * CORE_PER_V) / 1e6, abs=0.5 + 2 * carrier_error / abs(step) / 1e6)
     first = CORE
     second = CORE * (1 + CORE_PER_V * step)
-    assert values["core0_ma"] == pytest.approx(first * 1e3, abs=1e-4)
-    assert values["core1_ma"] == pytest.approx(second * 1e3, abs=1e-4)
-    assert values["core_pct_per_v"] == pytest.approx(CORE_PER_V * 100, abs=0.05)
+    core_error = CORE * CORE_PER_HOLD * hold_error
+    assert values["core0_ma"] == pytest.approx(first * 1e3, abs=1e-4 + core_error * 1e3)
+    assert values["core1_ma"] == pytest.approx(second * 1e3, abs=1e-4 + core_error * 1e3)
+    assert values["core_pct_per_v"] == pytest.approx(
+        CORE_PER_V * 100, abs=0.05 + 2 * core_error / CORE / abs(step) * 100)
     assert values["push_band"] == 2
     assert values["push_vtune_v"] == pytest.approx(0.6)
-    assert [run[3] for run in circuit.runs] == [0.0, 0.0, 0.0, step, step, step]
-    assert values["push_hold0_v"] == pytest.approx(HOLD, abs=1e-5)
-    assert values["push_hold1_v"] == pytest.approx(HOLD + HOLD_PER_V * step, abs=1e-5)
+    assert [run[3] for run in circuit.runs][:3] == [0.0, 0.0, 0.0]
+    assert set(run[3] for run in circuit.runs[3:]) == {step}
+    assert values["push_hold0_v"] == pytest.approx(HOLD, abs=hold_error)
+    assert values["push_hold1_v"] == pytest.approx(HOLD + HOLD_PER_V * step, abs=hold_error)
 
 
 def test_push_searches_before_stepping(monkeypatch, capsys, environment):
@@ -211,7 +218,7 @@ def test_push_searches_before_stepping(monkeypatch, capsys, environment):
     # the search runs at the settled hold of band 2, and both supply points settle their own
     band, vtune = values["push_band"], values["push_vtune_v"]
     assert circuit.runs[-1][1:4] == (band, pytest.approx(vtune), 0.06)
-    assert circuit.runs[-1][5] == pytest.approx(HOLD + HOLD_PER_V * 0.06, abs=1e-5)
+    assert circuit.runs[-1][5] == pytest.approx(HOLD + HOLD_PER_V * 0.06, abs=2 * measure.HOLD_TOLERANCE)
 
 
 @pytest.mark.parametrize("drifting", ["search", "push_step"], ids=["first supply", "second supply"])
@@ -284,7 +291,7 @@ def test_deck_holds_the_whole_circuit(tmp_path, environment):
     assert ".include $" not in text
     assert "reference_mirror" in text
     for line in ("alterparam band=3", "alterparam vtune=0.1000", "alterparam dv=0.0600",
-                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", f"tran 0.5p {tuning.STOP_NS:g}n 0 0.5p",
+                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", f"tran 1p {tuning.STOP_NS:g}n 0 1p",
                  "wrdata probe.txt tank tail coil vvar"):
         assert line in text.splitlines()
 
@@ -325,7 +332,8 @@ def test_next_hold_reaches_a_linear_fixed_point(start):
 
 def test_next_hold_stops_inside_the_tolerance():
     assert measure.next_hold([(0.97, 0.97003)]) is None
-    assert measure.next_hold([(0.97, 0.9701)]) == pytest.approx(0.9701)
+    # the first step is a newton step with the measured slope of the map
+    assert measure.next_hold([(0.97, 0.9701)]) == pytest.approx(0.97 + 0.0001 / (1 - measure.HOLD_MAP_SLOPE))
 
 
 @pytest.mark.parametrize("history", [[], [(0.97,)], [("x", 0.97)], [(0.97, float("nan"))], [(970.0, 0.97)]])

@@ -10,7 +10,7 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
          +------+                            Lt (tail coil)
           | vvar  vbn  vcmb                  | com: pmos pair sources and wells (+ n-well diode)
           |          outp -------------------+---------- outn   pmos pair, cross-coupled
-          |            |       Ltank (625 pH)          |
+          |            |       Ltank (523 pH)          |
           +--Rb--[varactor gates]==Cc== outp, outn; sources and drains on vtune
           |            |     band bank (b0, b1)        |
           |          outp ------------------------------ outn   nmos pair, sources at vss
@@ -55,20 +55,20 @@ The top level is `gaito` in cells/gaito.spice, with the port order `vdd vss iref
 ## Set up and test
 
 ```
-make setup
+make tt
 make test
 ```
 
-`make setup` makes a Python environment in .venv with numpy, scipy, matplotlib and pytest. `make test` runs the measurement code's tests. CI (.ci/run) runs `make test` and then `signoff run` on every configuration in signoff/.
+`make tt` is the main job: it draws the core, makes a Python environment in .venv with numpy, scipy, matplotlib and pytest, and runs the whole circuit at typical (band 2, vtune 0.6 V) on the extracted core. `make test` runs the measurement code's tests. CI (.ci/run) runs `make test`, `make layout` and then `signoff run` on every configuration in signoff/.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending.
+The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending.
 
 ## Make targets
 
 | target | what it does |
 |---|---|
 | `make tt BAND=2 VTUNE=0.6` | start-up, frequency and buffer swing of the whole circuit at typical |
-| `make corners` | osc, tune and push at the four corners, kept in runs/ whether they pass or not |
+| `make corners` | `signoff run` on signoff/gaito.toml (every row at the four corners and the mismatch run, on the extracted core), kept in runs/ whether it passes or not |
 | `make cv` | the large-signal tank capacitance against vtune at tt and slow_cold, drawn into doc/cv.png |
 | `make test` | the measurement code's tests |
 | `make signoff` | `signoff run` on every configuration |
@@ -77,4 +77,4 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, a
 | `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
 | `make pn`, `make model`, `make datasheet` | not built yet, they exit non-zero |
 
-The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`.
+The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`. The benches dfdi, restart's hand runs, buffer_tran and varactor_cv are run by hand (`signoff sim signoff/gaito.toml BENCH --corner ...`); no row of the specification uses dfdi, buffer_tran or varactor_cv, so `signoff run` leaves them out.

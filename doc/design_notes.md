@@ -23,18 +23,19 @@ A longer NMOS gains about 0.1 V of threshold between 0.13 and 0.3 µm. The PMOS 
 |---|---|---|
 | NMOS pair | 24/0.2 µm, 6 fingers | starts at slow_cold inside the tank budget |
 | PMOS pair | 60/0.13 µm, 15 fingers, wells at com | lowest VSG for its capacitance |
-| tail | 80/0.3 µm, 1:5 copy of the bias diode | 1.5 mA nominal, about 1.1 mA delivered at tt |
-| en switch | 60/0.13 µm PMOS on the tail's drain side | small kick on vbp at en edges |
+| tail | 160/0.3 µm, 20 fingers, gate vbp | wide for headroom and loop gain at slow |
+| en switch | 120/0.13 µm PMOS, 20 fingers, on the tail's drain side | small kick on vbp at en edges |
+| replica | 8/0.3 µm tail finger and 6/0.13 µm switch finger, gate vbr | carries a twentieth of the tail at the same VSG and VSD |
 | trickle device | 0.5/1 µm PMOS, on while en is low | keeps tail and com charged |
 | Ctf | cap_cmim 36 × 36 µm, about 2 pF | shorts tail noise near 2f0 |
-| varactors | 20/0.35 µm NMOS, 10 fingers, per side | tuning of about 5% per band |
+| varactors | 20/0.35 µm NMOS, 10 fingers, per side | tuning of about 4% per band |
 | Cc | cap_cmim 15.2 × 15.2 µm, about 0.35 pF | four times the varactor maximum |
-| Rb | rhigh 0.5/7 µm, about 20 kΩ | light tank loading |
-| band bank | cap_cmim 4.6 µm (bit 0) and 6.4 µm (bit 1) squares, NMOS switches 10/0.13 and 20/0.13 µm | steps of about 3% |
-| tank coil | 625 pH differential, 3.67 Ω, 15 fF per terminal | centres the bands for the corner shifts |
+| Rb | rppd 0.5/5.6 µm, about 3 kΩ | low noise on the varactor gates (RV-5) |
+| band bank | cap_cmim 5.2 µm (bit 0) and 7.2 µm (bit 1) squares, NMOS switches 20/0.13 and 40/0.13 µm with gates at vsw | steps of about 2% |
+| tank coil | 523 pH differential, 3.07 Ω, 15 fF per terminal | centres the bands on the extracted core (RV-4) |
 | tail coil | 430 pH, 7.57 Ω, 5 fF per terminal | resonates with com near 28 GHz |
 
-The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH coil. It ran at 18.7 GHz, and at slow_cold it did not start. The pairs were widened, the NMOS length raised to 0.2 µm, and the coil moved to 625 pH.
+The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH coil. It ran at 18.7 GHz, and at slow_cold it did not start. The pairs were widened, the NMOS length raised to 0.2 µm, and the coil moved to 625 pH, then to 590 pH with the larger band capacitors, to 515 pH on the extracted core, and to 523 pH for the margins below.
 
 ## Measured values at the DC point and in oscillation
 
