@@ -80,12 +80,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-1
      - Pushing is 822 to 1961 MHz/V against 150. Most of it comes through the tail current, because the tail sits in triode in oscillation, and 135 MHz/V through the band-switch gate level.
      - high
-     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. The tail is regulated from a one-finger replica whose drain is held at the sensed tail node (attempt 3 of the design notes). On the extracted core push gives 34 to 111 MHz/V at the four corners (make corners), so pushing is met. The core current still moves up to 28 %/V at slow and slow_cold, where the tail has 70 to 95 mV across it.
+     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. The tail is regulated from a one-finger replica whose drain is held at the sensed tail node (attempt 3 of the design notes). On the extracted core push gives 34 to 123 MHz/V at the four corners (make corners), so pushing is met. The core current still moves up to 28 %/V at slow and slow_cold, where the tail has 70 to 95 mV across it.
      - Row pushing and row core_supply (push at every corner), runs/corners.md. bias_dc prints the reference's change per volt. core_supply is listed in signoff/pending.
    * - RV-2
      - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
      - high
-     - Not reduced further. The regulated tail and the 3 kΩ Rb leave -332 MHz/mA at tt and -225 MHz/mA at slow (dfdi, by hand, extracted core), so the core-current term of the hand estimate is the largest at tt.
+     - Not reduced further. The regulated tail and the 3 kΩ Rb leave -332 MHz/mA at tt, -225 at slow, -411 at fast and -305 at slow_cold (dfdi, by hand, extracted core), so the core-current term of the hand estimate is the largest at tt.
      - The dfdi bench (run by hand, figures in the design notes). The core-current term of the phase-noise estimate comes with the pn bench (listed in signoff/pending).
    * - RV-3
      - Band 3 at vtune 0.1 V needed about 10 ns to settle at slow_cold, and start-up was measured only at the nominal setting.

@@ -22,22 +22,28 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from the first schematic, before the regulated tail and the drawn core (area 57.0 × 56.3 µm, 3210 µm², signoff run signoff/core.toml), simulated in ngspice 45 with the kit's corner models by `make corners`, whose output is kept in runs/corners.md and runs/corners.log. The osc bench runs at band 2 and vtune 0.6 V. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C).
+Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push at the band and vtune that its search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core measures 57.0 × 56.3 µm (3210 µm², `signoff run signoff/core.toml`), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.93 | 14.11 | 13.71 | 14.30 |
-| start-up from en to 90% (ns) | at most 10 | 2.57 | 5.83 | 1.87 | 5.93 |
-| buffer swing (mVpp differential) | at least 300 | 724 | 602 | 793 | 613 |
-| duty cycle (%) | 48 to 52 | 50.01 | 50.02 | 50.01 | 50.02 |
-| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.40 to 50.50 | | | |
-| supply current (mA) | at most 12 at tt | 3.62 | 3.07 | 4.04 | 3.04 |
-| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.12 | 13.27 | 12.95 | 13.30 |
-| highest carrier over bands and vtune (GHz) | at least 14.4 | 15.11 | 15.52 | 14.70 | 15.55 |
-| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 305 | 282 | 360 | 293 |
-| supply pushing (MHz/V) | at most 150 | 1322 | 1453 | 822 | 1961 |
+| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.953 | 13.872 | 13.978 | 13.980 |
+| start-up from en to 90% (ns) | at most 10 | 3.18 | 5.68 | 2.27 | 7.05 |
+| start-up at band 3, 0.1 V (ns) | at most 10 (project row) | 4.09 | 9.69 | 2.76 | **17.34** |
+| restart after a long en-low interval (ns) | at most 10 (project row) | 4.21 | 9.53 | 2.96 | **10.99** |
+| buffer swing (mVpp differential) | at least 300 | 722 | 658 | 764 | 666 |
+| duty cycle (%) | 48 to 52 | 49.93 | 49.81 | 50.00 | 49.84 |
+| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.33 to 50.63 | | | |
+| supply current (mA) | at most 12 at tt | 3.67 | 3.34 | 3.97 | 3.40 |
+| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.319 | 13.244 | 13.360 | 13.282 |
+| highest carrier over bands and vtune (GHz) | at least 14.4 | 14.769 | 14.849 | 14.648 | 14.871 |
+| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 232 | 185 | 276 | 199 |
+| supply pushing (MHz/V) | at most 150 | 55.0 | 122.6 | 33.5 | 102.5 |
+| core current change per volt of supply (%/V) | at most 10 (project row) | 9.4 | **27.0** | 2.0 | **27.6** |
+| small-signal loop gain at the DC point | at least 2 (project row) | 2.83 | **1.65** | 3.88 | **1.42** |
+| phase margin of the tail regulation (degrees) | at least 60 (project row) | 80.3 | 89.1 | 74.6 | 90.1 |
+| phase noise at 1 MHz (dBc/Hz) | at most -98 at slow | about -101 | about -103 | | |
 
-Pushing misses its limit at every corner and is listed in signoff/pending, with the rows and parts not built yet (the phase-noise estimate, the model, the drawn core and the datasheet). The area will be reported once the core is drawn. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.
+Figures in bold miss their limit and are listed in signoff/pending with their reasons. The phase noise is a hand estimate from measured figures in doc/design_notes.md (Phase noise, a hand estimate), not a simulation; the pn bench, the model and the datasheet are not built yet and are listed in signoff/pending. runs/corners.log was made while signoff/pending still listed pushing and the coverage rows, which were met in that run, so its verdict reads FAIL for those stale lines; the pending list was brought to the run's figures afterwards. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst. A whole CI run (.ci/run on a clean clone, empty HOME) took 31 minutes 49 seconds on 8 cores, with other simulations sharing the machine, against the 30 minutes aimed at; most of it is the mismatch run and the tune and push searches (see the design notes' Benches section).
 
 ## Ports
 

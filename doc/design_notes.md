@@ -1,6 +1,6 @@
 # Design notes
 
-These notes hold the measured values that replace the plan's hand estimates, and every design failure met so far with its cause and fix. All figures are from schematic simulations in ngspice with the kit's corner models, unless a note says otherwise. The run that made each figure is named beside it.
+These notes hold the measured values that replace the plan's hand estimates, and every design failure met so far with its cause and fix. Figures up to the Supply pushing section's hand-run table are from schematic simulations in ngspice with the kit's corner models. From the regulated tail on, figures come from `make corners` (`signoff run signoff/gaito.toml --out build/corners`, kept in runs/corners.md), in which the core is extracted from its layout (capacitance only) and the bias and buffer are schematics, unless a note says otherwise. The run that made each figure is named beside it.
 
 ## Thresholds and lengths at slow_cold
 
@@ -39,42 +39,50 @@ The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH co
 
 ## Measured values at the DC point and in oscillation
 
-The loopgain bench compares the real part of the tank admittance with en high and with en low at the DC point. The osc bench prints the mean tail VSD and core current in steady oscillation (band 2, vtune 0.6 V).
+The loopgain bench compares the real part of the tank admittance with en high and with en low at the DC point. The osc bench prints the mean tail VSD, the core current and the hold of the tail regulation in steady oscillation (band 2, vtune 0.6 V). All from make corners, on the extracted core with the 523 pH coil.
 
 | figure | tt | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|
-| small-signal loop gain at the DC point | 2.79 | 1.65 | 4.22 | 1.57 | loopgain |
-| tank parallel resistance (Ω, differential) | 741 | 649 | 828 | 712 | loopgain |
-| mean tail VSD in oscillation (mV) | 198 | 139 | 271 | 120 | osc, make corners |
-| core current (mA) | 1.06 | 0.83 | 1.26 | 0.80 | osc, make corners |
-| settled tank amplitude (mV, differential peak) | 810 | 653 | 885 | 717 | osc, make corners |
+| small-signal loop gain at the DC point | 2.83 | 1.65 | 3.88 | 1.42 | loopgain |
+| tank parallel resistance (Ω, differential) | 552 | 514 | 597 | 528 | loopgain |
+| mean tail VSD in oscillation (mV) | 201 | 94 | 303 | 67 | osc |
+| core current (mA) | 1.24 | 1.15 | 1.34 | 1.23 | osc |
+| settled tank amplitude (mV, differential peak) | 802 | 754 | 827 | 832 | osc |
+| hold of the tail regulation (V) | 0.967 | 1.015 | 0.926 | 1.044 | osc |
+| start-up at band 2, 0.6 V (ns) | 3.18 | 5.68 | 2.27 | 7.05 | osc |
+| start-up at band 3, 0.1 V (ns) | 4.09 | 9.69 | 2.76 | 17.34 | osc, row startup_band3 |
 
-The plan asks for a loop gain of at least 3 at slow_cold. The core reaches 1.57, and 1.65 at slow. It still starts within 5.9 ns at slow_cold, so the start-up row holds, but the margin is thin and the next sizing pass must raise it. The loopgain bench is run by hand (`signoff sim signoff/gaito.toml loopgain --corner slow_cold`), because no row of the specification uses it.
+The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2 at slow and slow_cold) are missed at the slow corners. At slow_cold the tail has 67 mV across it in oscillation, so at en rise, before the tail node falls to its oscillating level, the core carries well below its steady 1.2 mA; band 3 adds tank capacitance and the band switches' loss, and its start-up takes 17.3 ns there. Both rows are listed in signoff/pending with these figures. More tail current would lower the tail's headroom further and worsen the core_supply row, which already misses at the slow corners (see Supply pushing), so the next attempt must win headroom in the stack (a lower-threshold pair or body bias of the PMOS pair, as the plan's Tail current section lists) rather than current.
 
 ## Bias
 
 | figure | tt | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|
-| vbp (V) | 0.443 | 0.335 | 0.557 | 0.338 | bias_dc |
-| vvar (V) | 0.892 | 0.975 | 0.818 | 0.939 | bias_dc |
-| vvar change per volt of vdd (mV/V) | 14.0 | 26.7 | 16.3 | 7.2 | bias_dc |
-| vvar noise at 1 MHz (nV/√Hz) | 1.22 | 1.16 | 1.36 | 0.82 | bias_noise |
-| vbp noise at 1 MHz (nV/√Hz) | 2.17 | 2.32 | 2.14 | 1.68 | bias_noise |
-| vbp step for 25 fC (mV) | 1.05 | 1.10 | 1.01 | 1.07 | bias_kick |
+| vbp with the core stand-in (V) | 0.559 | 0.487 | 0.642 | 0.464 | bias_dc |
+| stand-in tail current (mA) | 1.24 | 1.05 | 1.46 | 1.07 | bias_dc |
+| vvar (V) | 0.890 | 0.975 | 0.816 | 0.940 | bias_dc |
+| vvar change per volt of vdd (mV/V) | 4.6 | 15.1 | 8.9 | -4.1 | bias_dc |
+| reference current change per volt of vdd (%/V) | 0.04 | 0.07 | 0.03 | 0.06 | bias_dc |
+| vvar noise at 1 MHz (nV/√Hz) | 1.23 | 1.17 | 1.36 | 0.82 | bias_noise |
+| vbp noise at 1 MHz (nV/√Hz) | 0.50 | 0.47 | 0.56 | 0.35 | bias_noise |
+| stand-in tail current noise at 1 MHz (pA/√Hz) | 35.3 | 32.5 | 38.3 | 32.3 | bias_noise |
+| vbp step for 25 fC (mV) | 1.27 | 1.16 | 1.41 | 1.16 | bias_kick |
 
-The figures come from `signoff sim signoff/gaito.toml bias_dc bias_noise bias_kick --corner tt,slow,fast,slow_cold`. vbp is filtered by 200 kΩ of rhigh and a 23.6 pF PMOS gate capacitor, a corner near 34 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The last three lines of the table are rows of signoff/gaito.toml (vvar_supply, vvar_noise, enable_kick).
+The bias benches hold a stand-in of the core's regulated parts: the tail, its en switch and the replica, with the tail node held 0.24 V below vdd. vbp is filtered by 4 MΩ of rhigh and 20 pF of cap_cmim outside the replica loop, a corner near 2 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The rows vvar_supply, vvar_noise and enable_kick hold the bias figures at every corner.
 
 ## Large-signal tank capacitance
 
-The varactor_cv bench drives the tank nodes of the core, held off, with a 14 GHz sine of the amplitude that osc measured (0.40 V per side at tt, 0.35 V at slow_cold) and takes the capacitance from the quadrature current at the carrier. The plot holds the core's side of the tank only (pairs, varactors, band bank at code 2 and wiring), without the buffer and the coil. The swing spreads the varactor's step over 0.1 to 0.9 V. `make cv` remakes the plot below.
+The plot below was made by `make cv` on the first circuit's schematic, before Rb, the band bank and the coil changed, and has not been remade. The varactor_cv bench drives the tank nodes of the core, held off, with a 14 GHz sine of the amplitude that osc measured (0.40 V per side at tt, 0.35 V at slow_cold) and takes the capacitance from the quadrature current at the carrier. The plot holds the core's side of the tank only (pairs, varactors, band bank at code 2 and wiring), without the buffer and the coil. The swing spreads the varactor's step over 0.1 to 0.9 V. `make cv` remakes the plot below.
 
 ![Tank capacitance per side against vtune](cv.png)
 
 ## Benches
 
-The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. osc runs two transients: a reference with en high at the operating point, and the start-up run from en low with en rising at 1 ns. tune runs eight transients a corner, one for each band at vtune 0.1 V and at 1.1 V, each from the operating point with en high. A vtune step inside one transient would settle with Rb·(Cc + Cv), about 8 ns, so two short runs cost less than one long one. push runs two transients at band 2 and vtune 0.6 V, the setting nearest 14 GHz at tt, 30 mV apart toward nominal.
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset in the fixture, a table by supply and temperature from the osc runs of make corners) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.6 µA of core current and 0.2 MHz of carrier, which bounds the hold's share of the pushing figure near 5 MHz/V; the known-answer test of push allows that bound.
 
-The seed current across the tank is a trrandom source of 3.7 µA rms with a new value every picosecond, the white density 4kT/Rp of a 600 Ω tank. It was sized from the tank resistance that loopgain measures (650 to 830 Ω), not from a .noise run. The start-up time depends on the seed only through its logarithm.
+The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. Runs use gear integration with a 1 ps step limit. An 8 ns run at tt took 100 s with the earlier seed (a new value every picosecond, which forced four or five steps a picosecond) and a 0.5 ps limit, and 28 s now. Against 0.2 ps steps the carrier reads about 20 MHz (0.14%) low with gear at 1 ps, and 8 MHz low with trapezoidal integration at 1 ps (hand runs at tt on the extracted core, not part of the project). Gear was kept for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); the offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
+
+tailloop breaks the regulation loop between the amplifier output and the replica gate, with the hold forced to the corner's settled hold and a 20 Ω resistor across the tank so that the core does not oscillate at its DC point. restart starts the whole circuit with en high, takes en low for 5 ns and high again, and in a second run starts it from the end state of a long en-low interval.
 
 ## Supply pushing
 
@@ -98,11 +106,98 @@ Moving the band-switch gates and the off-state plate bias from vdd to vsw (the v
 
 Attempt 2 added a one-finger replica of the tail and its switch, with an amplifier that sets vbp so that the replica carries a tenth of the core current while its drain sits at a fixed reference. The tail sits in triode with 120 to 200 mV across it, so a replica whose drain differs from the real tail node by a few millivolts carries a different share of the current at each supply. The pushing moved by about 10 MHz/V for each millivolt of error, and its zero lay near 0.94 V at tt and above 1.02 V at slow_cold, too far apart for any vss-referenced level.
 
-Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit now uses a third amplifier: NMOS followers move rep and hold down to a PMOS input pair, a second stage drives the replica gate (vbr) with Miller compensation (6 pF and 5 kΩ), and the 4 MΩ and 20 pF vbp filter sits outside the replica loop, so the loop's bandwidth does not reach the real tail at 1 MHz. A 16 kΩ resistor sinks the replica current and bounds the replica's gain when it saturates. With the loop broken between the amplifier and the replica gate and the hold held at its settled level, hand-run .ac gave 65 dB and 79 degrees at tt, 73 dB and 74 degrees at fast, 44 dB and 90 degrees at slow_cold and 39 dB and 90 degrees at slow. The hand-run transients then gave -42, -115, -36 and -88 MHz/V at tt, slow, fast and slow_cold (schematic, one hold for both supplies), with the core current moving 4.8, 13.5, 1.6 and 14.5 %/V. These figures have not yet been reproduced by the push bench on the extracted core, so both rows stay open in signoff/pending.
+Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit now uses a third amplifier: NMOS followers move rep and hold down to a PMOS input pair, a second stage drives the replica gate (vbr) with Miller compensation (6 pF and 5 kΩ), and the 4 MΩ and 20 pF vbp filter sits outside the replica loop, so the loop's bandwidth does not reach the real tail at 1 MHz. A 16 kΩ resistor sinks the replica current and bounds the replica's gain when it saturates. With the loop broken between the amplifier and the replica gate and the hold held at its settled level, hand-run .ac gave 65 dB and 79 degrees at tt, 73 dB and 74 degrees at fast, 44 dB and 90 degrees at slow_cold and 39 dB and 90 degrees at slow. The hand-run transients then gave -42, -115, -36 and -88 MHz/V at tt, slow, fast and slow_cold (schematic, one hold for both supplies), with the core current moving 4.8, 13.5, 1.6 and 14.5 %/V. On the extracted core (make corners, 523 pH coil) push gives the figures below, each at the band and vtune that its search put within 100 MHz of 14 GHz, with the hold settled at both supplies. Pushing is met at every corner. The core current's change per volt misses the project row of 10 %/V at slow and slow_cold, where the tail has 65 to 95 mV across it: there the replica, which sees the mean tail voltage, carries a share of the current that moves with the supply as the tail's 2f0 swing changes, and the loop gain of the regulation falls to 42 to 43 dB. The row stays in signoff/pending with these figures.
+
+| corner | band, vtune (V) | pushing (MHz/V) | core current (mA, first and second supply) | core current change (%/V) |
+|---|---|---|---|---|
+| tt | 2, 0.600 | 55.0 | 1.250, 1.243 | 9.4 |
+| slow | 2, 0.758 | 122.6 | 1.162, 1.181 | 27.0 |
+| fast | 2, 0.600 | 33.5 | 1.333, 1.331 | 2.0 |
+| slow_cold | 2, 0.600 | 102.5 | 1.222, 1.242 | 27.6 |
 
 ## Loop gain and the band bank
 
 The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so their on-resistance rose and Rp fell from 741 to 609 Ω at tt. Doubling both switches restored it (731 Ω). The tail was doubled to 160/0.3 µm to raise the DC current at slow, and the gate resistors were set to 10 kΩ of rppd as a middle point between their noise and the tank loading. The loopgain bench then gives 3.39 at tt, 2.04 at slow, 5.27 at fast and 1.81 at slow_cold (`signoff sim signoff/gaito.toml loopgain`, schematic, before the band capacitors were enlarged), so slow_cold is still short of 2. A 240 µm tail gave only 1.93 there, because at the DC point the pairs sit in weak inversion under a stack that fills the supply. The band capacitors were enlarged by about 27% (5.2 and 7.2 µm squares) and the tank coil moved to 590 pH, which put band 3 at 0.1 V at 13.21 GHz at slow_cold and band 0 at 1.1 V at 14.65 GHz at fast (hand-run transients, schematic).
+
+Rb then went to 3 kΩ of rppd for its noise (RV-5), and with the regulated tail and the extracted core the DC loop gain is as the table of Measured values gives (1.42 to 3.88, make corners).
+
+## Tuning range and margins
+
+tune runs each band at vtune 0.1 and 1.1 V at every corner (make corners, extracted core). With the 515 pH coil that the diode-biased circuit's extraction had set, fast's lowest carrier was 13.465 GHz, a margin of 1.0% below 13.6 GHz (first signoff run of the regulated circuit, build output not kept). Every carrier scales as the inverse root of the coil, so a factor of 0.9925 balances fast's margins at both ends: the coil is now 523 pH, its 3.07 Ω keeping Q. The margins are:
+
+| corner | lowest carrier (GHz) | margin below 13.6 GHz | highest carrier (GHz) | margin above 14.4 GHz | smallest overlap (MHz) |
+|---|---|---|---|---|---|
+| tt | 13.319 | 2.1% | 14.769 | 2.6% | 232 |
+| slow | 13.244 | 2.6% | 14.849 | 3.1% | 185 |
+| fast | 13.360 | 1.8% | 14.648 | 1.7% | 276 |
+| slow_cold | 13.282 | 2.3% | 14.871 | 3.3% | 199 |
+
+At tt, band 2 runs from 13.597 GHz at 0.1 V to 14.137 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.953 GHz.
+
+## Tail regulation loop
+
+tailloop (make corners, extracted core) breaks the loop between the amplifier output and the replica gate, with the hold at the corner's settled hold.
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| loop gain at 100 Hz (dB) | 78.3 | 43.5 | 59.0 | 42.1 |
+| unity-gain frequency (MHz) | 2.44 | 0.20 | 6.59 | 0.15 |
+| phase margin (degrees) | 80.3 | 89.1 | 74.6 | 90.1 |
+| replica drain against the hold (mV) | -1.0 | -2.4 | -0.6 | -1.3 |
+| vbp 800 µs after release from vdd, against its operating point (mV) | 0.07 | 0.39 | 0.003 | 2.17 |
+| the same from vss (mV) | -0.06 | -0.18 | -0.004 | -0.74 |
+
+The row tail_phase_margin holds the phase margin to 60 degrees. The transients release vbp from vdd and from vss with the loop closed and the hold at its settled value, and both reach the operating point; the 2.2 mV left at slow_cold after 800 µs is the 80 µs vbp filter's tail with the loop's low gain there. These runs hold the hold, so they do not show the slow outer path through the tail node; that path's gain is the slope of the hold map, 0.51 to 0.62, below one at every corner, so it converges.
+
+## Restart after en low
+
+restart (make corners, extracted core) gives the start-up from en rise to 90% of the final amplitude:
+
+| case | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| en low for 5 ns, from steady oscillation (ns) | 3.05 | 5.45 | 2.27 | 6.94 |
+| vbp change over those 5 ns (mV) | 2.6 | 1.5 | 3.3 | 1.4 |
+| after a long en-low interval (ns) | 4.21 | 9.53 | 2.96 | 10.99 |
+| en-low tail voltage that the hold leaks to (V) | 0.639 | 0.634 | 0.625 | 0.827 |
+
+With en low the hold's switch is off, and its leakage takes the hold to the sense node, the en-low tail voltage, over a time far beyond any transient. The bench takes that end state from the operating point with en low (op leaves the hold itself to gmin, 15 mV at slow_cold, which is no state of the circuit). With the hold there, the replica regulates at a drain voltage 0.2 to 0.4 V below the oscillating tail level, the core starts with less current, and at slow_cold the start-up takes 11.0 ns against the 10 ns of the start-up limit. The row restart_long is listed in signoff/pending. The osc bench's start-up row starts from en low with the hold at its settled value, the state after a short interval.
+
+## Core current to frequency
+
+dfdi (run by hand: `signoff sim signoff/gaito.toml dfdi --corner tt,slow` and `--corner fast,slow_cold`, extracted core) steps the hold by ±3 mV at band 2 and 0.6 V, since a resistor in the bias, not the reference, now sets the core current: the carrier moves -332 MHz/mA at tt (1.243 to 1.256 mA, 13.976 to 13.972 GHz), -225 MHz/mA at slow, -411 MHz/mA at fast and -305 MHz/mA at slow_cold. The first circuit gave -600 to -735 MHz/mA. tt and fast stay above the 300 MHz/mA aimed at in RV-2. vvar moves at most 0.08 mV between the two runs, so the figure is the pairs' and the tail node's own, not the varactor bias. Which parts of the tank cause the rest (varactor_cv at two amplitudes) was not run on this circuit.
+
+## Mismatch
+
+The mismatch run of make corners (30 fixed seeds at tt, osc at band 2 and 0.6 V, extracted core) gives:
+
+| figure | least | greatest | standard deviation |
+|---|---|---|---|
+| hold (V) | 0.956 | 0.984 | 0.008 |
+| core current (mA) | 1.204 | 1.317 | 0.033 |
+| carrier (GHz) | 13.917 | 13.978 | 0.015 |
+| duty cycle (%) | 49.33 | 50.63 | 0.35 |
+| start-up (ns) | 2.89 | 3.52 | 0.16 |
+
+The core current spreads by 2.7% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run.
+
+## Crossings
+
+`make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, and kept the result in runs/crossings.md. Every row holds at the crossings; the one miss is startup_band3 at slow_cold (17.3 ns), which is the row already in signoff/pending. The carrier at band 2 and 0.6 V stays between 13.89 and 14.07 GHz, and vvar moves at most 21.7 mV/V (slow_fast_passives).
+
+## Phase noise, a hand estimate
+
+Until the pn bench exists, this is an estimate from measured figures, one line a term, at 1 MHz offset, and not a simulation of the phase noise. The Leeson term is 2kTF/P·(f0/(2QΔf))², with P the tank amplitude squared over 2Rp, Q = Rp/(2πf0L), L 523 pH, and a noise factor F of 2 assumed for the pairs. A noise density vn on a node that tunes with gain K gives (K·vn)²/(2Δf²); the two Rb are independent and each tunes one varactor, which gives K²·vn²/(4Δf²). K is band 2's mean tuning gain from tune (0.54 GHz/V at tt and slow); the varactor gate moves the carrier with the same gain as vtune, and the local gain at 0.6 V may be higher than the mean, which would raise the three tuning terms together.
+
+| term | figures used | tt (dBc/Hz) | slow (dBc/Hz) |
+|---|---|---|---|
+| Leeson, tank and pairs | osc amplitude 802 / 754 mV, loopgain Rp 552 / 514 Ω, 300 / 358 K | -110.2 | -108.7 |
+| vtune's source, 1 kΩ | 4.1 / 4.5 nV/√Hz, K 0.54 GHz/V | -116.2 | -115.4 |
+| Rb, 3 kΩ a side | 7.0 / 7.7 nV/√Hz | -114.4 | -113.7 |
+| vvar | bias_noise 1.23 / 1.17 nV/√Hz | -126.6 | -127.0 |
+| core current | dfdi -332 / -225 MHz/mA, bias_noise tail 35.3 / 32.5 pA/√Hz | -101.6 | -105.7 |
+| sum | | -100.7 | -103.2 |
+
+The estimate meets the -98 dBc/Hz limit at slow with about 5 dB to spare and misses the -104 dBc/Hz goal at tt, where the core-current term leads. The tail current noise is that of bias_noise's stand-in tail with its drain held 0.24 V below vdd, not of the tail in oscillation.
 
 ## Design failures
 
@@ -116,4 +211,10 @@ The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so
 - Pushing, attempts 2 and 3: a fixed-reference replica could not hold the pushing at every corner, and the first two amplifiers for the sensed-node replica were unstable or too weak at slow. The third amplifier is in the circuit (see Supply pushing).
 - Moving the band-switch gates to vsw lowered Rp by 18%, because the switches lost 0.3 V of gate drive. Both switches were doubled.
 - The hold search in osc.sp first failed because ngspice does not evaluate an expression after $& in a meas window. The window start is now computed in its own variable.
-- A 0.5 mV tolerance on the hold let the core current sit about 0.1% off its settled value, which is about 10 MHz/V of error in a 60 mV pushing step. The bench tolerance is now 0.05 mV, and a test with a known answer catches the larger bound.
+- A 0.5 mV tolerance on the hold let the core current sit about 0.1% off its settled value, which is about 10 MHz/V of error in a 60 mV pushing step. The bench tolerance is now 0.05 mV. Since the first step became a Newton step, a settle may stop one run earlier, so the known-answer test of push allows the error that two hold tolerances leave (about 5 MHz/V in its stand-in) instead of a fixed 0.5 MHz/V.
+- The first CI run of the regulated circuit failed. The bias benches still named the bias block's old port list, and ngspice refused the instance; they now carry a stand-in of the tail, its switch and the replica. The stand-in's replica drain was first named rd, the bench's reference node, which starved the reference and put vvar at 0.17 V; it was renamed.
+- In the same run tune and push passed their 30-minute time-out at every corner, and the whole CI took 116 minutes. Each 18 ns transient on the extracted core took about 3.5 minutes, because the seed source's new value every picosecond set a breakpoint every picosecond, and every hold settle took four to six runs from a guess of 1.0 V. The seed now changes every 10 ps at the same density, runs use a 1 ps step limit (see Benches), and the searches start from the corner's settled hold; an 18 ns run takes about a minute with six in parallel.
+- osc's hold search at band 3 and 0.1 V at slow_cold did not settle in five runs. From 1.0 V the Newton step took the hold to 1.106 V, where the replica sits 35 mV from vdd and the map bends, and the secant steps wandered. The search now starts from the corner's settled hold and may take eight runs.
+- A restart after a long en-low interval takes 11.0 ns at slow_cold, because the hold leaks to the en-low tail voltage (see Restart after en low). Not mended; the row restart_long is in signoff/pending.
+- The restart bench first held the hold where op put it with en low, 15 mV, which is gmin's doing and not a state of the circuit; from there the regulation amplifier's follower is off and the core never started. The bench now takes the sense node's voltage.
+- The restart bench's first long run kept en low for 20 µs in one transient; the seed source's 10 ps steps made that run take longer than any time-out. The long case now starts from the end state of the interval.
