@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-1
      - Pushing is 822 to 1961 MHz/V against 150. Most of it comes through the tail current, because the tail sits in triode in oscillation, and 135 MHz/V through the band-switch gate level.
      - high
-     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. The tail is regulated from a one-finger replica whose drain is held at the sensed tail node (attempt 3 of the design notes). On the extracted core push gives 34 to 123 MHz/V at the four corners (make corners), so pushing is met. The core current still moves up to 28 %/V at slow and slow_cold, where the tail has 70 to 95 mV across it.
+     - The band-switch gates and the off-state plate bias run from vsw, a vss-referenced rail. The benches feed iref from a cascoded PMOS mirror. The tail is regulated from a one-finger replica whose drain is held at the sensed tail node (attempt 3 of the design notes). On the extracted core push gives 34 to 123 MHz/V at the four corners (make corners), so pushing is met. The core current still moves up to 28 %/V at slow and slow_cold, where the tail has 65 to 95 mV across it.
      - Row pushing and row core_supply (push at every corner), runs/corners.md. bias_dc prints the reference's change per volt. core_supply is listed in signoff/pending.
    * - RV-2
      - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
@@ -115,8 +115,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-8
      - A current held constant over temperature loses gm when hot, so start-up at slow suffers.
      - high
-     - The core current is set by a 16 kΩ rppd sink on the replica, about 1.2 mA at every corner in oscillation, so it does not fall when hot. The DC loop gain is 1.64 at slow and 1.41 at slow_cold on the extracted core, below the project row of 2, while start-up at band 2 and band 3 stays inside 10 ns there.
-     - loopgain at every corner (row loop_gain, listed in signoff/pending), and row startup_band3.
+     - The core current is set by a 16 kΩ rppd sink on the replica, about 1.2 mA at every corner in oscillation, so it does not fall when hot. The DC loop gain is 1.65 at slow and 1.42 at slow_cold on the extracted core, below the project row of 2. Start-up at band 2 stays inside 10 ns there (7.05 ns at slow_cold), but at band 3 and 0.1 V it takes 9.7 ns at slow and 17.3 ns at slow_cold.
+     - loopgain at every corner (row loop_gain) and row startup_band3, both listed in signoff/pending.
    * - RV-9
      - A larger Cc does not lower the Rb loading much, since Rb(1 + Cv/Cc)² tends to Rb.
      - medium

@@ -78,9 +78,9 @@ The plot below was made by `make cv` on the first circuit's schematic, before Rb
 
 ## Benches
 
-The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset in the fixture, a table by supply and temperature from the osc runs of make corners) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.6 µA of core current and 0.2 MHz of carrier, which bounds the hold's share of the pushing figure near 5 MHz/V; the known-answer test of push allows that bound.
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset in the fixture, a table by supply and temperature from the osc runs of make corners) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
 
-The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. Runs use gear integration with a 1 ps step limit. An 8 ns run at tt took 100 s with the earlier seed (a new value every picosecond, which forced four or five steps a picosecond) and a 0.5 ps limit, and 28 s now. Against 0.2 ps steps the carrier reads about 20 MHz (0.14%) low with gear at 1 ps, and 8 MHz low with trapezoidal integration at 1 ps (hand runs at tt on the extracted core, not part of the project). Gear was kept for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); the offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
+The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. Runs use gear integration with a 1 ps step limit. An 8 ns run at tt took 100 s with the earlier seed (a new value every picosecond, which forced four or five steps a picosecond) and a 0.5 ps limit, and 28 s now. Against 0.2 ps steps the carrier reads about 28 MHz (0.2%) low with gear at 1 ps, and 8 MHz low with trapezoidal integration at 1 ps (hand runs at tt on the extracted core, not part of the project). Gear was kept for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); the offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
 
 tailloop breaks the regulation loop between the amplifier output and the replica gate, with the hold forced to the corner's settled hold and a 20 Ω resistor across the tank so that the core does not oscillate at its DC point. restart starts the whole circuit with en high, takes en low for 5 ns and high again, and in a second run starts it from the end state of a long en-low interval.
 
