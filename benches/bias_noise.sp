@@ -9,13 +9,10 @@ xref vdd rd iref reference_mirror
 
 xbias vdd 0 iref vdd tl rep vbr vbp vvar vbn vcmb vsw bias
 
-* core stand-in: the tail, its en switch and the replica, the tail node held at its
-* oscillating mean, 0.24 v below vdd
-xtail td vbp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=20
-xtsw tl 0 td vdd sg13_lv_pmos w=120u l=0.13u ng=20
+* the core's tail and replica, the tail node held at its oscillating mean, 0.24 v below vdd
+.include $ROOT/benches/core_standin.sp
+xstand vdd vbp vbr rep tl core_standin
 vtd tl 0 {vdd-0.24}
-xrep rpd vbr vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
-xrsw rep 0 rpd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 htail tn 0 vtd 1
 
 * buffer tail copy

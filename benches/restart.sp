@@ -25,7 +25,6 @@ reset
 tran 1p 29n 0 1p
 let tank = v(xdut.outp) - v(xdut.outn)
 wrdata restart_short.txt tank
-let vbp_short = v(xdut.vbp)
 meas tran vbp_off find v(xdut.vbp) at=10n >> meas.log
 meas tran vbp_on find v(xdut.vbp) at=15n >> meas.log
 let vbp_short_mv = (vbp_on - vbp_off) * 1e3

@@ -28,10 +28,9 @@ cwn outn 0 15f
 * and leaves its dc point alone (the coil is a 3 ohm short at dc)
 rdamp outp outn 20
 
-* for the .ac run the hold sits at the mean tail voltage of steady oscillation, as the osc
-* bench finds it on the extracted core at each corner (run named in the design notes); at the
-* dc point of a core that does not oscillate the tail sits higher, and the amplifier rails.
-bhold hset 0 v = {vtest} > 1.23 ? 0.9252 : ({vtest} > 1.17 ? 0.9661 : (temper < 20 ? 1.0444 : 1.0147))
+* the hold sits at the mean tail voltage of steady oscillation (hset); at the dc point of a
+* core that does not oscillate the tail sits higher, and the amplifier rails
+.include $ROOT/benches/hold_start.sp
 rhold hset xbias.hold 1
 
 .ic v(vbp)={vbp0*vtest}
@@ -40,7 +39,6 @@ rhold hset xbias.hold 1
 op
 let hold_v = v(xbias.hold)
 let vbr_v = v(vbra)
-let rep_v = v(rep)
 echo "hold_v = $&hold_v"
 echo "vbr_v = $&vbr_v"
 let rep_mv = (v(rep) - v(xbias.hold)) * 1e3

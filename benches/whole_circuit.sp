@@ -5,10 +5,7 @@
 * where the bench has found it (the mean tail voltage of steady oscillation)
 .ic v(xdut.xbias.hold)={vhold}
 
-* settled hold of the nominal die at band 2 and 0.6 v on the extracted core (osc), by supply and
-* temperature, where a bench's search starts (the same table as hold_guess in gaito/tuning.py)
-bhold hset 0 v = {vdd} > 1.23 ? 0.9252 : ({vdd} > 1.17 ? 0.9661 : (temper < 20 ? 1.0444 : 1.0147))
-rhset hset 0 1meg
+.include $ROOT/benches/hold_start.sp
 
 * supply, 0.2 ohm source
 vsup vdds 0 {vdd+dv}

@@ -5,6 +5,9 @@ ngspice writes them, but must strictly increase. Every function raises instead
 of returning a zero or NaN figure.
 """
 
+import math
+import sys
+from contextlib import contextmanager
 from dataclasses import dataclass
 
 import numpy as np
@@ -37,6 +40,44 @@ class WaveformError(MeasurementError, ValueError):
 
 class NotOscillating(MeasurementError):
     """The tank holds no steady oscillation, so no figure may be reported."""
+
+
+# exit codes of the post scripts and command benches
+EXIT_INPUT = 2
+EXIT_REFUSED = 3
+
+
+@contextmanager
+def blame(name):
+    """Prefix a measurement error raised inside with name (a run or a file)."""
+    try:
+        yield
+    except MeasurementError as error:
+        raise type(error)(f"{name}: {error}") from None
+
+
+def report(prog, compute, form="{:.7g}"):
+    """Print the figures of compute() as name = value lines and return the exit code.
+
+    Nothing is printed unless every figure was measured: a refusal exits
+    EXIT_REFUSED, any other measurement error or a figure that is not finite
+    exits EXIT_INPUT, each with its reason on stderr.
+    """
+    try:
+        figures = compute()
+    except NotOscillating as error:
+        print(f"{prog}: refused, {error}", file=sys.stderr)
+        return EXIT_REFUSED
+    except MeasurementError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return EXIT_INPUT
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"{prog}: {name} is not finite", file=sys.stderr)
+            return EXIT_INPUT
+    for name, value in figures.items():
+        print(f"{name} = {value if isinstance(value, str) else form.format(value)}")
+    return 0
 
 
 @dataclass(frozen=True)

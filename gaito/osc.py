@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +13,8 @@ START_FILE = "osc_start.txt"
 REFERENCE_FILE = "osc_ref.txt"
 COLUMNS = ("time", "tank", "clk")
 
-EXIT_INPUT = 2
-EXIT_REFUSED = 3
+EXIT_INPUT = measure.EXIT_INPUT
+EXIT_REFUSED = measure.EXIT_REFUSED
 
 
 def read_wrdata(path, columns=COLUMNS):
@@ -62,27 +61,21 @@ def read_wrdata(path, columns=COLUMNS):
     return data
 
 
-@contextmanager
-def _blame(name):
-    try:
-        yield
-    except measure.MeasurementError as error:
-        raise type(error)(f"{name}: {error}") from None
 
 
 def figures(start, reference, enable):
     """Figures of the osc bench from the start run and the optional reference run."""
     t, tank, clk = start["time"], start["tank"], start["clk"]
-    with _blame(START_FILE):
+    with measure.blame(START_FILE):
         settled = measure.require_oscillation(t, tank)
     final = settled.amplitude
     if reference is not None:
-        with _blame(REFERENCE_FILE):
+        with measure.blame(REFERENCE_FILE):
             own = measure.require_oscillation(reference["time"], reference["tank"])
         final = max(final, own.amplitude)
 
     window = (t[-1] - measure.SETTLE_SPAN, t[-1])
-    with _blame(START_FILE):
+    with measure.blame(START_FILE):
         return {
             "freq_ghz": measure.frequency(t, tank, *window) / 1e9,
             "startup_ns": measure.startup_time(t, tank, enable, final) / 1e-9,
@@ -100,7 +93,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
 
-    try:
+    def compute():
         start = read_wrdata(folder / START_FILE)
         reference_path = folder / REFERENCE_FILE
         if reference_path.exists():
@@ -109,21 +102,9 @@ def main(argv=None):
             reference = None
             print(f"osc: {reference_path} is absent, so the settled amplitude of "
                   f"{START_FILE} is the start-up reference", file=sys.stderr)
-        results = figures(start, reference, args.enable_ns * 1e-9)
-    except measure.NotOscillating as error:
-        print(f"osc: refused, {error}", file=sys.stderr)
-        return EXIT_REFUSED
-    except measure.MeasurementError as error:
-        print(f"osc: {error}", file=sys.stderr)
-        return EXIT_INPUT
+        return figures(start, reference, args.enable_ns * 1e-9)
 
-    for name, value in results.items():
-        if not np.isfinite(value):
-            print(f"osc: {name} is not finite", file=sys.stderr)
-            return EXIT_INPUT
-    for name, value in results.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return measure.report("osc", compute)
 
 
 if __name__ == "__main__":

@@ -21,8 +21,8 @@ SHORT_ON_NS = 15.0
 LONG_ON_NS = 1.0
 RUNS = {"short": "restart_short.txt", "long": "restart_long.txt"}
 
-EXIT_INPUT = 2
-EXIT_REFUSED = 3
+EXIT_INPUT = measure.EXIT_INPUT
+EXIT_REFUSED = measure.EXIT_REFUSED
 
 
 def restart_ns(data, off_ns=OFF_NS, on_ns=SHORT_ON_NS, skip_ns=SKIP_NS):
@@ -49,23 +49,16 @@ def main(argv=None):
     parser.add_argument("--dir", help="folder of the wrdata files (default $SIGNOFF_DIR, else .)")
     args = parser.parse_args(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
-    figures = {}
-    try:
+
+    def compute():
+        figures = {}
         for name, file in RUNS.items():
-            try:
+            with measure.blame(file):
                 data = read_wrdata(folder / file, ("time", "tank"))
                 figures[f"restart_{name}_ns"] = restart_ns(data) if name == "short" else start_ns(data)
-            except measure.MeasurementError as error:
-                raise type(error)(f"{file}: {error}") from None
-    except measure.NotOscillating as error:
-        print(f"restart: refused, {error}", file=sys.stderr)
-        return EXIT_REFUSED
-    except measure.MeasurementError as error:
-        print(f"restart: {error}", file=sys.stderr)
-        return EXIT_INPUT
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return figures
+
+    return measure.report("restart", compute, form="{:.4f}")
 
 
 if __name__ == "__main__":

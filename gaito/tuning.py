@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 from gaito import measure
@@ -25,8 +24,8 @@ REFERENCE_A = 50e-6
 DFDI_SETTING = (2, 0.6)
 
 # the hold of the tail regulation starts from the settled hold of the nominal die at the
-# corner (osc on the extracted core, the same table as bhold in benches/whole_circuit.sp)
-# and settles within SETTLE_RUNS transients
+# corner (osc on the extracted core, the same table as benches/hold_start.sp) and settles
+# within SETTLE_RUNS transients
 SETTLE_RUNS = 6
 
 
@@ -52,8 +51,8 @@ BAND_COUNT = 4
 GUESS_SLOPE = 0.7e9  # Hz/V, the mean tuning gain of a band
 BAND_STEP = 0.03  # carrier ratio of adjacent bands
 
-EXIT_INPUT = 2
-EXIT_REFUSED = 3
+EXIT_INPUT = measure.EXIT_INPUT
+EXIT_REFUSED = measure.EXIT_REFUSED
 
 
 class SearchError(measure.MeasurementError):
@@ -125,12 +124,6 @@ OPERATING = {**TANK,
 
 # runs
 
-@contextmanager
-def _blame(name):
-    try:
-        yield
-    except measure.MeasurementError as error:
-        raise type(error)(f"{name}: {error}") from None
 
 
 class Bench:
@@ -169,11 +162,11 @@ class Bench:
         """
         history = []
         if start is None:
-            start = hold_guess(float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_TEMP", "27")))
+            start = hold_guess(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         hold = round(start, 6)
         for count in range(1, SETTLE_RUNS + 1):
             run, data = self.simulate(f"{name}{count}", band, vtune, dv, isink, hold)
-            with _blame(run):
+            with measure.blame(run):
                 measure.require_oscillation(data["time"], data["tank"])
                 tail = measure.cycle_mean(data["time"], data["tank"], data["tail"])
             history.append((hold, tail))
@@ -188,7 +181,7 @@ class Bench:
     def carrier(self, name, band, vtune, hold, dv=0.0, isink=REFERENCE_A):
         """Settled carrier in Hz, refused unless the tank is steady."""
         name, data = self.simulate(name, band, vtune, dv, isink, hold)
-        with _blame(name):
+        with measure.blame(name):
             return measure.settled_frequency(data["time"], data["tank"])
 
     def operating(self, name, band, vtune, hold, dv=0.0, isink=REFERENCE_A):
@@ -198,7 +191,7 @@ class Bench:
         """
         name, data = self.simulate(name, band, vtune, dv, isink, hold)
         t, tank = data["time"], data["tank"]
-        with _blame(name):
+        with measure.blame(name):
             freq = measure.steady_carrier(t, tank)
             core = measure.cycle_mean(t, tank, data["coil"]) / COIL_OHM
             vvar = measure.cycle_mean(t, tank, data["vvar"])
@@ -330,29 +323,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gaito.tuning", description=__doc__)
     parser.add_argument("bench", choices=("tune", "push", "dfdi"))
     args = parser.parse_args(argv)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if name not in os.environ:
             raise SystemExit(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # figures are printed only once every run of the bench has been measured
-    try:
-        if args.bench == "tune":
-            figures = tune(Bench(folder, TANK))
-        elif args.bench == "push":
-            figures = push(Bench(folder), float(os.environ["SIGNOFF_VDD"]))
-        else:
-            figures = dfdi(Bench(folder))
-    except measure.NotOscillating as error:
-        print(f"{args.bench}: refused, {error}", file=sys.stderr)
-        return EXIT_REFUSED
-    except measure.MeasurementError as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return EXIT_INPUT
-
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    benches = {"tune": lambda: tune(Bench(folder, TANK)),
+               "push": lambda: push(Bench(folder), float(os.environ["SIGNOFF_VDD"])),
+               "dfdi": lambda: dfdi(Bench(folder))}
+    return measure.report(args.bench, benches[args.bench])
 
 
 if __name__ == "__main__":

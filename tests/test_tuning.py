@@ -157,6 +157,7 @@ def environment(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     set_vdd(1.14)
     return set_vdd
 
@@ -340,3 +341,17 @@ def test_next_hold_stops_inside_the_tolerance():
 def test_next_hold_rejects_garbled_input(history):
     with pytest.raises(measure.WaveformError):
         measure.next_hold(history)
+
+
+def test_hold_guess_matches_the_spice_table():
+    line = next(line for line in (tuning.ROOT / "benches" / "hold_start.sp").read_text().splitlines()
+                if line.startswith("bhold"))
+    match = re.fullmatch(
+        r"bhold hset 0 v = \{vdd\} > ([\d.]+) \? ([\d.]+) : \(\{vdd\} > ([\d.]+) \? ([\d.]+) : "
+        r"\(temper < ([\d.]+) \? ([\d.]+) : ([\d.]+)\)\)", line.strip())
+    assert match, line
+    high, fast, mid, typical, cold, slow_cold, slow = map(float, match.groups())
+    assert tuning.hold_guess(high + 0.01, 27) == fast
+    assert tuning.hold_guess(mid + 0.01, 27) == typical
+    assert tuning.hold_guess(mid - 0.01, cold - 1) == slow_cold
+    assert tuning.hold_guess(mid - 0.01, cold + 1) == slow

@@ -68,7 +68,7 @@ The loop gain of the plan (at least 3 at slow_cold) and the project row (at leas
 | stand-in tail current noise at 1 MHz (pA/√Hz) | 35.3 | 32.5 | 38.3 | 32.3 | bias_noise |
 | vbp step for 25 fC (mV) | 1.27 | 1.16 | 1.41 | 1.16 | bias_kick |
 
-The bias benches hold a stand-in of the core's regulated parts: the tail, its en switch and the replica, with the tail node held 0.24 V below vdd. vbp is filtered by 4 MΩ of rhigh and 20 pF of cap_cmim outside the replica loop, a corner near 2 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The rows vvar_supply, vvar_noise and enable_kick hold the bias figures at every corner.
+The bias benches hold a stand-in of the core's regulated parts (benches/core_standin.sp): the tail, its en switch and the replica, with the tail node held 0.24 V below vdd. vbp is filtered by 4 MΩ of rhigh and 20 pF of cap_cmim outside the replica loop, a corner near 2 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The rows vvar_supply, vvar_noise and enable_kick hold the bias figures at every corner.
 
 ## Large-signal tank capacitance
 
@@ -78,7 +78,7 @@ The plot below was made by `make cv` on the first circuit's schematic, before Rb
 
 ## Benches
 
-The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset in the fixture, a table by supply and temperature from the osc runs of make corners) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset, a table by supply and temperature from the osc runs of make corners in benches/hold_start.sp, which the fixture and tailloop include, and which a test compares with the same table in the tuning code) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
 
 The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. Runs use gear integration with a 1 ps step limit. An 8 ns run at tt took 100 s with the earlier seed (a new value every picosecond, which forced four or five steps a picosecond) and a 0.5 ps limit, and 28 s now. Against 0.2 ps steps the carrier reads about 28 MHz (0.2%) low with gear at 1 ps, and 8 MHz low with trapezoidal integration at 1 ps (hand runs at tt on the extracted core, not part of the project). Gear was kept for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); the offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
 
