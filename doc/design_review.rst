@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - An unfiltered vbp at a 20:1 ratio copies the bias chain's noise into the tail, about -95 to -99 dBc/Hz at slow.
      - medium
      - vbp is filtered by 200 kΩ and a 23.6 pF PMOS gate capacitor (corner near 35 kHz), and the mirror ratio is 1:5.
-     - bias_noise prints vbp_nv_1mhz and the tail copy's current noise. The pn bench with the bias block inside .noise comes with the phase-noise work (listed in signoff/pending).
+     - bias_noise prints vbp_nv_1mhz and the tail copy's current noise. The pn bench runs .noise with the bias block inside and prints the core-current term and tail_current_pa at slow and tt (row phase_noise).
    * - DR-5
      - Noise that acts through the tuning gain (vtune source, Rb, bias chain) is missing from the estimate, which would read 1.5 to 3 dB optimistic.
      - medium
-     - The pn bench will add K²·S_v/(2 fm²) for vtune and vvar and print each term.
-     - Comes with the pn bench and its combiner test (listed in signoff/pending).
+     - The pn bench adds K²·S_v/(2 fm²) for the vtune pin, the varactor gates (Rb) and vvar with the local gains, and prints each term.
+     - tests/test_phasenoise.py checks the combiner against 1 GHz/V with 4kT·1 kΩ at 358 K (-110.0 dBc/Hz) and the model's sum of terms. The small-tone transient on vtune was not run.
    * - DR-6
      - A tank with loop gain just under 1 rings on the seed noise, and its crossings read as a carrier. Start-up then reaches 90% of a noise floor at once.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - Neither the MOS model nor Magic's extraction carries the n-well capacitance of the PMOS wells at com, so the tail resonance sits lower in silicon than in the benches.
      - medium
      - The top level places the kit's ddnwpsub diode on com in every run, and the tail coil is sized with it.
-     - The diode is in cells/gaito.spice for every bench. The .ac run of com's impedance comes with the pn work (listed in signoff/pending).
+     - The diode is in cells/gaito.spice for every bench. The pn bench's .ac run of com's impedance prints com_resonance_ghz and its ratio to 2f0 (0.75 at tt, see the design notes' Phase noise section), and the tail_filter row runs with the diode.
    * - DR-8
      - en, b0 and b1 from fixed 1.2 V sources sit 60 mV above vdd at slow and make the band switches stronger than a system would.
      - low
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - pn at tt with both variants runs 66 transients, about 16 minutes on one core.
      - low
      - Inject the 16 phases one after another in one transient a node, with a twin of opposite charge.
-     - Comes with the pn bench (listed in signoff/pending).
+     - tests/test_phasenoise.py runs the impulse code on a small ideal LC oscillator (Γrms within 3% of 0.707). The wall time of pn at tt, both tails, is in the CI log.
    * - DR-10
      - An ideal 50 µA source can drive iref to several volts when the mirror is off or miswired.
      - low
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - vvar drives both varactor gates, so its noise tunes the carrier with the full gain. A plain two-diode stack with 10 pF gives about 30 nV/√Hz at 1 MHz, near -96.5 dBc/Hz at slow.
      - high
      - vvar is filtered by 2 MΩ and 13.5 pF (corner near 6 kHz). The pn bench must add vvar's noise from .noise of the whole bias block at the steepest tuning point used.
-     - Row vvar_noise of signoff/gaito.toml holds bias_noise's vvar_nv_1mhz to 2 nV/√Hz at every corner (1.16 at slow). The pn term is listed in signoff/pending.
+     - Row vvar_noise of signoff/gaito.toml holds bias_noise's vvar_nv_1mhz to 2 nV/√Hz at every corner (1.16 at slow). The pn bench prints term_vvar_dbc_hz (about -123 dBc/Hz at tt).
    * - R2-2
      - The en edge kicks the filtered vbp and cuts the core current for microseconds, while a bench that stops after 3 flat nanoseconds reports the reduced amplitude as final.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The carrier moves -600 to -735 MHz per mA of core current, so the tail's noise at the offset becomes FM near -105 dBc/Hz at tt.
      - high
      - Not reduced further. The regulated tail and the 3 kΩ Rb leave -332 MHz/mA at tt, -225 at slow, -411 at fast and -305 at slow_cold (dfdi, by hand, extracted core), so the core-current term of the hand estimate is the largest at tt.
-     - The dfdi bench (run by hand, figures in the design notes). The core-current term of the phase-noise estimate comes with the pn bench (listed in signoff/pending).
+     - The dfdi bench (run by hand, figures in the design notes). The pn bench measures df/dI itself and prints term_core_current_dbc_hz, about -101.5 dBc/Hz at tt, one of the two leading terms (see the design notes' Phase noise section).
    * - RV-3
      - Band 3 at vtune 0.1 V needed about 10 ns to settle at slow_cold, and start-up was measured only at the nominal setting.
      - high
@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-5
      - The 20 kΩ gate resistors give about -100 dBc/Hz at tt through 1.05 GHz/V of gate gain.
      - high
-     - Rb is 3 kΩ of rppd per side. With the doubled band switches the tank kept its Rp, and the hand estimate of the design notes puts the Rb term near -114 dBc/Hz. The split varactors of the plan were not needed for this term.
-     - The Rb term in the hand estimate of the design notes and in the pn bench later (listed in signoff/pending).
+     - Rb is 3 kΩ of rppd per side. With the doubled band switches the tank kept its Rp, and the hand estimate of the design notes puts the Rb term near -114 dBc/Hz. The split varactors of the plan were not applied. The pn bench, with the local gate gain of 0.86 GHz/V at tt, puts the Rb term at -110.9 dBc/Hz.
+     - term_rb_dbc_hz of the pn bench at slow and tt.
    * - RV-6
      - push ran band 2 at 0.6 V at every corner with a 30 mV step, close to the drift of a 20 ns run.
      - medium

@@ -55,7 +55,7 @@ def read_wrdata(path, columns=COLUMNS):
     data = {name: table[:, header.index(name)] for name in columns}
     for name in columns[1:]:
         try:
-            measure.waveform(data["time"], data[name])
+            measure.waveform(data[columns[0]], data[name])
         except measure.WaveformError as error:
             raise measure.WaveformError(f"{path}: {name}: {error}") from None
     return data

@@ -1,0 +1,382 @@
+"""Command bench pn: the phase-noise estimate at 1 MHz from impulses and .noise.
+
+The estimate is a model figure. ngspice's devices are silent in transient, so
+the impulse sensitivity comes from twin transients with charge impulses, the
+device noise from .noise at bias points frozen across the cycle, and the two
+are combined in gaito.phasenoise.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gaito import isf, measure, model, phasenoise
+from gaito.osc import read_wrdata
+from gaito.tuning import COIL_OHM, expand, hold_guess
+
+OFFSET_HZ = 1e6
+BAND, VTUNE = 2, 0.6
+
+# transients: gear at 2 ps, which reads the carrier about 1% low but keeps the twins' step
+# sequences alike; the ideal lc known-answer test runs at the same step
+STEP_S = 2e-12
+SETTLE_STOP_S = 8e-9
+SETTLE_RUNS = 6
+SETTLE_TOLERANCE = 0.2e-3
+PLAIN_HOLD_SHIFT = -0.022
+LEAD_S = 5e-9
+# the tail node's own phase shift settles with Ctf and the pairs' common-mode conductance, about
+# 0.8 ns at slow, so its impulses are further apart
+GAP_S = {"outp": 1.5e-9, "outn": 1.5e-9, "tail": 2.5e-9}
+CHARGE = {"outp": 10e-15, "outn": 10e-15, "tail": 20e-15}
+
+# local gains, each from one run against the settled run
+VTUNE_STEP = 0.02
+HOLD_STEP = 4e-3
+# vvar sits behind 2 Mohm, so 10 nA moves it about 20 mV
+VVAR_CURRENT = 10e-9
+
+# forcing at the bias points: ports are shorted by voltage sources, other nodes with state are
+# held through 1 kH, which is open at 1 MHz and above
+PORTS = {"outp": "xdut.outp", "outn": "xdut.outn", "tail": "xdut.tail", "td": "xdut.xcore.td"}
+HELD = ["xdut.com", "xdut.xcore.gvp", "xdut.xcore.gvn", "xdut.xcore.a0", "xdut.xcore.c0",
+        "xdut.xcore.a1", "xdut.xcore.c1", "xdut.xbuf.gp", "xdut.xbuf.gn", "xdut.xbias.hold"]
+HOLDING_HENRY = 1e3
+
+TANK = ("v(xdut.outp) - v(xdut.outn)", ("v(xdut.outp)", "v(xdut.outn)"))
+# the operating point with en high is balanced, so a 2 fC kick starts the oscillation
+KICK = "ikick xdut.outp xdut.outn pwl(0 0 10p 200u 20p 0)"
+
+
+def node_column(node):
+    return "n_" + node.replace(".", "_")
+
+
+class Circuit:
+    """Whole-circuit decks for one variant of the tail: "filter", or "plain" with the tail coil shorted."""
+
+    def __init__(self, folder, variant, header, netlist):
+        self.folder = Path(folder)
+        self.variant = variant
+        fixture = expand(".include $ROOT/cells/gaito.spice\n.include $ROOT/benches/whole_circuit.sp")
+        lines = [f"gaito phase noise, {variant} tail", f".include {header}", f".include {netlist}",
+                 *fixture.splitlines(), ".param ivvar=0", "ivvar 0 xdut.vvar dc {ivvar}"]
+        if variant == "plain":
+            # the same ctf straight on com, the coil shorted by a source that also reads the core current
+            lines.append("vplain xdut.tail xdut.com 0")
+        elif variant != "filter":
+            raise ValueError(f"unknown variant {variant!r}")
+        self.body = [*lines, ".option method=gear reltol=1e-4"]
+        self.held = [node for node in HELD if not (variant == "plain" and node == "xdut.com")]
+
+    def probes(self):
+        probes = {"carrier": TANK, "vvar": ("v(xdut.vvar)", ("v(xdut.vvar)",))}
+        if self.variant == "filter":
+            probes["core"] = (f"(v(xdut.tail) - v(xdut.com)) / {COIL_OHM}", ("v(xdut.tail)", "v(xdut.com)"))
+        else:
+            probes["core"] = ("i(vplain)", ("i(vplain)",))
+        for node in [*PORTS.values(), *self.held]:
+            probes[node_column(node)] = (f"v({node})", (f"v({node})",))
+        return probes
+
+    @staticmethod
+    def settings(hold, vtune=VTUNE, ivvar=0.0):
+        return [f"alterparam band={BAND}", f"alterparam vtune={vtune:.4f}", "alterparam enref=1",
+                f"alterparam vhold={hold:.6f}", f"alterparam ivvar={ivvar:.4g}", "reset"]
+
+    def run(self, name, hold, **changes):
+        return isf.transient(self.folder, f"{self.variant}_{name}", [*self.body, KICK],
+                             self.settings(hold, **changes), SETTLE_STOP_S, STEP_S, self.probes())
+
+    def twins(self, node, times, frequency, hold):
+        stop = times[-1] + GAP_S[node]
+        return isf.twins(self.folder, f"{self.variant}_isf_{node}", [*self.body, KICK],
+                         self.settings(hold), PORTS[node], times, CHARGE[node], stop, STEP_S, TANK,
+                         frequency)
+
+
+# steady state
+
+def steady(name, data):
+    t, carrier = data["time"], data["carrier"]
+    with measure.blame(name):
+        frequency = measure.settled_frequency(t, carrier)
+        return {"frequency": frequency,
+                "amplitude": measure.settled_amplitude(t, carrier),
+                "core": measure.cycle_mean(t, carrier, data["core"]),
+                "vvar": measure.cycle_mean(t, carrier, data["vvar"]),
+                "tail": measure.cycle_mean(t, carrier, data[node_column(PORTS["tail"])])}
+
+
+def settle(circuit, start):
+    """Hold of the tail regulation at which the mean tail voltage equals it, and that run."""
+    hold = round(start, 6)
+    history = []
+    for count in range(1, SETTLE_RUNS + 1):
+        data = circuit.run(f"settle{count}", hold)
+        point = steady(f"{circuit.variant}_settle{count}", data)
+        history.append((hold, point["tail"]))
+        following = measure.next_hold(history, SETTLE_TOLERANCE)
+        if following is None:
+            return hold, data, point
+        hold = round(following, 6)
+    raise measure.NotOscillating(
+        f"{circuit.variant}: the tail hold did not settle within {SETTLE_TOLERANCE * 1e3:.3g} mV "
+        f"in {SETTLE_RUNS} transients")
+
+
+def bias_points(data, nodes, count=phasenoise.PHASES, cycles=3):
+    """Node voltages at count phases of the carrier, averaged over the last cycles."""
+    t = data["time"]
+    rising = isf.fine_crossings(t, data["carrier"])
+    if rising.size < cycles + 1:
+        raise measure.NotOscillating("too few cycles for the bias points")
+    points = {}
+    for node in nodes:
+        values = np.zeros(count)
+        for start, stop in zip(rising[-cycles - 1:-1], rising[-cycles:]):
+            values += np.interp(start + (stop - start) * np.arange(count) / count, t, data[node_column(node)])
+        points[node] = values / cycles
+    return points
+
+
+# noise at the bias points
+
+def en_switch_devices(netlist):
+    """Instance names inside the core whose gate is enb: the en switch fingers."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+core\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise measure.WaveformError(f"{netlist}: no core subcircuit")
+    names = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xX" and fields[2] == "enb" and {fields[1], fields[3]} == {"td", "tail"}:
+            names.append(fields[0].lower())
+    if not names:
+        raise measure.WaveformError(f"{netlist}: the en switch between td and tail was not found")
+    return names
+
+
+def forcing_lines(circuit, points, index, ports_open=False):
+    lines = []
+    for name, node in PORTS.items():
+        value = points[node][index]
+        if ports_open:
+            lines += [f"vport_{name} fport_{name} 0 dc {value:.6f}",
+                      f"lport_{name} fport_{name} {node} {HOLDING_HENRY:g}"]
+        else:
+            lines += [f"vport_{name} {node} 0 dc {value:.6f}",
+                      f"hport_{name} iport_{name} 0 vport_{name} 1"]
+    for number, node in enumerate(circuit.held):
+        lines += [f"vheld{number} fheld{number} 0 dc {points[node][index]:.6f}",
+                  f"lheld{number} fheld{number} {node} {HOLDING_HENRY:g}"]
+    return lines
+
+
+def noise_deck(circuit, points, weights, hold, frequency, switch):
+    """One deck: .noise at every bias point, printed as 'noise NAME INDEX value' lines."""
+    first = forcing_lines(circuit, points, 0)
+    body = [*circuit.body, *first,
+            "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
+            "etank1 sum_tank tank_mid iport_outp 0 0", "etank2 tank_mid 0 iport_outn 0 0",
+            "etail1 sum_tail tail_mid iport_tail 0 0", "etail2 tail_mid 0 iport_td 0 0",
+            f"elow1 sum_low low_mid iport_outp 0 {weights['low_outp']:.6e}",
+            f"elow2 low_mid 0 iport_outn 0 {weights['low_outn']:.6e}",
+            "egate1 gate_cm gate_mid xdut.xcore.gvp 0 0.5", "egate2 gate_mid 0 xdut.xcore.gvn 0 0.5"]
+    control = [f"alterparam enref=1", f"alterparam vhold={hold:.6f}", "reset"]
+    ports = list(PORTS)
+    for index in range(phasenoise.PHASES):
+        for name in ports:
+            control.append(f"alter vport_{name} dc={points[PORTS[name]][index]:.6f}")
+        for number, node in enumerate(circuit.held):
+            control.append(f"alter vheld{number} dc={points[node][index]:.6f}")
+        control += [f"alter etank1 gain={weights['tank_outp'][index]:.6e}",
+                    f"alter etank2 gain={weights['tank_outn'][index]:.6e}",
+                    f"alter etail1 gain={weights['tail'][index]:.6e}",
+                    f"alter etail2 gain={weights['tail'][index]:.6e}"]
+        runs = [("tank", "v(sum_tank)", frequency), ("tail", "v(sum_tail)", 2 * frequency),
+                ("low", "v(sum_low)", OFFSET_HZ)]
+        for name, output, at in runs:
+            control += [f"noise {output} vnin lin 1 {at:.6e} {at:.6e}",
+                        f"echo \"noise {name} {index} $&onoise_spectrum\""]
+        control += [f"noise v(iport_td) vnin lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
+                    f"echo \"noise td {index} $&onoise_spectrum\""]
+        for device in switch:
+            vector = f"onoise_n.xdut.xcore.{device}.nsg13_lv_pmos"
+            control.append(f"echo \"noise switch {index} $&{vector}\"")
+        # the tuning path barely depends on the phase, so one bias point serves
+        if index == 0:
+            for name, output in (("gate", "v(gate_cm)"), ("vtune", "v(vtune)"), ("vvar", "v(xdut.vvar)")):
+                control += [f"noise {output} vnin lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e}",
+                            f"echo \"noise {name} {index} $&onoise_spectrum\""]
+        control.append("destroy all")
+    return [*body, ".control", *control, ".endc", ".end"]
+
+
+NOISE_LINE = re.compile(r"^noise (\w+) (\d+) (\S+)\s*$")
+
+
+def read_noise(text):
+    """Densities by name and bias point, in (unit)^2/Hz."""
+    values = {}
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line.strip())
+        if match:
+            name, index, value = match.groups()
+            try:
+                density = float(value) ** 2
+            except ValueError:
+                raise measure.WaveformError(f"noise {name} {index}: {value!r} is not a number") from None
+            values.setdefault(name, {}).setdefault(int(index), []).append(density)
+    return values
+
+
+def phase_mean(values, name, count=phasenoise.PHASES):
+    points = values.get(name, {})
+    if sorted(points) != list(range(count)):
+        raise measure.WaveformError(f"noise {name}: {len(points)} of {count} bias points were printed")
+    return float(np.mean([sum(points[index]) for index in range(count)]))
+
+
+def single(values, name):
+    points = values.get(name, {})
+    if list(points) != [0] or len(points[0]) != 1:
+        raise measure.WaveformError(f"noise {name} was not printed once")
+    return points[0][0]
+
+
+# com's impedance near 2f0
+
+def com_deck(circuit, points, hold):
+    mean = {node: np.array([float(np.mean(values))]) for node, values in points.items()}
+    body = [*circuit.body, *forcing_lines(circuit, mean, 0, ports_open=True),
+            "icom 0 xdut.com dc 0 ac 1"]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "alterparam enref=1", f"alterparam vhold={hold:.6f}", "reset",
+               "ac lin 561 10e9 38e9",
+               "let zcom = mag(v(xdut.com))",
+               f"wrdata {circuit.variant}_zcom.txt zcom"]
+    return [*body, ".control", *control, ".endc", ".end"]
+
+
+def peak(frequency, magnitude):
+    """Frequency of the largest magnitude, refined by a parabola through its neighbours."""
+    frequency, magnitude = measure.waveform(frequency, magnitude)
+    index = int(np.argmax(magnitude))
+    if index in (0, magnitude.size - 1):
+        raise measure.WaveformError(
+            f"the impedance of com peaks at the edge of the sweep ({frequency[index] / 1e9:.4g} GHz)")
+    left, middle, right = magnitude[index - 1:index + 2]
+    offset = 0.5 * (left - right) / (left - 2 * middle + right)
+    return float(frequency[index] + offset * (frequency[index + 1] - frequency[index]))
+
+
+# the estimate
+
+def estimate(circuit, start, netlist):
+    name = circuit.variant
+    hold, settled, point = settle(circuit, start)
+    frequency = point["frequency"]
+    figures = {"hold_v": hold, "carrier_ghz": frequency / 1e9, "amp_mv": point["amplitude"] * 1e3,
+               "core_ma": point["core"] * 1e3}
+
+    # local gains
+    tuned = steady(f"{name}_vtune", circuit.run("vtune", hold, vtune=VTUNE + VTUNE_STEP))
+    kvtune = (tuned["frequency"] - frequency) / VTUNE_STEP
+    shifted = steady(f"{name}_vvar", circuit.run("vvar", hold, ivvar=VVAR_CURRENT))
+    if abs(shifted["vvar"] - point["vvar"]) < 2e-3:
+        raise measure.WaveformError(f"{name}: the vvar probe moved vvar by less than 2 mV")
+    kgate = (shifted["frequency"] - frequency) / (shifted["vvar"] - point["vvar"])
+    raised = steady(f"{name}_hold", circuit.run("hold", hold + HOLD_STEP))
+    if abs(raised["core"] - point["core"]) < 5e-6:
+        raise measure.WaveformError(f"{name}: the hold step moved the core current by less than 5 uA")
+    dfdi = (raised["frequency"] - frequency) / (raised["core"] - point["core"])
+    figures.update(kvtune_ghz_per_v=kvtune / 1e9, kgate_ghz_per_v=kgate / 1e9,
+                   dfdi_mhz_per_ma=dfdi / 1e9)
+
+    # impulse sensitivity at 16 phases of each node
+    rising = isf.fine_crossings(settled["time"], settled["carrier"])
+    first = rising[rising > LEAD_S - 1e-9][0]
+    grid = {}
+    for node in ("outp", "outn", "tail"):
+        times = phasenoise.impulse_times(first, 1 / frequency, LEAD_S, GAP_S[node])
+        sensitivity = circuit.twins(node, times, frequency, hold)
+        grid[node] = sensitivity.on_grid()
+        figures[f"isf_{node}_rms_rad_per_pc"] = phasenoise.rms(grid[node]) * 1e-12
+        figures[f"isf_{node}_mean_rad_per_pc"] = float(np.mean(grid[node])) * 1e-12
+
+    # noise at the bias points
+    points = bias_points(settled, [*PORTS.values(), *circuit.held])
+    weights = {"tank_outp": grid["outp"] - np.mean(grid["outp"]),
+               "tank_outn": grid["outn"] - np.mean(grid["outn"]),
+               "tail": grid["tail"] - np.mean(grid["tail"]),
+               "low_outp": float(np.mean(grid["outp"])), "low_outn": float(np.mean(grid["outn"]))}
+    switch = en_switch_devices(netlist)
+    output = isf.run_deck(circuit.folder, f"{name}_noise",
+                          noise_deck(circuit, points, weights, hold, frequency, switch))
+    values = read_noise(output)
+    tail_current = phase_mean(values, "td") - phase_mean(values, "switch")
+    if tail_current <= 0:
+        raise measure.WaveformError(f"{name}: the tail current noise less the en switch is not positive")
+    inputs = model.NoiseInputs(
+        tank=phase_mean(values, "tank"), low=phase_mean(values, "low"), tail=phase_mean(values, "tail"),
+        dfdi=dfdi, tail_current=tail_current, kvtune=kvtune, vtune=single(values, "vtune"),
+        kgate=kgate, gate=single(values, "gate"), vvar=single(values, "vvar"))
+    terms_dbc = model.phase_noise_terms(inputs, OFFSET_HZ)
+    figures["tail_current_pa"] = math.sqrt(tail_current) * 1e12
+    figures.update({f"term_{term}_dbc_hz": value for term, value in terms_dbc.items()})
+    figures["pn_dbc_hz"] = model.phase_noise(inputs, OFFSET_HZ)
+
+    if name == "filter":
+        isf.run_deck(circuit.folder, f"{name}_com", com_deck(circuit, points, hold))
+        impedance = read_wrdata(circuit.folder / f"{name}_zcom.txt", ("frequency", "zcom"))
+        resonance = peak(impedance["frequency"], impedance["zcom"])
+        figures["com_resonance_ghz"] = resonance / 1e9
+        figures["com_resonance_to_2f0"] = resonance / (2 * frequency)
+    return figures, terms_dbc
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gaito.pn", description=__doc__)
+    parser.add_argument("--plain", choices=("auto", "yes", "no"), default="auto",
+                        help="also estimate the plain-capacitor tail (auto: at tt only)")
+    args = parser.parse_args(argv)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                 "SIGNOFF_CORNER"):
+        if name not in os.environ:
+            raise SystemExit(f"{name} is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    plain = args.plain == "yes" or (args.plain == "auto" and os.environ["SIGNOFF_CORNER"] == "tt")
+
+    def compute():
+        figures, terms = estimate(Circuit(folder, "filter", header, netlist), hold_guess(vdd, temp), netlist)
+        rows = [("filter", term, value) for term, value in terms.items()]
+        if plain:
+            # the plain tail settles 22 mV lower at tt (pn, extracted core)
+            start = figures["hold_v"] + PLAIN_HOLD_SHIFT
+            other, other_terms = estimate(Circuit(folder, "plain", header, netlist), start, netlist)
+            rows += [("plain", term, value) for term, value in other_terms.items()]
+            figures["pn_plain_dbc_hz"] = other["pn_dbc_hz"]
+            figures["filter_gain_db"] = other["pn_dbc_hz"] - figures["pn_dbc_hz"]
+            figures.update({f"plain_{key}": value for key, value in other.items()
+                            if key.startswith("term_") or key in ("carrier_ghz", "amp_mv", "core_ma")})
+        with open(folder / "pn_terms.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["variant", "term", "dbc_hz"])
+            writer.writerows((variant, term, f"{value:.3f}") for variant, term, value in rows)
+        return figures
+
+    return measure.report("pn", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

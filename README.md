@@ -1,6 +1,6 @@
 # Gaito
 
-Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a PMOS tail source whose noise is kept out of the tank by tail-noise filtering (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, resonant with that node at twice the carrier. A CML buffer delivers the clock.
+Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a PMOS tail source through a tail-noise filter (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, sized to resonate with that node at twice the carrier. With the n-well diode of the pair's wells the node resonates at 20.8 GHz at tt, 0.75 of 2f0 (pn bench), and the filter does not lower this circuit's phase noise against a plain tail capacitor (see Results). A CML buffer delivers the clock.
 
 ```
                     vdd
@@ -22,7 +22,7 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push at the band and vtune that its search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core measures 57.0 × 56.3 µm (3210 µm², `signoff run signoff/core.toml`), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
+Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push at the band and vtune that its search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core's area is 3209.7 µm² as `signoff run signoff/core.toml` reports it (the bounding box that Magic prints for the drawn cells, which the datasheet quotes, is 57.00 × 56.11 µm, 3198 µm²), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -41,9 +41,11 @@ Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, out
 | core current change per volt of supply (%/V) | at most 10 (project row) | 9.4 | **27.0** | 2.0 | **27.6** |
 | small-signal loop gain at the DC point | at least 2 (project row) | 2.83 | **1.65** | 3.88 | **1.42** |
 | phase margin of the tail regulation (degrees) | at least 60 (project row) | 80.3 | 89.1 | 74.6 | 90.1 |
-| phase noise at 1 MHz (dBc/Hz) | at most -98 at slow | about -101 | about -103 | | |
+| phase noise at 1 MHz, model estimate (dBc/Hz) | at most -98 at slow, goal -104 at tt | **-97.8** | -99.8 | | |
+| tail filter against a plain Ctf, model estimate (dB) | goal at least 1.5 at tt | **-1.0** | | | |
+| model carrier error at band 2, 0.6 V (%) | at most 1.5 | 0.37 | 0.20 | 0.97 | 0.09 |
 
-Figures in bold miss their limit and are listed in signoff/pending with their reasons. The phase noise is a hand estimate from measured figures in doc/design_notes.md (Phase noise, a hand estimate), not a simulation; the pn bench, the model and the datasheet are not built yet and are listed in signoff/pending. runs/corners.log was made while signoff/pending still listed pushing and the coverage rows, which were met in that run, so its verdict reads FAIL for those stale lines; the pending list was brought to the run's figures afterwards. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst. A whole CI run (.ci/run on a clean clone, empty HOME) took 31 minutes 49 seconds on 8 cores, with other simulations sharing the machine, against the 30 minutes aimed at; most of it is the mismatch run and the tune and push searches (see the design notes' Benches section).
+Figures in bold miss their limit and are listed in signoff/pending with their reasons. The phase noise and the tail filter's gain are model estimates of the pn bench (impulse sensitivity from twin transients and device noise from .noise at 16 bias points, on the extracted core), not transient results; the phase-noise row binds at slow and holds there, and the goal at tt is missed. The model's carrier is compared with one whole-circuit transient at each corner. doc/datasheet.md is the reference manual, generated by `make datasheet` from the same run. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst. runs/corners.log reads FAIL only because signoff/pending still listed the phase-noise and model rows when that run began; both were met in it and were then removed from the list. CI_TIME
 
 ## Ports
 
@@ -81,6 +83,8 @@ The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PY
 | `make layout` | the core's GDS from layout/core.tcl in Magic, and doc/layout.png |
 | `make pex` | the extracted core, and osc at tt on it |
 | `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
-| `make pn`, `make model`, `make datasheet` | not built yet, they exit non-zero |
+| `make pn` | the phase-noise estimate at slow and tt (with the plain-capacitor tail at tt), kept in runs/pn.md |
+| `make model` | the frequency model against a whole-circuit transient at the four corners, kept in runs/model.md |
+| `make datasheet` | doc/datasheet.md and its plots from the output of `make corners` |
 
 The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`. The benches dfdi, restart's hand runs, buffer_tran and varactor_cv are run by hand (`signoff sim signoff/gaito.toml BENCH --corner ...`); no row of the specification uses dfdi, buffer_tran or varactor_cv, so `signoff run` leaves them out.

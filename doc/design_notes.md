@@ -184,20 +184,56 @@ The core current spreads by 2.7% (one standard deviation) and the carrier by 15 
 
 `make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, and kept the result in runs/crossings.md. Every row holds at the crossings; the one miss is startup_band3 at slow_cold (17.3 ns), which is the row already in signoff/pending. The carrier at band 2 and 0.6 V stays between 13.89 and 14.07 GHz, and vvar moves at most 21.7 mV/V (slow_fast_passives).
 
-## Phase noise, a hand estimate
+## Frequency model
 
-Until the pn bench exists, this is an estimate from measured figures, one line a term, at 1 MHz offset, and not a simulation of the phase noise. The Leeson term is 2kTF/P·(f0/(2QΔf))², with P the tank amplitude squared over 2Rp, Q = Rp/(2πf0L), L 523 pH, and a noise factor F of 2 assumed for the pairs. A noise density vn on a node that tunes with gain K gives (K·vn)²/(2Δf²); the two Rb are independent and each tunes one varactor, which gives K²·vn²/(4Δf²). K is band 2's mean tuning gain from tune (0.54 GHz/V at tt and slow); the varactor gate moves the carrier with the same gain as vtune, and the local gain at 0.6 V may be higher than the mean, which would raise the three tuning terms together.
+gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L = 523 pH and R = 3.07 Ω of the tank coil and C half the capacitance on one side of the tank, the sum of eight named parts. The model bench (`signoff sim signoff/gaito.toml model`, one command a corner) first runs a bias operating point, which gives vvar, vsw, vbn, vcmb and the replica's current with the hold at the corner's settled value. Four block decks then run at the corner with the sizes of the model's own table (the sizes of cells/core.spice, which a test compares with that file), each driven differentially at 14 GHz with 0.25 to 0.55 V on each side. Each part's capacitance and conductance are the quadrature and in-phase fundamentals of its drive current. The varactor branch runs at 21 vtune points and the band bits on and off. The pairs sit on the tail coil and Ctf, fed with twenty replica currents, and the buffer runs with the testbench's load. The coil's terminal capacitance and the top level's route capacitors are read from their cells, and only the wiring capacitors of the extracted core (on outp, outn and the branches' inner nets) are taken from the extracted netlist. The swing comes from the model too, by first-harmonic balance of the pairs' negative conductance against the coil's loss and the other parts' in-phase conductance, and it agrees with the transient within 2%.
 
-| term | figures used | tt (dBc/Hz) | slow (dBc/Hz) |
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| model carrier at band 2, 0.6 V (GHz) | 13.922 | 13.918 | 13.865 | 14.006 |
+| transient carrier (GHz) | 13.974 | 13.890 | 14.000 | 13.993 |
+| error (%, limit 1.5) | 0.37 | 0.20 | 0.97 | 0.09 |
+| pairs (fF a side) | 239.4 | 228.4 | 253.7 | 227.2 |
+| varactor branch (fF) | 47.1 | 50.9 | 44.7 | 45.9 |
+| band bit 1, on (fF) | 78.7 | 86.2 | 71.2 | 86.2 |
+| extracted wiring (fF) | 60.9 | 60.9 | 60.9 | 60.9 |
+
+All figures are from `make model` (runs/model.md, extracted core for the wiring and the transient). The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 0.97% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
+
+## Phase noise
+
+The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner slow` and `--corner tt`) makes a model estimate at 1 MHz on the extracted core. It is not a transient result, because the simulator's devices are silent in transient. Each of its figures is computed from the following runs, all at band 2 and 0.6 V with the hold of the tail regulation settled first (8 ns runs from an operating point with en high and a small kick, gear at a 2 ps step).
+
+- Impulse sensitivity. Charge impulses of 10 fC (tank nodes) and 20 fC (tail node) are injected at 16 phases in one transient a node, 1.5 ns apart (2.5 ns on the tail node, whose shift settles with Ctf and the pairs' common-mode conductance in about 0.8 ns at slow), with a twin run of opposite charge. The settled phase shift is half the difference between the twins' zero crossings, found with a cubic through four samples. The charges alternate in sign from one impulse to the next, because the tail node's sensitivity has a large mean and 16 impulses of one sign piled up more than a quarter cycle of phase. The sensitivity is fitted with seven harmonics and taken on 16 equal phases.
+- Device noise. At 16 bias points across the cycle, taken from the settled run, every node with state is held at its instantaneous voltage: outp, outn, tail and the tail device's drain td by voltage sources, whose currents are the short-circuit noise currents, and com, the varactor gates, the band plates, the buffer's gates and the hold through 1 kH, which is open at the frequencies of interest. .noise runs with the bias block inside, so vbp's filter and the tail regulation count.
+- Tank term: the cycle mean of (h_p·i_p + h_n·i_n)² at f0, with each tank node's sensitivity less its mean, so the two nodes' correlated currents are weighted together.
+- Tank low term: the same with the sensitivities' means, at 1 MHz. It carries the pairs' flicker noise, which moves the tank's common mode and with it the pairs' capacitance.
+- Tail term: (h_t less its mean) times the tail and td currents at 2f0, the tail's noise near 2f0.
+- Core-current term: (df/dI)²·S_I/(2fm²), with df/dI from a run with the hold 4 mV higher and S_I the noise of the td current at 1 MHz less the en switch's own, which circulates between the two held ends of the switch and does not reach the core. The tail's noise at the offset is counted here and only here: the tail term uses the tail sensitivity less its mean, and the tail node's own current at 1 MHz, which holds the pairs' noise returning through the tail coil, is left out.
+- Tuning terms: K²·S/(2fm²) with the local gains from runs at vtune 20 mV higher and with vvar moved about 20 mV by 10 nA, and the densities at 1 MHz of the vtune pin, of the varactor gates' mean and of vvar. Rb's share is the gates' less vvar's, because each Rb tunes one varactor.
+
+| term | tt, filter | tt, plain Ctf | slow, filter |
 |---|---|---|---|
-| Leeson, tank and pairs | osc amplitude 802 / 754 mV, loopgain Rp 552 / 514 Ω, 300 / 358 K | -110.2 | -108.7 |
-| vtune's source, 1 kΩ | 4.1 / 4.5 nV/√Hz, K 0.54 GHz/V | -116.2 | -115.4 |
-| Rb, 3 kΩ a side | 7.0 / 7.7 nV/√Hz | -114.4 | -113.7 |
-| vvar | bias_noise 1.23 / 1.17 nV/√Hz | -126.6 | -127.0 |
-| core current | dfdi -332 / -225 MHz/mA, bias_noise tail 35.3 / 32.5 pA/√Hz | -101.6 | -105.7 |
-| sum | | -100.7 | -103.2 |
+| tank, at f0 | -106.7 | -106.5 | -106.5 |
+| tank low, pairs' flicker through the common mode | -102.4 | -102.6 | -105.3 |
+| tail, near 2f0 | -132.7 | -132.2 | -128.4 |
+| core current, df/dI | -101.5 | -104.1 | -105.0 |
+| vtune's 1 kΩ source | -111.5 | -111.9 | -110.3 |
+| Rb | -110.9 | -111.1 | -109.3 |
+| vvar | -122.9 | -123.0 | -122.9 |
+| sum (dBc/Hz) | **-97.8** | -98.8 | -99.8 |
+| carrier (GHz, at a 2 ps step) | 13.891 | 13.848 | 13.803 |
+| tank amplitude (mV, differential peak) | 791 | 797 | 744 |
+| local tuning gain of vtune (GHz/V) | 0.93 | 0.88 | 0.97 |
+| local gain of the varactor gates (GHz/V) | -0.86 | -0.84 | -0.90 |
+| df/dI (MHz/mA) | -318 | -234 | -231 |
+| tail current noise at 1 MHz (pA/√Hz) | 37.4 | 38.1 | 34.3 |
 
-The estimate meets the -98 dBc/Hz limit at slow with about 5 dB to spare and misses the -104 dBc/Hz goal at tt, where the core-current term leads. The tail current noise is that of bias_noise's stand-in tail with its drain held 0.24 V below vdd, not of the tail in oscillation.
+All figures are model estimates of the pn bench in make corners (runs/corners.md, extracted core). The phase-noise row (at most -98 dBc/Hz at slow) holds with 1.8 dB to spare. The goal of -104 dBc/Hz at tt is missed by 6.2 dB. The plain variant's df/dI comes from a single 4 mV step of the hold, and it read -259 MHz/mA in a development run whose plain search started from another hold, against -234 MHz/mA in make corners, so the plain estimate and the filter gain repeat to about 0.25 dB (-0.80 dB in the development run, -1.03 dB in make corners).
+
+The two leading terms act at the offset itself, where no tail filter helps. The tail device's flicker noise (36.5 pA/√Hz of the 37.4 pA/√Hz at tt, in a hand run of the bench's noise deck at one bias point that printed every device's share) reaches the carrier through df/dI, and the pairs' flicker noise (about 92% of the tank low term at tt, in the same kind of hand run) reaches it through the common mode. A larger tail device or longer pair channels lower both, at the cost of headroom and tank capacitance, which are already short at the slow corners. The hand estimate of the earlier plan gave -100.7 dBc/Hz at tt, because it used band 2's mean tuning gain (0.54 GHz/V) in place of the local 0.93 GHz/V and had no tank low term.
+
+The .ac run of com's impedance at the mean bias point, with the n-well diode and the tank nodes free, peaks at 20.8 GHz at tt and 20.4 GHz at slow, 0.75 and 0.74 of 2f0, because com holds about 137 fF (the pair's sources, Cgs and the well diode) against the plan's 75 fF. Re-tuning the tail coil to 240 pH (4.19 Ω, Q of 10 at 28 GHz) was tried at tt in a copy of the project and made the estimate worse, -95.4 against -97.8 dBc/Hz: the amplitude fell from 791 to 757 mV, the tuning gain rose and both low-frequency terms grew. The tail coil stays at 430 pH. The same estimate with a plain capacitor in place of the filter (the same Ctf on com, the tail coil shorted) is 1.0 dB lower than with the filter at tt (filter_gain_db of -1.03), so the filter as built does not earn the stretch goal's 1.5 dB.
 
 ## Design failures
 
@@ -217,4 +253,8 @@ The estimate meets the -98 dBc/Hz limit at slow with about 5 dB to spare and mis
 - osc's hold search at band 3 and 0.1 V at slow_cold did not settle in five runs. From 1.0 V the Newton step took the hold to 1.106 V, where the replica sits 35 mV from vdd and the map bends, and the secant steps wandered. The search now starts from the corner's settled hold and may take eight runs.
 - A restart after a long en-low interval takes 11.0 ns at slow_cold, because the hold leaks to the en-low tail voltage (see Restart after en low). Not mended; the row restart_long is in signoff/pending.
 - The restart bench first held the hold where op put it with en low, 15 mV, which is gmin's doing and not a state of the circuit; from there the regulation amplifier's follower is off and the core never started. The bench now takes the sense node's voltage.
+- Retuning the tail coil to resonate with com at 2f0 (240 pH) raised the phase-noise estimate at tt by 2.4 dB (see Phase noise). The coil stays at 430 pH.
+- The first pn run on the tail node stopped because the twin runs lost their matching zero crossings. The tail sensitivity is nearly all mean (-1.39 rad/pC), so 16 impulses of 40 fC of one sign moved the phase by 0.9 rad. The impulses now alternate in sign and carry 20 fC.
+- At slow the tail node's phase shift had not settled 1.5 ns after an impulse (a spread of 5.1% of the largest shift over the last three crossings, against the 5% allowed). Its impulses are now 2.5 ns apart.
+- At a 2 ps step with the trapezoidal rule the twin runs of the ideal LC oscillator drifted apart by 6 mrad, and with linear interpolation of the crossings the difference wobbled by 0.4 mrad as the step grid slid along the carrier. The impulse runs use gear and a cubic through four samples, and the LC oscillator's Γrms then comes to 0.722 at 2 ps (0.7095 at 1 ps).
 - The restart bench's first long run kept en low for 20 µs in one transient; the seed source's 10 ps steps made that run take longer than any time-out. The long case now starts from the end state of the interval.

@@ -1,0 +1,5 @@
+# Stand-in project
+
+```
+  iref -> [bias] -> [core] -> [buffer] -> clkp, clkn
+```
