@@ -184,6 +184,10 @@ The core current spreads by 2.7% (one standard deviation) and the carrier by 15 
 
 `make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, and kept the result in runs/crossings.md. Every row holds at the crossings; the one miss is startup_band3 at slow_cold (17.3 ns), which is the row already in signoff/pending. The carrier at band 2 and 0.6 V stays between 13.89 and 14.07 GHz, and vvar moves at most 21.7 mV/V (slow_fast_passives).
 
+## CI time
+
+A whole CI run (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds once the pn and model benches and the band-capacitor fault were added, against the 30 minutes aimed at. core.toml took about 2.5 minutes, the spec group of gaito.toml 40.8 minutes and its faults 3.1 minutes. pn at tt (both tails, 19 minutes on one core) started about 21 minutes into the spec group, after osc and the tune and push searches, and was the last job to end. The whole sign-off holds about 230 core-minutes of transients, so even a perfect packing on 8 cores exceeds 30 minutes. The mismatch run of osc (30 samples, each with its own hold search) is the largest share that could be shortened; that was not tried.
+
 ## Frequency model
 
 gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L = 523 pH and R = 3.07 Ω of the tank coil and C half the capacitance on one side of the tank, the sum of eight named parts. The model bench (`signoff sim signoff/gaito.toml model`, one command a corner) first runs a bias operating point, which gives vvar, vsw, vbn, vcmb and the replica's current with the hold at the corner's settled value. Four block decks then run at the corner with the sizes of the model's own table (the sizes of cells/core.spice, which a test compares with that file), each driven differentially at 14 GHz with 0.25 to 0.55 V on each side. Each part's capacitance and conductance are the quadrature and in-phase fundamentals of its drive current. The varactor branch runs at 21 vtune points and the band bits on and off. The pairs sit on the tail coil and Ctf, fed with twenty replica currents, and the buffer runs with the testbench's load. The coil's terminal capacitance and the top level's route capacitors are read from their cells, and only the wiring capacitors of the extracted core (on outp, outn and the branches' inner nets) are taken from the extracted netlist. The swing comes from the model too, by first-harmonic balance of the pairs' negative conductance against the coil's loss and the other parts' in-phase conductance, and it agrees with the transient within 2%.
