@@ -186,7 +186,7 @@ The core current spreads by 2.7% (one standard deviation) and the carrier by 15 
 
 ## CI time
 
-A whole CI run (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds once the pn and model benches and the band-capacitor fault were added, against the 30 minutes aimed at. core.toml took about 2.5 minutes, the spec group of gaito.toml 40.8 minutes and its faults 3.1 minutes. pn at tt (both tails, 19 minutes on one core) started about 21 minutes into the spec group, after osc and the tune and push searches, and was the last job to end. The whole sign-off holds about 230 core-minutes of transients, so even a perfect packing on 8 cores exceeds 30 minutes. The mismatch run of osc (30 samples, each with its own hold search) is the largest share that could be shortened; that was not tried.
+A whole CI run (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds once the pn and model benches and the band-capacitor fault were added, against the 30 minutes aimed at. core.toml took about 2.5 minutes, the spec group of gaito.toml 40.8 minutes and its faults 3.1 minutes. pn at tt (both tails, 19 minutes on one core) started about 21 minutes into the spec group, after osc and the tune and push searches, and was the last job to end. The whole sign-off holds about 270 core-minutes of transients (osc 130 with its 30 mismatch samples, tune 51, pn 29, push 29, restart 15 and model 7, from the run folders' file times), so even a perfect packing on 8 cores exceeds 30 minutes. The mismatch run of osc (30 samples, each with its own hold search) is the largest share that could be shortened; that was not tried.
 
 ## Frequency model
 
