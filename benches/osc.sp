@@ -9,15 +9,18 @@ gaito whole circuit, start-up from enable at the nominal setting
 * times shorter than the oscillation needs and makes each run four times slower
 iseed xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {seedrms} 0)
 
-.option method=gear reltol=1e-4
+* trapezoidal at a 2 ps step reads the carrier as far below its fine-step value as gear at 1 ps
+* (about 30 mhz), with about half the solver iterations
+.option method=trap reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset)
 
-* run lengths; the reference run is 2 ns shorter than the start-up run
+* run lengths; the reference runs start from a 150 fc kick with en high, so the tank is near its
+* settled swing within 2 ns and 6 ns runs measure the last 3 ns
 let stop = startstop * 1e-9
-let refstop = stop - 2e-9
+let refstop = 6e-9
 let from = stop - 3e-9
 let reffrom = refstop - 3e-9
 
@@ -25,6 +28,7 @@ let reffrom = refstop - 3e-9
 * from the settled hold of the nominal die (hset)
 * a failed meas keeps its old value, so each starts impossible
 alterparam enref=1
+alterparam kickq=150f
 op
 setplot const
 let hold = op1.v(hset)
@@ -35,7 +39,7 @@ let step = 0
 while step < 8
   alterparam vhold = $&hold
   reset
-  tran 1p $&refstop 0 1p
+  tran 2p $&refstop 0 2p
   let tail_mean = -1
   meas tran tail_mean avg v(xdut.tail) from=$&reffrom to=$&refstop >> meas.log
   if tail_mean < 0
@@ -70,8 +74,9 @@ wrdata osc_ref.txt tank clk
 
 * start-up from en low
 alterparam enref=0
+alterparam kickq=0
 reset
-tran 1p $&stop 0 1p
+tran 2p $&stop 0 2p
 let tank = v(xdut.outp) - v(xdut.outn)
 let clk = v(clkp) - v(clkn)
 wrdata osc_start.txt tank clk

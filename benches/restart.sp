@@ -4,7 +4,8 @@ gaito whole circuit, restart after a short and a long en-low interval
 .param seedrms=1.17u
 * start-up seed as in the osc bench: 4kT/rp of a 600 ohm tank, a new value every 10 ps
 iseed xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {seedrms} 0)
-.option method=gear reltol=1e-4
+* trapezoidal at a 2 ps step, as in the osc bench
+.option method=trap reltol=1e-4
 
 * the hold starts at the settled hold of the nominal die (hset of the whole-circuit fixture)
 
@@ -22,7 +23,7 @@ alterparam enref=1
 alterparam offns=10
 alterparam onns=15
 reset
-tran 1p 29n 0 1p
+tran 2p 29n 0 2p
 let tank = v(xdut.outp) - v(xdut.outn)
 wrdata restart_short.txt tank
 meas tran vbp_off find v(xdut.vbp) at=10n >> meas.log
@@ -43,7 +44,7 @@ let hleak = v(xdut.xbias.sn)
 echo "hold_long_v = $&hleak"
 alterparam vhold = $&hleak
 reset
-tran 1p 25n 0 1p
+tran 2p 25n 0 2p
 let tank = v(xdut.outp) - v(xdut.outn)
 wrdata restart_long.txt tank
 .endc

@@ -1,12 +1,11 @@
 """Impulse sensitivity of a running oscillator from twin transients in ngspice."""
 
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gaito import measure, phasenoise
+from gaito import measure, ngspice, phasenoise
 from gaito.osc import read_wrdata
 
 # a 2 ps triangle is a few degrees of a 14 GHz cycle and slower than the carrier's own edge
@@ -69,18 +68,6 @@ def pulse_source(name, node, times, charges, width=PULSE_S):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def run_deck(folder, name, lines):
-    """Write lines to folder/name.sp, run ngspice in batch and keep its log."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SystemExit(f"{name}: ngspice exited {result.returncode}")
-    return result.stdout
-
-
 def transient(folder, name, body, settings, stop, step, probes):
     """One transient of body with settings before it; returns the probes' columns by name.
 
@@ -98,7 +85,7 @@ def transient(folder, name, body, settings, stop, step, probes):
              f"wrdata {name}.txt {' '.join(probes)}",
              ".endc",
              ".end"]
-    run_deck(folder, name, lines)
+    ngspice.run(folder, name, "\n".join(lines))
     return read_wrdata(Path(folder) / f"{name}.txt", ("time", *probes))
 
 

@@ -24,6 +24,9 @@ HOLD_MAP_SLOPE = 0.55
 STARTUP_FRACTION = 0.9
 BAND_WINDOW_GHZ = (13.6, 14.4)
 BAND_COUNT = 4
+# band code and vtune (V) of the nominal setting, at which function_tt is judged; the defaults
+# of the whole-circuit fixture
+NOMINAL_SETTING = (2, 0.6)
 
 MIN_SAMPLES = 4
 MIN_SAMPLES_PER_CYCLE = 5

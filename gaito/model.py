@@ -16,14 +16,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gaito import measure, phasenoise, tuning
+from gaito import measure, ngspice, phasenoise, tuning
 from gaito.osc import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,8 +83,6 @@ SAMPLES_PER_CYCLE = 128
 # the tank's common-mode capacitance, where the pairs' block lets its mean level float
 COMMON_MODE_F = 1e-12
 
-# mid-tune setting of the transient
-SETTING = (2, 0.6)
 CURVES_FILE = "model_curves.csv"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -449,17 +446,6 @@ def buffer_deck(bias):
     return deck("buffer input through its coupling capacitors", body, [suffix], "buffer"), [suffix]
 
 
-def run_deck(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited {result.returncode}")
-    if re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
-        raise BlockError(f"{name}: ngspice reported an error, see {name}.log")
-
-
 def read_block(folder, name, copies):
     """Conductance and capacitance of each copy at each amplitude, arrays of shape (copies, amplitudes)."""
     conductance = np.zeros((len(copies), len(AMPLITUDES)))
@@ -509,24 +495,24 @@ def characterise(folder, netlist_text, hold):
     own = {name: branch_capacitors(caps, name) for name in BRANCH_NETS}
     branch_nets = [net for nets in BRANCH_NETS.values() for net in nets]
 
-    run_deck(folder, "bias", bias_deck(hold))
+    ngspice.run(folder, "bias", bias_deck(hold))
     bias = read_bias(folder)
 
     text, copies = varactor_deck(own["varactor"], bias)
-    run_deck(folder, "varactor", text)
+    ngspice.run(folder, "varactor", text)
     varactor_g, varactor_c = read_block(folder, "varactor", copies)
 
     text, copies = band_deck(own, bias)
-    run_deck(folder, "band", text)
+    ngspice.run(folder, "band", text)
     band_g, band_c = read_block(folder, "band", copies)
     states = [(bit, state) for bit in (0, 1) for state in (0, 1)]
 
     text, copies = pairs_deck(bias)
-    run_deck(folder, "pairs", text)
+    ngspice.run(folder, "pairs", text)
     pairs_g, pairs_c = read_block(folder, "pairs", copies)
 
     text, copies = buffer_deck(bias)
-    run_deck(folder, "buffer", text)
+    ngspice.run(folder, "buffer", text)
     buffer_g, buffer_c = read_block(folder, "buffer", copies)
 
     route = side_capacitance(capacitors(TOP_CELL.read_text(), "gaito"))
@@ -680,11 +666,11 @@ def phase_noise(inputs, offset_hz=1e6):
 # bench
 
 def transient(folder, vdd, temp):
-    """Carrier (Hz) and swing (V peak a side) of the whole circuit at SETTING.
+    """Carrier (Hz) and swing (V peak a side) of the whole circuit at the nominal setting.
 
     One run with the settled hold of the nominal die at this setting.
     """
-    band, vtune = SETTING
+    band, vtune = measure.NOMINAL_SETTING
     bench = tuning.Bench(folder, tuning.TANK)
     hold = tuning.hold_guess(vdd, temp)
     name, data = bench.simulate("whole", band, vtune, 0.0, tuning.REFERENCE_A, hold)
@@ -704,7 +690,7 @@ def bench(folder, vdd, temp):
 
     tank = characterise(folder, netlist_text, hold)
     write_curves(folder / CURVES_FILE, curves(tank))
-    model, amplitude, parts = operating_point(tank, *SETTING)
+    model, amplitude, parts = operating_point(tank, *measure.NOMINAL_SETTING)
     measured, measured_amplitude = transient(folder, vdd, temp)
 
     figures = {

@@ -16,25 +16,36 @@ from pathlib import Path
 
 import numpy as np
 
-from gaito import isf, measure, model, phasenoise
+from gaito import isf, measure, model, ngspice, phasenoise
 from gaito.osc import read_wrdata
 from gaito.tuning import COIL_OHM, expand, hold_guess
 
 OFFSET_HZ = 1e6
-BAND, VTUNE = 2, 0.6
+BAND, VTUNE = measure.NOMINAL_SETTING
 
 # transients: gear at 2 ps, which reads the carrier about 1% low but keeps the twins' step
 # sequences alike; the ideal lc known-answer test runs at the same step
 STEP_S = 2e-12
-SETTLE_STOP_S = 8e-9
+# every run starts with the 150 fC kick, which puts the tank within about 1% of its settled swing
+# in 2 ns, so the settle and gain runs measure the last 3 ns of 6 ns; the impulses start at 3 ns,
+# since at 2 ns the envelope at tt still fell by 1.1% over the last 0.7 ns of the lead (make
+# corners), more than measure allows
+SETTLE_STOP_S = 6e-9
 SETTLE_RUNS = 6
 SETTLE_TOLERANCE = 0.2e-3
 PLAIN_HOLD_SHIFT = -0.022
-LEAD_S = 5e-9
-# the tail node's own phase shift settles with Ctf and the pairs' common-mode conductance, about
-# 0.8 ns at slow, so its impulses are further apart
-GAP_S = {"outp": 1.5e-9, "outn": 1.5e-9, "tail": 2.5e-9}
-CHARGE = {"outp": 10e-15, "outn": 10e-15, "tail": 20e-15}
+LEAD_S = 3e-9
+# gaps, rounded to whole cycles. In make corners with gaps of 1.2 and 1.8 ns, a tank impulse's
+# shift 1.1 ns after it was within 1% of its value at 1.2 ns (tt and slow); the tail node's own
+# shift, which settles with Ctf and the pairs' common-mode conductance, was within 3.7% of its
+# value at 1.8 ns after 1.3 ns and within 0.3% after 1.7 ns. A remainder passes to the next
+# impulse, of opposite sign, so the tail's mean sensitivity reads about twice the remainder low,
+# which the estimate does not use (the tail term takes the sensitivity less its mean).
+GAP_S = {"outp": 1.1e-9, "outn": 1.1e-9, "tail": 1.5e-9}
+# the twins' half-difference wobbles by up to about 0.8 mrad at slow from their step sequences;
+# 20 fC on the tail node moved the phase by at most 14.6 mrad there, too little to clear the
+# settling check, so the tail takes 40 fC, four times a tank node's charge
+CHARGE = {"outp": 10e-15, "outn": 10e-15, "tail": 40e-15}
 
 # local gains, each from one run against the settled run
 VTUNE_STEP = 0.02
@@ -50,8 +61,9 @@ HELD = ["xdut.com", "xdut.xcore.gvp", "xdut.xcore.gvn", "xdut.xcore.a0", "xdut.x
 HOLDING_HENRY = 1e3
 
 TANK = ("v(xdut.outp) - v(xdut.outn)", ("v(xdut.outp)", "v(xdut.outn)"))
-# the operating point with en high is balanced, so a 2 fC kick starts the oscillation
-KICK = "ikick xdut.outp xdut.outn pwl(0 0 10p 200u 20p 0)"
+# the operating point with en high is balanced, so a kick across the tank (the whole-circuit
+# fixture's kickq) starts the oscillation; 150 fC puts the tank near its settled swing
+KICK_C = 150e-15
 
 
 def node_column(node):
@@ -88,15 +100,16 @@ class Circuit:
     @staticmethod
     def settings(hold, vtune=VTUNE, ivvar=0.0):
         return [f"alterparam band={BAND}", f"alterparam vtune={vtune:.4f}", "alterparam enref=1",
-                f"alterparam vhold={hold:.6f}", f"alterparam ivvar={ivvar:.4g}", "reset"]
+                f"alterparam vhold={hold:.6f}", f"alterparam ivvar={ivvar:.4g}",
+                f"alterparam kickq={KICK_C:.4g}", "reset"]
 
     def run(self, name, hold, **changes):
-        return isf.transient(self.folder, f"{self.variant}_{name}", [*self.body, KICK],
+        return isf.transient(self.folder, f"{self.variant}_{name}", self.body,
                              self.settings(hold, **changes), SETTLE_STOP_S, STEP_S, self.probes())
 
     def twins(self, node, times, frequency, hold):
         stop = times[-1] + GAP_S[node]
-        return isf.twins(self.folder, f"{self.variant}_isf_{node}", [*self.body, KICK],
+        return isf.twins(self.folder, f"{self.variant}_isf_{node}", self.body,
                          self.settings(hold), PORTS[node], times, CHARGE[node], stop, STEP_S, TANK,
                          frequency)
 
@@ -319,8 +332,8 @@ def estimate(circuit, start, netlist):
                "tail": grid["tail"] - np.mean(grid["tail"]),
                "low_outp": float(np.mean(grid["outp"])), "low_outn": float(np.mean(grid["outn"]))}
     switch = en_switch_devices(netlist)
-    output = isf.run_deck(circuit.folder, f"{name}_noise",
-                          noise_deck(circuit, points, weights, hold, frequency, switch))
+    output = ngspice.run(circuit.folder, f"{name}_noise",
+                          "\n".join(noise_deck(circuit, points, weights, hold, frequency, switch)))
     values = read_noise(output)
     tail_current = phase_mean(values, "td") - phase_mean(values, "switch")
     if tail_current <= 0:
@@ -335,7 +348,7 @@ def estimate(circuit, start, netlist):
     figures["pn_dbc_hz"] = model.phase_noise(inputs, OFFSET_HZ)
 
     if name == "filter":
-        isf.run_deck(circuit.folder, f"{name}_com", com_deck(circuit, points, hold))
+        ngspice.run(circuit.folder, f"{name}_com", "\n".join(com_deck(circuit, points, hold)))
         impedance = read_wrdata(circuit.folder / f"{name}_zcom.txt", ("frequency", "zcom"))
         resonance = peak(impedance["frequency"], impedance["zcom"])
         figures["com_resonance_ghz"] = resonance / 1e9

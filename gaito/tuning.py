@@ -3,25 +3,28 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from gaito import measure
+from gaito import measure, ngspice
 from gaito.osc import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 OSC_DECK = ROOT / "benches" / "osc.sp"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
-# band 3 at 0.1 V needs 16 ns to settle at slow_cold from the operating point, so runs stop at 18 ns
-STOP_NS = 18.0
+# every run starts from the operating point with en high and a kick of KICK_C across the tank,
+# which puts the tank near its settled swing, so the last 3 ns of a 9 ns run are steady even at
+# band 3 and 0.1 V at slow_cold (which needs 16 ns to start from the operating point alone);
+# the step limit and integration method are the osc deck's (trapezoidal at 2 ps)
+STOP_NS = 9.0
+STEP_PS = 2.0
+KICK_C = 150e-15
 
 COIL_OHM = 7.57
 NOMINAL_VDD = 1.2
 PUSH_STEP = 0.06
 REFERENCE_A = 50e-6
-DFDI_SETTING = (2, 0.6)
 
 # the hold of the tail regulation starts from the settled hold of the nominal die at the
 # corner (osc on the extracted core, the same table as benches/hold_start.sp) and settles
@@ -45,9 +48,9 @@ DFDI_HOLD_STEP = 3e-3
 TARGET_HZ = 14e9
 TOLERANCE_HZ = 100e6
 SEARCH_RUNS = 6
-START = (2, 0.6)
+START = measure.NOMINAL_SETTING
 VTUNE_RANGE = (0.1, 1.1)
-BAND_COUNT = 4
+BAND_COUNT = measure.BAND_COUNT
 GUESS_SLOPE = 0.7e9  # Hz/V, the mean tuning gain of a band
 BAND_STEP = 0.03  # carrier ratio of adjacent bands
 
@@ -87,7 +90,8 @@ def netlist_part():
     return expand(body)
 
 
-def write_deck(folder, name, band, vtune, dv, isink, hold, probes):
+def deck_text(name, band, vtune, dv, isink, hold, probes):
+    """The whole-circuit deck of one run, which writes its probes to name.txt."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = netlist_part().splitlines()
@@ -104,15 +108,14 @@ def write_deck(folder, name, band, vtune, dv, isink, hold, probes):
             f"alterparam dv={dv:.4f}",
             f"alterparam isink={isink:.6g}",
             f"alterparam vhold={hold:.6f}",
+            f"alterparam kickq={KICK_C:.4g}",
             "reset",
-            f"tran 1p {STOP_NS:g}n 0 1p",
+            f"tran {STEP_PS:g}p {STOP_NS:g}n 0 {STEP_PS:g}p",
             *(f"let {column} = {expression}" for column, (expression, _) in probes.items()),
             f"wrdata {name}.txt {' '.join(probes)}",
             ".endc",
             ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck) + "\n")
-    return path
+    return "\n".join(deck) + "\n"
 
 
 TANK = {"tank": ("v(xdut.outp) - v(xdut.outn)", ("xdut.outp", "xdut.outn")),
@@ -139,12 +142,7 @@ class Bench:
         self.cache = {}
 
     def transient(self, name, band, vtune, dv, isink, hold):
-        deck = write_deck(self.folder, name, band, vtune, dv, isink, hold, self.probes)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SystemExit(f"{name}: ngspice exited {result.returncode}")
+        ngspice.run(self.folder, name, deck_text(name, band, vtune, dv, isink, hold, self.probes))
         return read_wrdata(self.folder / f"{name}.txt", ("time", *self.probes))
 
     def simulate(self, name, band, vtune, dv, isink, hold):
@@ -304,7 +302,7 @@ def push(bench, vdd):
 
 
 def dfdi(bench):
-    band, vtune = DFDI_SETTING
+    band, vtune = measure.NOMINAL_SETTING
     hold = bench.settle("dfdi_settle", band, vtune)
     low = bench.operating("dfdi_low", band, vtune, hold - DFDI_HOLD_STEP)
     high = bench.operating("dfdi_high", band, vtune, hold + DFDI_HOLD_STEP)

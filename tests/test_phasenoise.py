@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -149,7 +148,7 @@ def test_fine_crossings_refuse_garbage():
 
 # the impulse code on an ideal lc oscillator
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+# ngspice must be on the path: without it this test fails, as CI installs it
 def test_ideal_lc_gamma(tmp_path):
     body = (CASES / "ideal_lc.sp").read_text().splitlines() + [".option method=gear"]
     carrier = ("v(tank)", ("tank",))

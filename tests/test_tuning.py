@@ -286,13 +286,13 @@ def test_missing_environment_fails(monkeypatch, environment):
 # decks
 
 def test_deck_holds_the_whole_circuit(tmp_path, environment):
-    path = tuning.write_deck(tmp_path, "probe", 3, 0.1, 0.06, 51.5e-6, 0.985, tuning.OPERATING)
-    text = path.read_text()
+    text = tuning.deck_text("probe", 3, 0.1, 0.06, 51.5e-6, 0.985, tuning.OPERATING)
     assert "$ROOT" not in text
     assert ".include $" not in text
     assert "reference_mirror" in text
     for line in ("alterparam band=3", "alterparam vtune=0.1000", "alterparam dv=0.0600",
-                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", f"tran 1p {tuning.STOP_NS:g}n 0 1p",
+                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", "alterparam kickq=1.5e-13",
+                 f"tran 2p {tuning.STOP_NS:g}n 0 2p",
                  "wrdata probe.txt tank tail coil vvar"):
         assert line in text.splitlines()
 
@@ -355,3 +355,10 @@ def test_hold_guess_matches_the_spice_table():
     assert tuning.hold_guess(mid + 0.01, 27) == typical
     assert tuning.hold_guess(mid - 0.01, cold - 1) == slow_cold
     assert tuning.hold_guess(mid - 0.01, cold + 1) == slow
+
+
+def test_fixture_defaults_are_the_nominal_setting():
+    text = (tuning.ROOT / "benches" / "whole_circuit.sp").read_text()
+    match = re.search(r"^\.param band=(\S+) vtune=(\S+)", text, re.MULTILINE)
+    assert match, "the fixture sets no band and vtune"
+    assert (int(match.group(1)), float(match.group(2))) == measure.NOMINAL_SETTING

@@ -78,31 +78,31 @@ A value in bold misses its limit, and a row marked open is held in the pending l
 
 | row | limit | tt | slow | fast | slow_cold | status | source | run |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` | 13.6 to 14.4 GHz | 13.953 |  |  |  | met | extracted core | `osc/tt` |
-| `function` | 12.6 to 15.4 GHz | 13.953 | 13.872 | 13.978 | 13.98 | met | extracted core | `osc/<corner>` |
-| `stability` | at most 3 % | 0.061803 | 0.13299 | 0.03139 | 0.03125 | met | extracted core | `osc/<corner>` |
-| `startup` | at most 10 ns | 3.1753 | 5.6828 | 2.2716 | 7.0463 | met | extracted core | `osc/<corner>` |
-| `buffer_swing` | at least 300 mVpp | 722.39 | 658.01 | 764.16 | 666.14 | met | extracted core | `osc/<corner>` |
-| `duty` | 48 to 52 % | 49.929 | 49.814 | 50.002 | 49.842 | met | extracted core | `osc/<corner>` |
-| `duty_mismatch` | 48 to 52 % | 49.333 to 50.63 (30 samples) |  |  |  | met | extracted core | `osc/tt_sample_1` to `tt_sample_30` |
-| `coverage_low` | at most 13.6 GHz | 13.319 | 13.244 | 13.36 | 13.282 | met | extracted core | `tune/<corner>` |
-| `coverage_high` | at least 14.4 GHz | 14.769 | 14.849 | 14.648 | 14.87 | met | extracted core | `tune/<corner>` |
-| `coverage_overlap` | at least 0 MHz | 232.2 | 185.1 | 276.4 | 198.9 | met | extracted core | `tune/<corner>` |
-| `pushing` | at most 150 MHz/V | 55.04 | 122.63 | 33.48 | 102.48 | met | extracted core | `push/<corner>` |
-| `supply_current` | at most 12 mA | 3.6726 |  |  |  | met | extracted core | `osc/tt` |
-| `phase_noise` | at most -98 dBc/Hz |  | -99.784 |  |  | met | model estimate | `pn/slow` |
-| `phase_noise_typical` | at most -104 dBc/Hz | **-97.788** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
-| `tail_filter` | at least 1.5 dB | **-1.0336** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
-| `model_agreement` | at most 1.5 % | 0.374 | 0.201 | 0.968 | 0.092 | met | model estimate | `model/<corner>` |
+| `function_tt` | 13.6 to 14.4 GHz | 13.954 |  |  |  | met | extracted core | `osc/tt` |
+| `function` | 12.6 to 15.4 GHz | 13.954 | 13.874 | 13.978 | 13.982 | met | extracted core | `osc/<corner>` |
+| `stability` | at most 3 % | 0.082412 | 0.14465 | 0.04901 | 0.046085 | met | extracted core | `osc/<corner>` |
+| `startup` | at most 10 ns | 3.1655 | 5.665 | 2.2584 | 7.0137 | met | extracted core | `osc/<corner>` |
+| `buffer_swing` | at least 300 mVpp | 722.99 | 658.32 | 764.77 | 666.36 | met | extracted core | `osc/<corner>` |
+| `duty` | 48 to 52 % | 49.933 | 49.814 | 50.003 | 49.842 | met | extracted core | `osc/<corner>` |
+| `duty_mismatch` | 48 to 52 % | 49.333 to 50.632 (30 samples) |  |  |  | met | extracted core | `osc/tt_sample_1` to `tt_sample_30` |
+| `coverage_low` | at most 13.6 GHz | 13.32 | 13.246 | 13.361 | 13.284 | met | extracted core | `tune/<corner>` |
+| `coverage_high` | at least 14.4 GHz | 14.77 | 14.851 | 14.649 | 14.873 | met | extracted core | `tune/<corner>` |
+| `coverage_overlap` | at least 0 MHz | 231.9 | 185.3 | 275.7 | 199.3 | met | extracted core | `tune/<corner>` |
+| `pushing` | at most 150 MHz/V | 56.68 | 126.22 | 34.61 | 115.36 | met | extracted core | `push/<corner>` |
+| `supply_current` | at most 12 mA | 3.6759 |  |  |  | met | extracted core | `osc/tt` |
+| `phase_noise` | at most -98 dBc/Hz |  | -100.15 |  |  | met | model estimate | `pn/slow` |
+| `phase_noise_typical` | at most -104 dBc/Hz | **-98.04** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
+| `tail_filter` | at least 1.5 dB | **-0.91702** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
+| `model_agreement` | at most 1.5 % | 0.386 | 0.186 | 0.978 | 0.079 | met | model estimate | `model/<corner>` |
 | `vvar_noise` | at most 2 nV/rtHz | 1.2255 | 1.1652 | 1.3636 | 0.8226 | met | schematic | `bias_noise/<corner>` |
 | `enable_kick` | at most 1.5 mV | 1.2722 | 1.1601 | 1.4081 | 1.1609 | met | schematic | `bias_kick/<corner>` |
 | `vvar_supply` | at most 50 mV/V | 4.5687 | 15.095 | 8.8769 | -4.1094 | met | schematic | `bias_dc/<corner>` |
-| `core_supply` | at most 10 %/V | 9.359 | **27.027** | 1.958 | **27.583** | **missed, open** | extracted core | `push/<corner>` |
-| `startup_band3` | at most 10 ns | 4.0856 | 9.6864 | 2.7556 | **17.342** | **missed, open** | extracted core | `osc/<corner>_band_3_stop_ns_22_vtune_0.1` |
+| `core_supply` | at most 10 %/V | 9.543 | **27.527** | 2.101 | **28.134** | **missed, open** | extracted core | `push/<corner>` |
+| `startup_band3` | at most 10 ns | 4.0801 | 9.6995 | 2.7499 | **17.308** | **missed, open** | extracted core | `osc/<corner>_band_3_stop_ns_22_vtune_0.1` |
 | `loop_gain` | at least 2 | 2.8272 | **1.6469** | 3.8785 | **1.4197** | **missed, open** | extracted core | `loopgain/<corner>` |
 | `tail_phase_margin` | at least 60 deg | 80.347 | 89.11 | 74.604 | 90.07 | met | extracted core | `tailloop/<corner>` |
-| `restart_short` | at most 10 ns | 3.054 | 5.4474 | 2.2654 | 6.9419 | met | extracted core | `restart/<corner>` |
-| `restart_long` | at most 10 ns | 4.2097 | 9.5334 | 2.9639 | **10.991** | **missed, open** | extracted core | `restart/<corner>` |
+| `restart_short` | at most 10 ns | 3.0503 | 5.4289 | 2.264 | 6.9112 | met | extracted core | `restart/<corner>` |
+| `restart_long` | at most 10 ns | 4.2031 | 9.4894 | 2.9604 | **10.904** | **missed, open** | extracted core | `restart/<corner>` |
 
 The rows are defined as follows.
 
@@ -146,10 +146,10 @@ The tune bench's carrier in GHz at vtune 0.1 and 1.1 V is:
 
 | band | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| 0 | 14.166 to 14.769 | 14.232 to 14.849 | 14.066 to 14.648 | 14.252 to 14.870 |
-| 1 | 13.859 to 14.428 | 13.870 to 14.444 | 13.813 to 14.370 | 13.896 to 14.475 |
-| 2 | 13.597 to 14.137 | 13.564 to 14.103 | 13.595 to 14.130 | 13.595 to 14.140 |
-| 3 | 13.319 to 13.829 | 13.244 to 13.749 | 13.360 to 13.871 | 13.282 to 13.794 |
+| 0 | 14.168 to 14.770 | 14.234 to 14.851 | 14.066 to 14.649 | 14.254 to 14.873 |
+| 1 | 13.861 to 14.430 | 13.872 to 14.446 | 13.814 to 14.372 | 13.898 to 14.477 |
+| 2 | 13.598 to 14.139 | 13.566 to 14.105 | 13.596 to 14.131 | 13.597 to 14.142 |
+| 3 | 13.320 to 13.830 | 13.246 to 13.751 | 13.361 to 13.872 | 13.284 to 13.796 |
 
 ## Start-up
 
@@ -169,13 +169,13 @@ The phase noise at 1 MHz offset is an estimate from the impulse sensitivity func
 
 | term | tt, filter | tt, plain | slow, filter |
 |---|---|---|---|
-| tank | -106.65 | -106.47 | -106.52 |
-| tank_low | -102.35 | -102.62 | -105.29 |
-| tail | -132.72 | -132.17 | -128.41 |
-| core_current | -101.5 | -104.07 | -105.02 |
-| vtune | -111.48 | -111.94 | -110.32 |
-| rb | -110.87 | -111.08 | -109.27 |
-| vvar | -122.89 | -123.04 | -122.91 |
+| tank | -106.79 | -106.61 | -106.51 |
+| tank_low | -103.14 | -103.45 | -105.63 |
+| tail | -134.01 | -135.84 | -133.16 |
+| core_current | -101.43 | -103.42 | -105.97 |
+| vtune | -111.56 | -112 | -110.17 |
+| rb | -110.88 | -111.11 | -109.41 |
+| vvar | -122.89 | -123.06 | -123.05 |
 
 ## Layout and area
 

@@ -45,12 +45,12 @@ The loopgain bench compares the real part of the tank admittance with en high an
 |---|---|---|---|---|---|
 | small-signal loop gain at the DC point | 2.83 | 1.65 | 3.88 | 1.42 | loopgain |
 | tank parallel resistance (Ω, differential) | 552 | 514 | 597 | 528 | loopgain |
-| mean tail VSD in oscillation (mV) | 201 | 94 | 303 | 67 | osc |
-| core current (mA) | 1.24 | 1.15 | 1.34 | 1.23 | osc |
-| settled tank amplitude (mV, differential peak) | 802 | 754 | 827 | 832 | osc |
-| hold of the tail regulation (V) | 0.967 | 1.015 | 0.926 | 1.044 | osc |
-| start-up at band 2, 0.6 V (ns) | 3.18 | 5.68 | 2.27 | 7.05 | osc |
-| start-up at band 3, 0.1 V (ns) | 4.09 | 9.69 | 2.76 | 17.34 | osc, row startup_band3 |
+| mean tail VSD in oscillation (mV) | 200 | 94 | 302 | 67 | osc |
+| core current (mA) | 1.24 | 1.14 | 1.34 | 1.23 | osc |
+| settled tank amplitude (mV, differential peak) | 804 | 755 | 829 | 833 | osc |
+| hold of the tail regulation (V) | 0.968 | 1.015 | 0.928 | 1.044 | osc |
+| start-up at band 2, 0.6 V (ns) | 3.17 | 5.66 | 2.26 | 7.01 | osc |
+| start-up at band 3, 0.1 V (ns) | 4.08 | 9.70 | 2.75 | 17.31 | osc, row startup_band3 |
 
 The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2 at slow and slow_cold) are missed at the slow corners. At slow_cold the tail has 67 mV across it in oscillation, so at en rise, before the tail node falls to its oscillating level, the core carries well below its steady 1.2 mA; band 3 adds tank capacitance and the band switches' loss, and its start-up takes 17.3 ns there. Both rows are listed in signoff/pending with these figures. More tail current would lower the tail's headroom further and worsen the core_supply row, which already misses at the slow corners (see Supply pushing), so the next attempt must win headroom in the stack (a lower-threshold pair or body bias of the PMOS pair, as the plan's Tail current section lists) rather than current.
 
@@ -78,9 +78,11 @@ The plot below was made by `make cv` on the first circuit's schematic, before Rb
 
 ## Benches
 
-The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 12 ns (secant steps on the mean tail voltage, 0.2 mV), from the settled hold of the nominal die at the corner (hset, a table by supply and temperature from the osc runs of make corners in benches/hold_start.sp, which the fixture and tailloop include, and which a test compares with the same table in the tuning code) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). The last reference run is the reference of the start-up run from en low. tune and push settle the hold the same way to 0.05 mV in 18 ns runs. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 6 ns (secant steps on the mean tail voltage over the last 3 ns, 0.2 mV), from the settled hold of the nominal die at the corner (hset, a table by supply and temperature from the osc runs of make corners in benches/hold_start.sp, which the fixture and tailloop include, and which a test compares with the same table in the tuning code) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). Each reference run starts from the operating point with en high and a 150 fC kick across the tank (kickq of the fixture), which puts the tank within about 1% of its settled swing in 2 ns, so it does not wait for a start-up from the seed. The mean tail voltage still creeps by about 0.5 mV between 6 and 12 ns (hand runs at tt), so the short runs settle the hold slightly above the 12 ns runs of the first sign-off (0.96741 against 0.96681 V at tt with 8 ns runs), about 0.3 MHz of carrier for 0.6 mV. The last reference run is the reference of the start-up run from en low, which starts from the seed alone. tune and push settle the hold the same way to 0.05 mV in 9 ns runs with the same kick, and take their carriers and currents from the last 3 ns. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
 
-The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. Runs use gear integration with a 1 ps step limit. An 8 ns run at tt took 100 s with the earlier seed (a new value every picosecond, which forced four or five steps a picosecond) and a 0.5 ps limit, and 28 s now. Against 0.2 ps steps the carrier reads about 28 MHz (0.2%) low with gear at 1 ps, and 8 MHz low with trapezoidal integration at 1 ps (hand runs at tt on the extracted core, not part of the project). Gear was kept for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); the offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
+The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. osc, tune, push and restart run trapezoidal integration with a 2 ps step limit; the pn bench's runs use gear at 2 ps (see Phase noise) and the model bench's block decks gear at 1 ps. Hand runs at tt on the extracted core (6 ns from the 150 fC kick, not part of the project) read the carrier at 13.9924 GHz with gear at 0.5 ps, 13.9665 with gear at 1 ps, 13.8917 with gear at 2 ps, 13.9922 with trapezoidal integration at 1 ps and 13.9653 with trapezoidal integration at 2 ps. Trapezoidal integration at 2 ps thus reads the carrier as gear at 1 ps did, about 27 MHz (0.2%) below the fine-step value, with 10833 solver iterations against 19589. The first benches used gear for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); with trapezoidal integration every run of make corners (the osc runs at the four corners and band 3, the 30 mismatch samples, tune, push and restart) completed, and every figure moved by less than 3% from the gear runs (runs/corners.md against the previous commit's). The offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
+
+The extracted core has 143 MOS devices, one for each drawn finger, against 26 in the schematic core, and the devices' evaluation takes about 85% of a whole-circuit run. The same 3 ns run took 3.9 s with the schematic core and 10.0 s with the extracted one (hand runs at tt). The benches simulate the extracted netlist as signoff extracts it.
 
 tailloop breaks the regulation loop between the amplifier output and the replica gate, with the hold forced to the corner's settled hold and a 20 Ω resistor across the tank so that the core does not oscillate at its DC point. restart starts the whole circuit with en high, takes en low for 5 ns and high again, and in a second run starts it from the end state of a long en-low interval.
 
@@ -110,10 +112,10 @@ Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ a
 
 | corner | band, vtune (V) | pushing (MHz/V) | core current (mA, first and second supply) | core current change (%/V) |
 |---|---|---|---|---|
-| tt | 2, 0.600 | 55.0 | 1.250, 1.243 | 9.4 |
-| slow | 2, 0.758 | 122.6 | 1.162, 1.181 | 27.0 |
-| fast | 2, 0.600 | 33.5 | 1.333, 1.331 | 2.0 |
-| slow_cold | 2, 0.600 | 102.5 | 1.222, 1.242 | 27.6 |
+| tt | 2, 0.600 | 56.7 | 1.250, 1.243 | 9.5 |
+| slow | 2, 0.755 | 126.2 | 1.162, 1.181 | 27.5 |
+| fast | 2, 0.600 | 34.6 | 1.334, 1.332 | 2.1 |
+| slow_cold | 2, 0.600 | 115.4 | 1.222, 1.243 | 28.1 |
 
 ## Loop gain and the band bank
 
@@ -127,12 +129,12 @@ tune runs each band at vtune 0.1 and 1.1 V at every corner (make corners, extrac
 
 | corner | lowest carrier (GHz) | margin below 13.6 GHz | highest carrier (GHz) | margin above 14.4 GHz | smallest overlap (MHz) |
 |---|---|---|---|---|---|
-| tt | 13.319 | 2.1% | 14.769 | 2.6% | 232 |
-| slow | 13.244 | 2.6% | 14.849 | 3.1% | 185 |
-| fast | 13.360 | 1.8% | 14.648 | 1.7% | 276 |
-| slow_cold | 13.282 | 2.3% | 14.871 | 3.3% | 199 |
+| tt | 13.320 | 2.1% | 14.770 | 2.6% | 232 |
+| slow | 13.246 | 2.6% | 14.851 | 3.1% | 185 |
+| fast | 13.361 | 1.8% | 14.649 | 1.7% | 276 |
+| slow_cold | 13.284 | 2.3% | 14.873 | 3.3% | 199 |
 
-At tt, band 2 runs from 13.597 GHz at 0.1 V to 14.137 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.953 GHz.
+At tt, band 2 runs from 13.598 GHz at 0.1 V to 14.139 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.954 GHz.
 
 ## Tail regulation loop
 
@@ -155,12 +157,12 @@ restart (make corners, extracted core) gives the start-up from en rise to 90% of
 
 | case | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| en low for 5 ns, from steady oscillation (ns) | 3.05 | 5.45 | 2.27 | 6.94 |
-| vbp change over those 5 ns (mV) | 2.6 | 1.5 | 3.3 | 1.4 |
-| after a long en-low interval (ns) | 4.21 | 9.53 | 2.96 | 10.99 |
+| en low for 5 ns, from steady oscillation (ns) | 3.05 | 5.43 | 2.26 | 6.91 |
+| vbp change over those 5 ns (mV) | 2.6 | 1.5 | 3.4 | 1.4 |
+| after a long en-low interval (ns) | 4.20 | 9.49 | 2.96 | 10.90 |
 | en-low tail voltage that the hold leaks to (V) | 0.639 | 0.634 | 0.625 | 0.827 |
 
-With en low the hold's switch is off, and its leakage takes the hold to the sense node, the en-low tail voltage, over a time far beyond any transient. The bench takes that end state from the operating point with en low (op leaves the hold itself to gmin, 15 mV at slow_cold, which is no state of the circuit). With the hold there, the replica regulates at a drain voltage 0.2 to 0.4 V below the oscillating tail level, the core starts with less current, and at slow_cold the start-up takes 11.0 ns against the 10 ns of the start-up limit. The row restart_long is listed in signoff/pending. The osc bench's start-up row starts from en low with the hold at its settled value, the state after a short interval.
+With en low the hold's switch is off, and its leakage takes the hold to the sense node, the en-low tail voltage, over a time far beyond any transient. The bench takes that end state from the operating point with en low (op leaves the hold itself to gmin, 15 mV at slow_cold, which is no state of the circuit). With the hold there, the replica regulates at a drain voltage 0.2 to 0.4 V below the oscillating tail level, the core starts with less current, and at slow_cold the start-up takes 10.9 ns against the 10 ns of the start-up limit. The row restart_long is listed in signoff/pending. The osc bench's start-up row starts from en low with the hold at its settled value, the state after a short interval.
 
 ## Core current to frequency
 
@@ -172,11 +174,11 @@ The mismatch run of make corners (30 fixed seeds at tt, osc at band 2 and 0.6 V,
 
 | figure | least | greatest | standard deviation |
 |---|---|---|---|
-| hold (V) | 0.956 | 0.984 | 0.008 |
-| core current (mA) | 1.204 | 1.317 | 0.033 |
-| carrier (GHz) | 13.917 | 13.978 | 0.015 |
+| hold (V) | 0.957 | 0.985 | 0.008 |
+| core current (mA) | 1.207 | 1.317 | 0.034 |
+| carrier (GHz) | 13.918 | 13.979 | 0.015 |
 | duty cycle (%) | 49.33 | 50.63 | 0.35 |
-| start-up (ns) | 2.89 | 3.52 | 0.16 |
+| start-up (ns) | 2.88 | 3.51 | 0.16 |
 
 The core current spreads by 2.7% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run.
 
@@ -186,7 +188,14 @@ The core current spreads by 2.7% (one standard deviation) and the carrier by 15 
 
 ## CI time
 
-A whole CI run (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds once the pn and model benches and the band-capacitor fault were added, against the 30 minutes aimed at. core.toml took about 2.5 minutes, the spec group of gaito.toml 40.8 minutes and its faults 3.1 minutes. pn at tt (both tails, 19 minutes on one core) started about 21 minutes into the spec group, after osc and the tune and push searches, and was the last job to end. The whole sign-off holds about 270 core-minutes of transients (osc 130 with its 30 mismatch samples, tune 51, pn 29, push 29, restart 15 and model 7, from the run folders' file times), so even a perfect packing on 8 cores exceeds 30 minutes. The mismatch run of osc (30 samples, each with its own hold search) is the largest share that could be shortened; that was not tried.
+The first CI run with the pn and model benches (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds against the 30 minutes aimed at. Its gaito spec group took 40.8 minutes and about 270 core-minutes of transients (osc 130 with its 30 mismatch samples, tune 51, pn 29, push 29, restart 15 and model 7). signoff starts its jobs in the order of the rows, so pn at tt, the longest single job, began only after osc's 34 runs and the tune and push searches. The benches now spend fewer simulated nanoseconds on the same figures:
+
+- A 150 fC kick across the tank (kickq of the whole-circuit fixture) starts every run that begins with en high near its settled swing. osc's reference runs are 6 ns instead of 12, tune's and push's runs 9 ns instead of 18, and pn's settle and gain runs 6 ns instead of 8.
+- osc, tune, push and restart integrate with the trapezoidal rule at a 2 ps step instead of gear at 1 ps (see Benches), with the same carrier to about 1 MHz and about half the solver iterations.
+- pn's impulses are 1.1 ns apart on the tank nodes and 1.5 ns on the tail node instead of 1.5 and 2.5 ns, and the tail node takes 40 fC instead of 20 (see Phase noise).
+- .ci/run runs signoff/core.toml beside signoff/gaito.toml instead of before it.
+
+In the last make corners (runs/corners.log, 8 cores) the whole target took 28.6 minutes: the spec group 1593 s and its faults 122 s, with about 151 core-minutes of simulation in all (the user time of `time make corners`), against 270 before. pn at tt still bounds the time. signoff started it 584 s into the spec group, after osc's 34 runs (each 60 to 110 s) and the tune (280 to 380 s) and push (150 to 260 s) searches, and it ran 1007 s, the last 8.5 minutes alone: the filter and plain variants one after another, each with about 14 transients (two settles at most, three gain runs and six impulse runs of 23 to 29 ns). The spec group took 1463, 1628 and 1593 s in the three make corners made while these changes were tried (the later two with pn's settle runs at 6 ns, the last with the shorter gaps and reference runs), and pn at tt 914, 1041 and 1007 s, so this machine's speed varies by about a tenth from run to run. Between the make corners before and after these changes, the carriers, start-up and restart times, swings, duty cycles and coverage moved by less than 1%. pushing rose by 1.1 to 12.9 MHz/V (102.5 to 115.4 MHz/V at slow_cold, 122.6 to 126.2 at slow) and core_supply by 0.1 to 0.6 %/V: the mean tail voltage still creeps over the short runs, and its creep differs a little between the two supply points, so the two holds settle 0.3 mV further apart at slow_cold. model_agreement moved by at most 0.015 points of percent, stability (the amplitude's ripple, against a limit of 3%) from 0.03 to 0.13% to 0.05 to 0.14%, and the phase-noise figures as the Phase noise section gives. A CI run adds the Python environment, the tests and the drawing (about 1.5 minutes), and runs core.toml beside the spec group; its time is in its log.
 
 ## Frequency model
 
@@ -195,20 +204,20 @@ gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L =
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
 | model carrier at band 2, 0.6 V (GHz) | 13.922 | 13.918 | 13.865 | 14.006 |
-| transient carrier (GHz) | 13.974 | 13.890 | 14.000 | 13.993 |
-| error (%, limit 1.5) | 0.37 | 0.20 | 0.97 | 0.09 |
+| transient carrier (GHz) | 13.976 | 13.892 | 14.002 | 13.995 |
+| error (%, limit 1.5) | 0.39 | 0.19 | 0.98 | 0.08 |
 | pairs (fF a side) | 239.4 | 228.4 | 253.7 | 227.2 |
 | varactor branch (fF) | 47.1 | 50.9 | 44.7 | 45.9 |
 | band bit 1, on (fF) | 78.7 | 86.2 | 71.2 | 86.2 |
 | extracted wiring (fF) | 60.9 | 60.9 | 60.9 | 60.9 |
 
-All figures are from `make model` (runs/model.md, extracted core for the wiring and the transient). The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 0.97% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
+All figures are from `make model` (runs/model.md, extracted core for the wiring and the transient, which is a 9 ns run of the tune bench's kind, trapezoidal at 2 ps from the 150 fC kick, with the hold from the corner's table). The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 0.98% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
 
 ## Phase noise
 
-The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner slow` and `--corner tt`) makes a model estimate at 1 MHz on the extracted core. It is not a transient result, because the simulator's devices are silent in transient. Each of its figures is computed from the following runs, all at band 2 and 0.6 V with the hold of the tail regulation settled first (8 ns runs from an operating point with en high and a small kick, gear at a 2 ps step).
+The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner slow` and `--corner tt`) makes a model estimate at 1 MHz on the extracted core. It is not a transient result, because the simulator's devices are silent in transient. Each of its figures is computed from the following runs, all at band 2 and 0.6 V with the hold of the tail regulation settled first (6 ns runs from an operating point with en high and a 150 fC kick across the tank, which puts the tank within about 1% of its settled swing in 2 ns, measured over their last 3 ns; gear at a 2 ps step).
 
-- Impulse sensitivity. Charge impulses of 10 fC (tank nodes) and 20 fC (tail node) are injected at 16 phases in one transient a node, 1.5 ns apart (2.5 ns on the tail node, whose shift settles with Ctf and the pairs' common-mode conductance in about 0.8 ns at slow), with a twin run of opposite charge. The settled phase shift is half the difference between the twins' zero crossings, found with a cubic through four samples. The charges alternate in sign from one impulse to the next, because the tail node's sensitivity has a large mean and 16 impulses of one sign piled up more than a quarter cycle of phase. The sensitivity is fitted with seven harmonics and taken on 16 equal phases.
+- Impulse sensitivity. Charge impulses of 10 fC (tank nodes) and 40 fC (tail node) are injected at 16 phases in one transient a node, from 3 ns after the kick and 1.1 ns apart (1.5 ns on the tail node, whose shift settles with Ctf and the pairs' common-mode conductance), rounded to whole cycles, with a twin run of opposite charge. In make corners with gaps of 1.2 and 1.8 ns, a tank impulse's shift 1.1 ns after it was within 1% of its value at 1.2 ns, and the tail node's within 3.7% after 1.3 ns and 0.3% after 1.7 ns of its value at 1.8 ns. A remainder passes to the next impulse, whose charge has the opposite sign, so it lowers mostly the tail's mean sensitivity, which the estimate does not use. The twins' half-difference wobbles by up to about 0.8 mrad at slow as their step sequences differ, and 20 fC on the tail node moved the phase by at most 14.6 mrad there; the tail node takes 40 fC, so that the largest settled shifts of every node are more than 30 times the wobble. The settled phase shift is half the difference between the twins' zero crossings, found with a cubic through four samples. The charges alternate in sign from one impulse to the next, because the tail node's sensitivity has a large mean and 16 impulses of one sign piled up more than a quarter cycle of phase. The sensitivity is fitted with seven harmonics and taken on 16 equal phases.
 - Device noise. At 16 bias points across the cycle, taken from the settled run, every node with state is held at its instantaneous voltage: outp, outn, tail and the tail device's drain td by voltage sources, whose currents are the short-circuit noise currents, and com, the varactor gates, the band plates, the buffer's gates and the hold through 1 kH, which is open at the frequencies of interest. .noise runs with the bias block inside, so vbp's filter and the tail regulation count.
 - Tank term: the cycle mean of (h_p·i_p + h_n·i_n)² at f0, with each tank node's sensitivity less its mean, so the two nodes' correlated currents are weighted together.
 - Tank low term: the same with the sensitivities' means, at 1 MHz. It carries the pairs' flicker noise, which moves the tank's common mode and with it the pairs' capacitance.
@@ -218,26 +227,26 @@ The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner slow` and
 
 | term | tt, filter | tt, plain Ctf | slow, filter |
 |---|---|---|---|
-| tank, at f0 | -106.7 | -106.5 | -106.5 |
-| tank low, pairs' flicker through the common mode | -102.4 | -102.6 | -105.3 |
-| tail, near 2f0 | -132.7 | -132.2 | -128.4 |
-| core current, df/dI | -101.5 | -104.1 | -105.0 |
-| vtune's 1 kΩ source | -111.5 | -111.9 | -110.3 |
-| Rb | -110.9 | -111.1 | -109.3 |
-| vvar | -122.9 | -123.0 | -122.9 |
-| sum (dBc/Hz) | **-97.8** | -98.8 | -99.8 |
-| carrier (GHz, at a 2 ps step) | 13.891 | 13.848 | 13.803 |
-| tank amplitude (mV, differential peak) | 791 | 797 | 744 |
-| local tuning gain of vtune (GHz/V) | 0.93 | 0.88 | 0.97 |
-| local gain of the varactor gates (GHz/V) | -0.86 | -0.84 | -0.90 |
-| df/dI (MHz/mA) | -318 | -234 | -231 |
-| tail current noise at 1 MHz (pA/√Hz) | 37.4 | 38.1 | 34.3 |
+| tank, at f0 | -106.8 | -106.6 | -106.5 |
+| tank low, pairs' flicker through the common mode | -103.1 | -103.4 | -105.6 |
+| tail, near 2f0 | -134.0 | -135.8 | -133.2 |
+| core current, df/dI | -101.4 | -103.4 | -106.0 |
+| vtune's 1 kΩ source | -111.6 | -112.0 | -110.2 |
+| Rb | -110.9 | -111.1 | -109.4 |
+| vvar | -122.9 | -123.1 | -123.0 |
+| sum (dBc/Hz) | **-98.0** | -99.0 | -100.2 |
+| carrier (GHz, at a 2 ps step) | 13.892 | 13.849 | 13.803 |
+| tank amplitude (mV, differential peak) | 792 | 799 | 744 |
+| local tuning gain of vtune (GHz/V) | 0.92 | 0.87 | 0.99 |
+| local gain of the varactor gates (GHz/V) | -0.86 | -0.84 | -0.89 |
+| df/dI (MHz/mA) | -320 | -252 | -207 |
+| tail current noise at 1 MHz (pA/√Hz) | 37.4 | not printed | 34.3 |
 
-All figures are model estimates of the pn bench in make corners (runs/corners.md, extracted core). The phase-noise row (at most -98 dBc/Hz at slow) holds with 1.8 dB to spare. The goal of -104 dBc/Hz at tt is missed by 6.2 dB. The plain variant's df/dI comes from a single 4 mV step of the hold, and it read -259 MHz/mA in a development run whose plain search started from another hold, against -234 MHz/mA in make corners, so the plain estimate and the filter gain repeat to about 0.25 dB (-0.80 dB in the development run, -1.03 dB in make corners).
+All figures are model estimates of the pn bench in make corners (runs/corners.md, extracted core), except the plain variant's gains and df/dI, which the bench uses but does not print: they were computed from its run files (plain_settle2, plain_vtune, plain_vvar and plain_hold in build/corners/spec/pn/tt) with the bench's own measure functions, the same computation giving the filter variant's printed 0.9175, -0.8614 and -320.4. The phase-noise row (at most -98 dBc/Hz at slow) holds with 2.2 dB to spare. The goal of -104 dBc/Hz at tt is missed by 6.0 dB. The estimate repeats to about 0.3 dB between runs of the bench with different run lengths: pn at slow read -99.78, -100.01, -100.25 and -100.15 dBc/Hz in four runs with impulse gaps and settle runs changed between them (make corners and `signoff sim`, the last the figure above), and the filter gain read -1.03, -0.92, -0.94 and -0.92 dB at tt. The plain variant's df/dI comes from a single 4 mV step of the hold, and read -234 MHz/mA in the first make corners with the pn bench against -252 MHz/mA here.
 
-The two leading terms act at the offset itself, where no tail filter helps. The tail device's flicker noise (36.5 pA/√Hz of the 37.4 pA/√Hz at tt, in a hand run of the bench's noise deck at one bias point that printed every device's share) reaches the carrier through df/dI, and the pairs' flicker noise (about 92% of the tank low term at tt, in the same kind of hand run) reaches it through the common mode. A larger tail device or longer pair channels lower both, at the cost of headroom and tank capacitance, which are already short at the slow corners. The hand estimate of the earlier plan gave -100.7 dBc/Hz at tt, because it used band 2's mean tuning gain (0.54 GHz/V) in place of the local 0.93 GHz/V and had no tank low term.
+The two leading terms act at the offset itself, where no tail filter helps. The tail device's flicker noise (36.5 pA/√Hz of the 37.4 pA/√Hz at tt, in a hand run of the bench's noise deck at one bias point that printed every device's share) reaches the carrier through df/dI, and the pairs' flicker noise (about 92% of the tank low term at tt, in the same kind of hand run) reaches it through the common mode. A larger tail device or longer pair channels lower both, at the cost of headroom and tank capacitance, which are already short at the slow corners. The hand estimate of the earlier plan gave -100.7 dBc/Hz at tt, because it used band 2's mean tuning gain (0.54 GHz/V) in place of the local 0.92 GHz/V and had no tank low term.
 
-The .ac run of com's impedance at the mean bias point, with the n-well diode and the tank nodes free, peaks at 20.8 GHz at tt and 20.4 GHz at slow, 0.75 and 0.74 of 2f0, because com holds about 137 fF (the pair's sources, Cgs and the well diode) against the plan's 75 fF. Re-tuning the tail coil to 240 pH (4.19 Ω, Q of 10 at 28 GHz) was tried at tt in a copy of the project and made the estimate worse, -95.4 against -97.8 dBc/Hz: the amplitude fell from 791 to 757 mV, the tuning gain rose and both low-frequency terms grew. The tail coil stays at 430 pH. The same estimate with a plain capacitor in place of the filter (the same Ctf on com, the tail coil shorted) is 1.0 dB lower than with the filter at tt (filter_gain_db of -1.03), so the filter as built does not earn the stretch goal's 1.5 dB.
+The .ac run of com's impedance at the mean bias point, with the n-well diode and the tank nodes free, peaks at 20.8 GHz at tt and 20.4 GHz at slow, 0.75 and 0.74 of 2f0, because com holds about 137 fF (the pair's sources, Cgs and the well diode) against the plan's 75 fF. Re-tuning the tail coil to 240 pH (4.19 Ω, Q of 10 at 28 GHz) was tried at tt in a copy of the project, with the first pn bench, and made the estimate worse, -95.4 against -97.8 dBc/Hz: the amplitude fell from 791 to 757 mV, the tuning gain rose and both low-frequency terms grew. The tail coil stays at 430 pH. The same estimate with a plain capacitor in place of the filter (the same Ctf on com, the tail coil shorted) is 0.9 dB lower than with the filter at tt (filter_gain_db of -0.92), so the filter as built does not earn the stretch goal's 1.5 dB.
 
 ## Design failures
 
@@ -260,5 +269,8 @@ The .ac run of com's impedance at the mean bias point, with the n-well diode and
 - Retuning the tail coil to resonate with com at 2f0 (240 pH) raised the phase-noise estimate at tt by 2.4 dB (see Phase noise). The coil stays at 430 pH.
 - The first pn run on the tail node stopped because the twin runs lost their matching zero crossings. The tail sensitivity is nearly all mean (-1.39 rad/pC), so 16 impulses of 40 fC of one sign moved the phase by 0.9 rad. The impulses now alternate in sign and carry 20 fC.
 - At slow the tail node's phase shift had not settled 1.5 ns after an impulse (a spread of 5.1% of the largest shift over the last three crossings, against the 5% allowed). Its impulses are now 2.5 ns apart.
+- CI took 45.5 minutes on 8 cores against the 30 aimed at. The sign-off held about 270 core-minutes of transients, much of them runs waiting for a start-up from the seed and gear steps of 1 ps, and signoff started pn at tt, the longest job, about 21 minutes in. The runs that begin with en high now start from a kick, osc, tune, push and restart integrate trapezoidally at 2 ps, and pn's impulses are closer together (see CI time).
+- With the impulses starting 2 ns after the kick, pn at tt was refused in make corners: the envelope still fell by 1.12% over the last 0.68 ns before the first impulse, against the 1% that measure allows. They start at 3 ns.
+- With the impulses moved to 1.2 ns apart on the tank nodes and 1.8 ns on the tail node, to shorten CI, make corners refused the tail node's run at slow: a spread of 0.79 mrad against a largest shift of 14.6 mrad (5.4%). The spread was the twins' wobble from their step sequences, not settling, since it stayed at that level late in each gap. The tail charge was raised from 20 to 40 fC; the run at slow then gave a largest shift of about 26 mrad and a spread of 2.9% (pn at slow by hand, `signoff sim`).
 - At a 2 ps step with the trapezoidal rule the twin runs of the ideal LC oscillator drifted apart by 6 mrad, and with linear interpolation of the crossings the difference wobbled by 0.4 mrad as the step grid slid along the carrier. The impulse runs use gear and a cubic through four samples, and the LC oscillator's Γrms then comes to 0.722 at 2 ps (0.7095 at 1 ps).
 - The restart bench's first long run kept en low for 20 µs in one transient; the seed source's 10 ps steps made that run take longer than any time-out. The long case now starts from the end state of the interval.
