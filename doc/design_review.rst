@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - pn at tt with both variants runs 66 transients, about 16 minutes on one core.
      - low
      - Inject the 16 phases one after another in one transient a node, with a twin of opposite charge.
-     - tests/test_phasenoise.py runs the impulse code on a small ideal LC oscillator (Γrms within 3% of 0.707). pn at tt, both tails, now runs 26 transients; it took 1007 s on one core in the last make corners (from its run folder's file times), the longest job of the sign-off (the design notes' CI time section).
+     - tests/test_phasenoise.py runs the impulse code on a small ideal LC oscillator (Γrms within 3% of 0.707). pn at tt, both tails, now runs 22 transients (one or two settle runs a variant, three gain runs and six impulse runs), two noise decks and one .ac run; it took 1007 s on one core in the last make corners (from its run folder's file times), the longest job of the sign-off (the design notes' CI time section).
    * - DR-10
      - An ideal 50 µA source can drive iref to several volts when the mirror is off or miswired.
      - low

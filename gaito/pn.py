@@ -18,7 +18,7 @@ import numpy as np
 
 from gaito import isf, measure, model, ngspice, phasenoise
 from gaito.osc import read_wrdata
-from gaito.tuning import COIL_OHM, expand, hold_guess
+from gaito.tuning import COIL_OHM, KICK_C, expand, hold_guess
 
 OFFSET_HZ = 1e6
 BAND, VTUNE = measure.NOMINAL_SETTING
@@ -61,9 +61,8 @@ HELD = ["xdut.com", "xdut.xcore.gvp", "xdut.xcore.gvn", "xdut.xcore.a0", "xdut.x
 HOLDING_HENRY = 1e3
 
 TANK = ("v(xdut.outp) - v(xdut.outn)", ("v(xdut.outp)", "v(xdut.outn)"))
-# the operating point with en high is balanced, so a kick across the tank (the whole-circuit
-# fixture's kickq) starts the oscillation; 150 fC puts the tank near its settled swing
-KICK_C = 150e-15
+# the operating point with en high is balanced, so the tune bench's kick across the tank (the
+# whole-circuit fixture's kickq) starts the oscillation near its settled swing
 
 
 def node_column(node):

@@ -362,3 +362,10 @@ def test_fixture_defaults_are_the_nominal_setting():
     match = re.search(r"^\.param band=(\S+) vtune=(\S+)", text, re.MULTILINE)
     assert match, "the fixture sets no band and vtune"
     assert (int(match.group(1)), float(match.group(2))) == measure.NOMINAL_SETTING
+
+
+def test_osc_reference_runs_take_the_same_kick():
+    text = tuning.OSC_DECK.read_text()
+    match = re.search(r"^alterparam kickq=(\d+(?:\.\d+)?)f\s*$", text, re.MULTILINE)
+    assert match, "the osc deck sets no kick for its reference runs"
+    assert float(match.group(1)) * 1e-15 == pytest.approx(tuning.KICK_C)

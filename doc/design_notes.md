@@ -195,7 +195,7 @@ The first CI run with the pn and model benches (.ci/run on a clean clone, empty 
 - pn's impulses are 1.1 ns apart on the tank nodes and 1.5 ns on the tail node instead of 1.5 and 2.5 ns, and the tail node takes 40 fC instead of 20 (see Phase noise).
 - .ci/run runs signoff/core.toml beside signoff/gaito.toml instead of before it.
 
-In the last make corners (runs/corners.log, 8 cores) the whole target took 28.6 minutes: the spec group 1593 s and its faults 122 s, with about 151 core-minutes of simulation in all (the user time of `time make corners`), against 270 before. pn at tt still bounds the time. signoff started it 584 s into the spec group, after osc's 34 runs (each 60 to 110 s) and the tune (280 to 380 s) and push (150 to 260 s) searches, and it ran 1007 s, the last 8.5 minutes alone: the filter and plain variants one after another, each with about 14 transients (two settles at most, three gain runs and six impulse runs of 23 to 29 ns). The spec group took 1463, 1628 and 1593 s in the three make corners made while these changes were tried (the later two with pn's settle runs at 6 ns, the last with the shorter gaps and reference runs), and pn at tt 914, 1041 and 1007 s, so this machine's speed varies by about a tenth from run to run. Between the make corners before and after these changes, the carriers, start-up and restart times, swings, duty cycles and coverage moved by less than 1%. pushing rose by 1.1 to 12.9 MHz/V (102.5 to 115.4 MHz/V at slow_cold, 122.6 to 126.2 at slow) and core_supply by 0.1 to 0.6 %/V: the mean tail voltage still creeps over the short runs, and its creep differs a little between the two supply points, so the two holds settle 0.3 mV further apart at slow_cold. model_agreement moved by at most 0.015 points of percent, stability (the amplitude's ripple, against a limit of 3%) from 0.03 to 0.13% to 0.05 to 0.14%, and the phase-noise figures as the Phase noise section gives. A CI run adds the Python environment, the tests and the drawing (about 1.5 minutes), and runs core.toml beside the spec group; its time is in its log.
+In the last make corners (runs/corners.log, 8 cores) the whole target took 28.6 minutes: the spec group 1593 s and its faults 122 s, with about 151 core-minutes of simulation in all (the user time of `time make corners`), against 270 before. pn at tt still bounds the time. signoff started it 584 s into the spec group, after osc's 34 runs (each 60 to 110 s) and the tune (280 to 380 s) and push (150 to 260 s) searches, and it ran 1007 s, the last 8.5 minutes alone: the filter and plain variants one after another, each with at most 11 transients (one or two settle runs, three gain runs and six impulse runs of 21 to 29 ns) and a noise deck. The spec group took 1463, 1628 and 1593 s in the three make corners made while these changes were tried (the later two with pn's settle runs at 6 ns, the last with the shorter gaps and reference runs), and pn at tt 914, 1041 and 1007 s, so this machine's speed varies by about a tenth from run to run. Between the make corners before and after these changes, the carriers, start-up and restart times, swings, duty cycles and coverage moved by less than 1%. pushing rose by 1.1 to 12.9 MHz/V (102.5 to 115.4 MHz/V at slow_cold, 122.6 to 126.2 at slow) and core_supply by 0.1 to 0.6 %/V: the mean tail voltage still creeps over the short runs, and its creep differs a little between the two supply points, so the two holds settle 0.3 mV further apart at slow_cold. model_agreement moved by at most 0.015 points of percent, stability (the amplitude's ripple, against a limit of 3%) from 0.03 to 0.13% to 0.05 to 0.14%, and the phase-noise figures as the Phase noise section gives. A CI run adds the Python environment, the tests and the drawing (about 1.5 minutes), and runs core.toml beside the spec group; its time is in its log.
 
 ## Frequency model
 
@@ -269,6 +269,7 @@ The .ac run of com's impedance at the mean bias point, with the n-well diode and
 - Retuning the tail coil to resonate with com at 2f0 (240 pH) raised the phase-noise estimate at tt by 2.4 dB (see Phase noise). The coil stays at 430 pH.
 - The first pn run on the tail node stopped because the twin runs lost their matching zero crossings. The tail sensitivity is nearly all mean (-1.39 rad/pC), so 16 impulses of 40 fC of one sign moved the phase by 0.9 rad. The impulses now alternate in sign and carry 20 fC.
 - At slow the tail node's phase shift had not settled 1.5 ns after an impulse (a spread of 5.1% of the largest shift over the last three crossings, against the 5% allowed). Its impulses are now 2.5 ns apart.
+- The ideal-LC test of the impulse code skipped itself when ngspice was not on the path, so a CI without ngspice would have passed it unrun. It now fails there.
 - CI took 45.5 minutes on 8 cores against the 30 aimed at. The sign-off held about 270 core-minutes of transients, much of them runs waiting for a start-up from the seed and gear steps of 1 ps, and signoff started pn at tt, the longest job, about 21 minutes in. The runs that begin with en high now start from a kick, osc, tune, push and restart integrate trapezoidally at 2 ps, and pn's impulses are closer together (see CI time).
 - With the impulses starting 2 ns after the kick, pn at tt was refused in make corners: the envelope still fell by 1.12% over the last 0.68 ns before the first impulse, against the 1% that measure allows. They start at 3 ns.
 - With the impulses moved to 1.2 ns apart on the tank nodes and 1.8 ns on the tail node, to shorten CI, make corners refused the tail node's run at slow: a spread of 0.79 mrad against a largest shift of 14.6 mrad (5.4%). The spread was the twins' wobble from their step sequences, not settling, since it stayed at that level late in each gap. The tail charge was raised from 20 to 40 fC; the run at slow then gave a largest shift of about 26 mrad and a spread of 2.9% (pn at slow by hand, `signoff sim`).
