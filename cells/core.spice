@@ -1,4 +1,4 @@
-.subckt core vdd vss en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw
+.subckt core vdd vss en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw vnw
 
 * enable
 xmeni enb en vss vss sg13_lv_nmos w=1u l=0.13u ; drives the switch gate only
@@ -16,8 +16,8 @@ xctf tail vdd cap_cmim w=36u l=36u ; 2 pf, shorts tail noise near 2f0
 xmka tail en vdd vdd sg13_lv_pmos w=0.5u l=1u ; tens of ua, far below a starting current
 
 * cross-coupled pairs
-xmpp outp outn com com sg13_lv_pmos w=60u l=0.13u ng=15 ; wells at com, shortest length since pmos vt barely falls with length
-xmpn outn outp com com sg13_lv_pmos w=60u l=0.13u ng=15
+xmpp outp outn com vnw sg13_lv_pmos w=60u l=0.13u ng=15 ; shortest length since pmos vt barely falls with length
+xmpn outn outp com vnw sg13_lv_pmos w=60u l=0.13u ng=15
 xmnp outp outn vss vss sg13_lv_nmos w=24u l=0.2u ng=6 ; 0.2 um lowers vt for start-up at slow_cold
 xmnn outn outp vss vss sg13_lv_nmos w=24u l=0.2u ng=6
 

@@ -1,6 +1,6 @@
 .subckt gaito vdd vss iref en b0 b1 vtune clkp clkn
 xbias vdd vss iref en tail rep vbr vbp vvar vbn vcmb vsw bias
-xcore vdd vss en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw core
+xcore vdd vss en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw com core
 xtank outp outn tank_coil
 xtail tail com tail_coil
 xwell com vss ddnwpsub w=26u l=6u ; n-well of the pmos pair (two rows of 15 fingers), absent from the mos model
