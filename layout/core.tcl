@@ -223,14 +223,27 @@ proc pair {type name y} {
         bus [expr {$y + $y1}] [expr {$y + $y2}] $x1 $x2 $at [expr {$y + $v1}] [expr {$y + $v2}]
     }
 
-    # taps at both ends, on the source bus
+    # taps at both ends: the nmos pair's on the source bus, the pmos pair's on a ring of vnw (m1
+    # along the taps, m2 below and above the row), which passes under each drain bus once. The
+    # line below lies between outp of this pair and outn of the nmos pair, and the one above
+    # faces outn alone, so it is 0.6 um further out to couple vnw about equally to both.
     set reach [expr {[lindex $columns end] + 0.8}]
+    set ring [list [expr {$y - $w / 2 - 1.0}] [expr {$y + $w / 2 + 1.6}]]
     foreach x [list -$reach $reach] {
         tap [expr {$type eq "nmos" ? "psc" : "nsc"}] [expr {$x - 0.15}] [expr {$y - $h}] [expr {$x + 0.15}] [expr {$y + $h}]
-        stack $x $y 1 3
+        if {$type eq "nmos"} {
+            stack $x $y 1 3
+        } else {
+            rect m1 [expr {$x - 0.15}] [lindex $ring 0] [expr {$x + 0.15}] [lindex $ring 1]
+            foreach line $ring {stack $x $line 1 2}
+        }
     }
-    rect m3 [expr {-$reach - 0.3}] [expr {$y - $m}] [expr {$reach + 0.3}] [expr {$y + $m}]
-    if {$type eq "pmos"} {
+    if {$type eq "nmos"} {
+        rect m3 [expr {-$reach - 0.3}] [expr {$y - $m}] [expr {$reach + 0.3}] [expr {$y + $m}]
+    } else {
+        foreach line $ring {
+            rect m2 [expr {-$reach - 0.2}] [expr {$line - 0.2}] [expr {$reach + 0.2}] [expr {$line + 0.2}]
+        }
         rect nwell [expr {-$reach - 0.7}] [expr {$y - $w / 2 - 0.6}] [expr {$reach + 0.7}] [expr {$y + $w / 2 + 0.6}]
     }
     # outer edges of the two drain buses
@@ -429,8 +442,9 @@ rect m3 [expr {$ground - 0.2}] [expr {$pair_n_y - 0.2}] 0 [expr {$pair_n_y + 0.2
 cut 3 $ground $pair_n_y
 m4 $ground $rail_n $pair_n_y
 
-# enable switch and trickle, then the tail source, in one vdd well with the replicas
-set switch_y [expr {$pair_p_y + [width pair_p] / 2 + [width switch] / 2 + 2.5}]
+# enable switch and trickle, then the tail source, in one vdd well with the replicas. The 3 um
+# above the pmos pair keeps this well 1.8 um from the pair's vnw well (NW.b1).
+set switch_y [expr {$pair_p_y + [width pair_p] / 2 + [width switch] / 2 + 3.0}]
 set tail_y [expr {$switch_y + [width switch] / 2 + [width tail] / 2 + 1.4}]
 lassign [device pmos switch 0 $switch_y] - bottom tail_bus td_bus x1 x2
 rect m2 [expr {$x2 - 0.3}] [expr {$bottom - 0.1}] [expr {$enb_x + 0.2}] [expr {$bottom + 0.1}]
@@ -548,6 +562,7 @@ pin vvar m3 0 $vvar_y
 pin vtune m3 0 $varactor_y
 pin vsw m2 -4.6 $rail_sw
 pin com m3 [expr {$taps - 0.5}] $pair_p_y
+pin vnw m2 0 [expr {$pair_p_y + [width pair_p] / 2 + 1.6}]
 pin vbp m4 $vbp_x $vbp_y
 pin vbr m4 $replica_x $vbr_y
 pin rep m3 $replica_x $rep_y
