@@ -16,7 +16,7 @@ vb1 b1 0 {vtest}
 
 xbias vdd 0 iref en tail rep vbra vbp vvar vbn vcmb vsw bias
 vinj vbra vbrc dc 0 ac 1
-xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbrc vsw core
+xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbrc vsw com core
 xtank outp outn tank_coil
 xtailcoil tail com tail_coil
 xwell com 0 ddnwpsub w=26u l=6u
