@@ -26,6 +26,7 @@ rb1 b1s b1 1k
 * vbr shares the vbp diode, and rep is loaded with about the replica's current
 rrep rep 0 15k
 
+* the pmos pair's wells (vnw) on com, with no well-bias node here
 xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbp vsw com core
 xtank outp outn tank_coil
 xtail tail com tail_coil
