@@ -7,7 +7,7 @@ rsup vs vdd 0.2
 iref0 rd 0 50u
 xref vdd rd iref reference_mirror
 
-xbias vdd 0 iref vdd tl rep vbr vbp vvar vbn vcmb vsw bias
+xbias vdd 0 iref vdd tl rep vbr vbp vvar vbn vcmb vsw vnw bias
 
 * the core's tail and replica, the tail node held at its oscillating mean, 0.24 v below vdd
 .include $ROOT/benches/core_standin.sp

@@ -14,12 +14,12 @@ ven en 0 {vtest}
 vb0 b0 0 0
 vb1 b1 0 {vtest}
 
-xbias vdd 0 iref en tail rep vbra vbp vvar vbn vcmb vsw bias
+xbias vdd 0 iref en tail rep vbra vbp vvar vbn vcmb vsw vnw bias
 vinj vbra vbrc dc 0 ac 1
-xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbrc vsw com core
+xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbrc vsw vnw core
 xtank outp outn tank_coil
 xtailcoil tail com tail_coil
-xwell com 0 ddnwpsub w=26u l=6u
+xwell vnw 0 ddnwpsub w=26u l=6u
 xbuf vdd 0 en outp outn clkp clkn vbn vcmb buffer
 cwp outp 0 15f
 cwn outn 0 15f

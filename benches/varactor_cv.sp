@@ -6,7 +6,7 @@ vsup vdd 0 {vdd}
 .include $ROOT/benches/reference.sp
 ibase nr 0 50u
 xref vdd nr iref reference_mirror
-xbias vdd 0 iref en tail rep vbr vbp vvar vbn vcmb vsw bias
+xbias vdd 0 iref en tail rep vbr vbp vvar vbn vcmb vsw vnw bias
 vven en 0 0
 vb0 b0 0 0
 vb1 b1 0 {vdd}
@@ -15,7 +15,7 @@ vp drvp 0 sin({vcm} {amp} 14g)
 vn drvn 0 sin({vcm} {-amp} 14g)
 rp drvp outp 1
 rn drvn outn 1
-xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw com core
+xcore vdd 0 en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw vnw core
 
 .option method=gear reltol=1e-4
 .control

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref en tail rep vbr vbp vvar vbn vcmb vsw
+.subckt bias vdd vss iref en tail rep vbr vbp vvar vbn vcmb vsw vnw
 
 * input mirror, 25 ua a unit
 xrc iref nb vss rppd w=1u l=12u ; 3.2 kohm, lifts the cascode gates 0.16 v above nb
@@ -11,13 +11,29 @@ xmi si nb vss vss sg13_lv_nmos w=20u l=1u ng=2 ; two 10u units, low overdrive fo
 xrs rep vss vss rppd w=0.5u l=30u ; 16 kohm, 60 ua at the tail level, so the core carries 1.2 ma
 
 * tail sense and hold
-* the hold opens while en is low, so the loop keeps the vbp of the oscillating core and a
-* later start does not wait for the loop
+* while en is low the hold is preset to the tail level, so the loop keeps a vbp near that of
+* the oscillating core, and the first start after power-up finds the follower on
 xbei enl en vss vss sg13_lv_nmos w=1u l=0.13u
 xbep enl en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrsn tail sn vss rhigh w=0.5u l=68u ; 200 kohm, 400 ns with xch
 xmh hold enl sn vdd sg13_lv_pmos w=1u l=0.13u
+xmhp hold en vpre vdd sg13_lv_pmos w=1u l=0.13u ; preset
 xch hold vss cap_cmim w=32u l=32u ; 2 pf
+
+* tail level
+* a stack of one pmos and one nmos diode, at about the pairs' density, sits near the mean tail
+* voltage of steady oscillation over process and temperature. the feed comes from the
+* iref copy, not a resistor, so the level does not follow vdd.
+xmpre vpre pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 5 ua, copy of xmpb
+xmsp vpre vsx vsx vpre sg13_lv_pmos w=1u l=0.13u ng=1
+xmsn vsx vsx vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
+
+* pmos pair well bias
+* 0.71 of the tail level keeps the pair's sources 0.25 to 0.28 v forward of their well, and
+* under 0.4 v at the top of com's 2f0 swing
+xrw1 vpre vnw vss rhigh w=0.5u l=98.6u ; 290 kohm
+xrw2 vnw vss vss rhigh w=0.5u l=241.5u ; 710 kohm
+xcw vnw vss cap_cmim w=60u l=60u ; 5.4 pf, 135 khz
 
 * regulation amplifier
 * rep and hold sit 0.1 v below vdd, so followers move them down to a pmos input pair
