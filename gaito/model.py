@@ -33,8 +33,8 @@ FIXTURE = ROOT / "benches" / "whole_circuit.sp"
 # device sizes of cells/core.spice, node names as in the cell
 DEVICES = {
     # cross-coupled pairs
-    "xmpp": "outp outn com com sg13_lv_pmos w=60u l=0.13u ng=15",
-    "xmpn": "outn outp com com sg13_lv_pmos w=60u l=0.13u ng=15",
+    "xmpp": "outp outn com vnw sg13_lv_pmos w=60u l=0.13u ng=15",
+    "xmpn": "outn outp com vnw sg13_lv_pmos w=60u l=0.13u ng=15",
     "xmnp": "outp outn vss vss sg13_lv_nmos w=24u l=0.2u ng=6",
     "xmnn": "outn outp vss vss sg13_lv_nmos w=24u l=0.2u ng=6",
     # tail and its replica
@@ -62,14 +62,14 @@ DEVICES = {
     "xr1c": "c1 b1n vss rhigh w=0.5u l=7u b=0",
 }
 # n-well diode of the pmos pair, from cells/gaito.spice
-WELL = {"xwell": "com vss ddnwpsub w=26u l=6u"}
+WELL = {"xwell": "vnw vss ddnwpsub w=26u l=6u"}
 
 PAIRS = ("xmpp", "xmpn", "xmnp", "xmnn")
 VARACTOR = ("xccp", "xccn", "xrbp", "xrbn", "xvarp", "xvarn")
 BAND = {bit: (f"xc{bit}p", f"xc{bit}n", f"xsw{bit}", f"xr{bit}a", f"xr{bit}c") for bit in (0, 1)}
 TANK_NETS = ("outp", "outn")
 BRANCH_NETS = {"varactor": ("gvp", "gvn"), 0: ("a0", "c0"), 1: ("a1", "c1")}
-BIAS_NETS = ("vvar", "vsw", "vbn", "vcmb")
+BIAS_NETS = ("vvar", "vsw", "vbn", "vcmb", "vnw")
 
 # drive and grids
 DRIVE_HZ = 14e9
@@ -292,7 +292,7 @@ def bias_deck(hold):
              "vsup vdd 0 {vdd}",
              "ibase nr 0 50u",
              "xref vdd nr iref reference_mirror",
-             "xbias vdd 0 iref vdd sense rep vbr vbp vvar vbn vcmb vsw bias",
+             "xbias vdd 0 iref vdd sense rep vbr vbp vvar vbn vcmb vsw vnw bias",
              # the regulation holds rep and its sense input at the mean tail voltage
              f"vsense sense 0 {hold:.6f}",
              f"vrep rep 0 {hold:.6f}",
@@ -422,7 +422,7 @@ def pairs_deck(bias):
     body += drive_lines(suffix, "cm")
     body += [f"ccm cm 0 {COMMON_MODE_F:.6g}",
              *(instance(name, rename, "") for name in PAIRS),
-             instance("xwell", {"com": "com"}, "", WELL),
+             instance("xwell", {}, "", WELL),
              "xtailcoil tail com tail_coil",
              instance("xctf", {"tail": "tail"}, ""),
              f"itail vdd tail {bias['sink'] * replica_ratio():.6g}"]
