@@ -1,15 +1,15 @@
 .subckt core vdd vss en outp outn vtune b0 b1 vbp vvar tail com rep vbr vsw vnw
 
 * enable
-xmeni enb en vss vss sg13_lv_nmos w=1u l=0.13u ; drives the switch gate only
-xmepi enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmeni enb en vss vss sg13_lv_nmos w=4u l=0.13u ; drives the switch gate only
+xmepi enb en vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * tail source and switch
-xmtail td vbp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=20 ; wide for loop gain at slow
-xmsw tail enb td vdd sg13_lv_pmos w=120u l=0.13u ng=20 ; drain-side switch, so vbp sees only a small kick at en edges
-* replica, one finger of each, so it carries a twentieth of the tail at the same vsg and vsd
-xmrep rd vbr vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1
-xmrsw rep vss rd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ; always on, as the en switch is in oscillation
+xmtail td vbp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=40 ; wide for headroom at the slow corners and for low flicker noise
+xmsw tail enb td vdd sg13_lv_pmos w=480u l=0.13u ng=40 ; drain-side switch, so vbp sees only a small kick at en edges
+* replica, two fingers of each, so it carries a twentieth of the tail at the same vsg and vsd
+xmrep rd vbr vdd vdd sg13_lv_pmos w=32u l=0.3u ng=2
+xmrsw rep vss rd vdd sg13_lv_pmos w=24u l=0.13u ng=2 ; always on, as the en switch is in oscillation
 xctf tail vdd cap_cmim w=36u l=36u ; 2 pf, shorts tail noise near 2f0
 * a trickle current keeps tail and com near their operating point while en is low, so start-up
 * does not wait for ctf to charge from ground

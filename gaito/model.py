@@ -38,8 +38,8 @@ DEVICES = {
     "xmnp": "outp outn vss vss sg13_lv_nmos w=24u l=0.2u ng=6",
     "xmnn": "outn outp vss vss sg13_lv_nmos w=24u l=0.2u ng=6",
     # tail and its replica
-    "xmtail": "td vbp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=20",
-    "xmrep": "rd vbr vdd vdd sg13_lv_pmos w=8u l=0.3u ng=1",
+    "xmtail": "td vbp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=40",
+    "xmrep": "rd vbr vdd vdd sg13_lv_pmos w=32u l=0.3u ng=2",
     "xctf": "tail vdd cap_cmim w=36u l=36u",
     # varactor branch
     "xccp": "outp gvp cap_cmim w=15.2u l=15.2u",
