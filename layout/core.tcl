@@ -1,20 +1,21 @@
 # make layout runs this in magic from the project's root
 
 # device sizes, as in cells/core.spice
-# mos: total width, length and fingers (w l ng)
+# mos: total width, length and fingers (w l ng). The enable inverter is drawn in four fingers,
+# where the schematic has one, to keep the inverter row low.
 set mos {
     pair_n          {24   0.2  6}
     pair_p          {60   0.13 15}
-    switch          {120  0.13 20}
-    tail            {160  0.3  20}
-    replica_switch  {6    0.13 1}
-    replica_tail    {8    0.3  1}
+    switch          {480  0.13 40}
+    tail            {640  0.3  40}
+    replica_switch  {24   0.13 2}
+    replica_tail    {32   0.3  2}
     trickle         {0.5  1    1}
     varactor        {20   0.35 10}
     band0           {20   0.13 8}
     band1           {40   0.13 16}
-    enable_n        {1    0.13 1}
-    enable_p        {2    0.13 1}
+    enable_n        {4    0.13 4}
+    enable_p        {8    0.13 4}
     band_n          {0.5  0.13 1}
     band_p          {1    0.13 1}
     drive_n         {0.5  0.13 1}
@@ -276,12 +277,15 @@ proc device {type name x y {split 1}} {
                 [expr {$y + ($h + 0.105) / 2}] [expr {$y - ($h + 0.105) / 2}] $x1 $x2]
 }
 
-# one finger whose gate stays on metal 1; gives the gate contacts' centres and the columns
+# fingers whose gates stay on metal 1; gives the gate contacts' centres and the columns
 proc single {type name x y} {
     lassign [finger $name] w l ng
-    put [gen sg13_lv_$type w $w l $l nf 1 viagate 0 guard 0] $x $y
-    return [list [expr {$y + $w / 2 + 0.22}] [expr {$y - $w / 2 - 0.22}] \
-                [expr {$x - [pitch $l] / 2}] [expr {$x + [pitch $l] / 2}]]
+    put [gen sg13_lv_$type w $w l $l nf $ng viagate 0 guard 0] $x $y
+    set result [list [expr {$y + $w / 2 + 0.22}] [expr {$y - $w / 2 - 0.22}]]
+    for {set k 0} {$k <= $ng} {incr k} {
+        lappend result [expr {$x + ($k - $ng / 2.0) * [pitch $l]}]
+    }
+    return $result
 }
 
 proc capacitor {name x y} {
@@ -308,7 +312,8 @@ proc reach {name} {
 set ground -5.4
 set supply -6.05
 set trickle_x [expr {[half switch] + 1.25}]
-set bit0 [expr {max(7.0, $trickle_x + 0.65)}]
+set riser 6.35
+set bit0 [expr {$riser + 0.65}]
 set bit1 [expr {$bit0 + 1.5}]
 set gates [expr {max($bit1 + 1.5, 2 * [half varactor] + 1.2)}]
 set taps [expr {2 * [half pair_p] + [pitch [lindex [finger pair_p] 1]] + 0.8}]
@@ -356,36 +361,48 @@ set base_p [expr {$base_n + $tall_n + 1.3}]
 set rail_sw [expr {$base_p + $tall_p + 0.75}]
 set rail_p [expr {$rail_sw + 0.7}]
 set middle [expr {($base_n + $tall_n + $base_p) / 2}]
-rect m2 [expr {$ground - 0.2}] [expr {$rail_n - 0.2}] 5.0 [expr {$rail_n + 0.2}]
-rect m2 -5.0 [expr {$rail_sw - 0.2}] 3.6 [expr {$rail_sw + 0.2}]
-rect m2 [expr {$supply - 0.2}] [expr {$rail_p - 0.2}] 5.0 [expr {$rail_p + 0.2}]
+rect m2 [expr {$ground - 0.2}] [expr {$rail_n - 0.2}] 6.0 [expr {$rail_n + 0.2}]
+rect m2 -5.0 [expr {$rail_sw - 0.2}] 3.0 [expr {$rail_sw + 0.2}]
+rect m2 [expr {$supply - 0.2}] [expr {$rail_p - 0.2}] 6.0 [expr {$rail_p + 0.2}]
 tap psc -5.0 [expr {$rail_n - 0.15}] 5.0 [expr {$rail_n + 0.15}]
 tap nsc -5.0 [expr {$rail_p - 0.15}] 5.0 [expr {$rail_p + 0.15}]
 foreach x {-4.5 -3 -1.5 0 1.5 3 4.5} {
     cut 1 $x $rail_n
     cut 1 $x $rail_p
 }
-rect nwell -5.4 [expr {$base_p - 0.6}] 5.4 [expr {$rail_p + 0.6}]
+rect nwell -5.4 [expr {$base_p - 0.6}] 6.3 [expr {$rail_p + 0.6}]
 set ports {}
 foreach x {-4 -2 0 2 4} n {band_n drive_n band_n drive_n enable_n} p {band_p drive_p band_p drive_p enable_p} \
         source [list $rail_sw $rail_sw $rail_sw $rail_sw $rail_p] {
-    lassign [single nmos $n $x [expr {$base_n + [width $n] / 2}]] top_n bottom_n left right
-    lassign [single pmos $p $x [expr {$base_p + [width $p] / 2}]] top_p bottom_p
+    lassign [finger $n] - l ng
+    set last [expr {$x + ($ng - 1) * [pitch $l]}]
+    set centre [expr {($x + $last) / 2}]
+    set columns [lassign [single nmos $n $centre [expr {$base_n + [width $n] / 2}]] top_n bottom_n]
+    lassign [single pmos $p $centre [expr {$base_p + [width $p] / 2}]] top_p bottom_p
     # the unused gate contacts get more metal 1 for its minimum area
     foreach y [list $bottom_n $top_p] {
-        rect m1 [expr {$x - 0.25}] [expr {$y - 0.105}] [expr {$x + 0.25}] [expr {$y + 0.105}]
+        rect m1 [expr {$x - 0.25}] [expr {$y - 0.105}] [expr {$last + 0.25}] [expr {$y + 0.105}]
     }
     # one gate from n to p, taken out to the right
-    rect poly [expr {$x - 0.15}] $top_n [expr {$x + 0.15}] $bottom_p
-    rect m1 [expr {$x - 0.215}] [expr {$top_n - 0.105}] [expr {$x + 0.215}] [expr {$bottom_p + 0.105}]
-    rect m1 $x [expr {$middle - 0.105}] [expr {$x + 0.95}] [expr {$middle + 0.105}]
-    stack [expr {$x + 0.8}] $middle 1 4
-    # drains joined on the left, sources to the rails on the right
-    rect m2 [expr {$left - 0.1}] [expr {$base_n + [width $n] / 2}] [expr {$left + 0.1}] [expr {$base_p + [width $p] / 2}]
-    stack $left $middle 2 4
-    rect m2 [expr {$right - 0.1}] $rail_n [expr {$right + 0.1}] [expr {$base_n + [width $n] / 2}]
-    rect m2 [expr {$right - 0.1}] [expr {$base_p + [width $p] / 2}] [expr {$right + 0.1}] $source
-    lappend ports [expr {$x + 0.8}] $left
+    rect poly [expr {$x - 0.15}] $top_n [expr {$last + 0.15}] $bottom_p
+    rect m1 [expr {$x - 0.215}] [expr {$top_n - 0.105}] [expr {$last + 0.215}] [expr {$bottom_p + 0.105}]
+    rect m1 $last [expr {$middle - 0.105}] [expr {$last + 0.95}] [expr {$middle + 0.105}]
+    stack [expr {$last + 0.8}] $middle 1 4
+    # drains on every other column back from the last gate, joined on metal 3; sources to the rails
+    set drains {}
+    for {set k 0} {$k <= $ng} {incr k} {
+        set column [lindex $columns $k]
+        if {($ng - $k) % 2} {
+            rect m2 [expr {$column - 0.1}] [expr {$base_n + [width $n] / 2}] [expr {$column + 0.1}] [expr {$base_p + [width $p] / 2}]
+            stack $column $middle 2 4
+            lappend drains $column
+        } else {
+            rect m2 [expr {$column - 0.1}] $rail_n [expr {$column + 0.1}] [expr {$base_n + [width $n] / 2}]
+            rect m2 [expr {$column - 0.1}] [expr {$base_p + [width $p] / 2}] [expr {$column + 0.1}] $source
+        }
+    }
+    m3 $middle [lindex $drains 0] [lindex $drains end]
+    lappend ports [expr {$last + 0.8}] [lindex $drains 0]
 }
 lassign $ports b0_x b0n_x b0n_in g0_x b1_x b1n_x b1n_in g1_x en_x enb_x
 foreach x [list $b0n_x $b0n_in $b1n_x $b1n_in] line [list $b0n_y $b0n_y $b1n_y $b1n_y] {
@@ -393,7 +410,7 @@ foreach x [list $b0n_x $b0n_in $b1n_x $b1n_in] line [list $b0n_y $b0n_y $b1n_y $
     cut 3 $x $line
 }
 foreach x [list $b0_x $b1_x] {m4 $x $middle [expr {$middle + 1.2}]}
-rect m4 [expr {$en_x - 0.2}] [expr {$middle - 0.2}] [expr {$trickle_x + 0.2}] [expr {$middle + 0.2}]
+rect m4 [expr {$en_x - 0.2}] [expr {$middle - 0.2}] [expr {$riser + 0.2}] [expr {$middle + 0.2}]
 stack $ground $rail_n 2 4
 stack $supply $rail_p 2 4
 
@@ -452,7 +469,11 @@ gate_up $enb_x $bottom
 m4 $enb_x $middle $bottom
 lassign [single pmos trickle $trickle_x $switch_y] top - left right
 stack $trickle_x $top 1 4
-m4 $trickle_x $middle $top
+# en crosses to the trickle between the two wells, clear of the trunk
+set crossing [expr {$pair_p_y + [width pair_p] / 2 + 2.3}]
+m4 $riser $middle $crossing
+rect m4 [expr {$riser - 0.2}] [expr {$crossing - 0.2}] [expr {$trickle_x + 0.2}] [expr {$crossing + 0.2}]
+m4 $trickle_x $crossing $top
 rect m2 [expr {$left - 0.1}] $switch_y [expr {$left + 0.1}] [expr {$tail_bus + 0.15}]
 cut 2 $left $tail_bus
 m3 $tail_bus $x2 $left
@@ -460,7 +481,7 @@ rect m2 [expr {$right - 0.1}] [expr {$switch_y - 0.6}] [expr {$right + 0.1}] $sw
 stack $right [expr {$switch_y - 0.6}] 2 4
 
 lassign [device pmos tail 0 $tail_y] top - vdd_bus td_tail x1 x2
-foreach x {-2 2} {
+foreach x {-8 -2 2 8} {
     cut 3 $x $td_bus
     cut 3 $x $td_tail
     m4 $x $td_bus $td_tail
@@ -470,12 +491,8 @@ foreach x {-2 2} {
 set well [expr {$x2 + 0.5}]
 set replica_x [expr {-$well - 0.8 - [half replica_tail]}]
 set outer [expr {$replica_x - [half replica_tail] - 0.8}]
-lassign [device pmos replica_switch $replica_x $switch_y] switch_top replica_gate rep_y rd_switch
-lassign [device pmos replica_tail $replica_x $tail_y] vbr_y tail_bottom - rd_tail
-# a single finger's gate contacts get more metal 2 for its minimum area
-foreach y [list $switch_top $replica_gate $vbr_y $tail_bottom] {
-    rect m2 [expr {$replica_x - 0.4}] [expr {$y - 0.1}] [expr {$replica_x + 0.4}] [expr {$y + 0.1}]
-}
+lassign [device pmos replica_switch $replica_x $switch_y] - replica_gate rep_y rd_switch
+lassign [device pmos replica_tail $replica_x $tail_y] vbr_y - - rd_tail
 cut 3 $replica_x $rd_switch
 cut 3 $replica_x $rd_tail
 m4 $replica_x $rd_switch $rd_tail
@@ -540,9 +557,9 @@ foreach sign {-1 1} {
     rect m6 [expr {min($inner, $xc)}] [expr {$ys - 0.82}] [expr {max($inner, $xc)}] [expr {$ys + 0.82}]
 }
 
-# ctf on the axis: tail on top metal 1, vdd on the metal 5 plate
+# ctf on the axis, its top level with the vdd well's: tail on top metal 1, vdd on the metal 5 plate
 lassign [size $mim ctf] w l
-set plate [expr {max($yc + $lc / 2 + 1.2, $ys + 3.3)}]
+set plate [expr {max($yc + $lc / 2 + 1.2, $ys + 3.3, $tail_y + [width tail] / 2 - $l - 0.6)}]
 capacitor ctf 0 [expr {$plate + $l / 2 + 0.6}]
 set drop [expr {$plate - 0.9}]
 cut 3 0 $tail_bus
@@ -557,7 +574,7 @@ pin vss m4 $ground [expr {$rail_n + 1.2}]
 pin vdd m4 $supply [expr {$rail_p + 1.2}]
 pin b0 m4 $b0_x [expr {$middle + 1.2}]
 pin b1 m4 $b1_x [expr {$middle + 1.2}]
-pin en m4 $trickle_x [expr {$middle + 1.2}]
+pin en m4 $riser [expr {$middle + 1.2}]
 pin vvar m3 0 $vvar_y
 pin vtune m3 0 $varactor_y
 pin vsw m2 -4.6 $rail_sw
