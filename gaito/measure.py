@@ -390,6 +390,37 @@ def cycle_mean(t, x, y, span=SETTLE_SPAN):
     return float(np.trapezoid(values, times) / (last - first))
 
 
+# settling
+
+def settle_time(t, x, tolerance):
+    """Time from which x stays within tolerance of its last value.
+
+    The time is interpolated where x last enters the band; a record that
+    never leaves the band settles at its first sample.
+    """
+    t, x = waveform(t, x)
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise WaveformError("tolerance must be positive")
+    error = np.abs(x - x[-1])
+    outside = np.flatnonzero(error > tolerance)
+    if outside.size == 0:
+        return float(t[0])
+    index = outside[-1]
+    e0, e1 = error[index], error[index + 1]
+    return float(t[index] + (e0 - tolerance) / (e0 - e1) * (t[index + 1] - t[index]))
+
+
+def largest_step(t, start):
+    """Largest time step of the record from start on, in seconds."""
+    t = waveform(t, np.zeros(np.size(t)))[0]
+    start = _number(start, "start")
+    if not t[0] <= start < t[-1]:
+        raise WaveformError(f"start {start:.9g} s is outside the record")
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    return float(np.diff(t[first:]).max())
+
+
 # start-up
 
 def startup_time(t, x, enable, final_amplitude, fraction=STARTUP_FRACTION,

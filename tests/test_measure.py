@@ -638,3 +638,74 @@ def test_dfdi_known_answer_and_sign():
 def test_dfdi_rejects_bad_points(first, second):
     with pytest.raises(WaveformError):
         measure.dfdi_mhz_per_ma(first, second)
+
+
+# settling
+
+TAU = 80e-6
+
+
+def exponential(rising, tau=TAU, stop=1e-3):
+    t = np.linspace(0, stop, 200001)
+    shape = np.exp(-t / tau)
+    return t, (1 - shape if rising else 0.5 + shape)
+
+
+def settle_answer(tolerance, tau=TAU, stop=1e-3):
+    return -tau * np.log(tolerance + np.exp(-stop / tau))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_time_of_exponential(rising):
+    t, x = exponential(rising)
+    assert measure.settle_time(t, x, 1e-3) == pytest.approx(settle_answer(1e-3), rel=1e-4)
+
+
+def test_settle_time_follows_the_time_constant():
+    t, x = exponential(True, tau=2 * TAU, stop=2e-3)
+    got = measure.settle_time(t, x, 1e-3)
+    assert got == pytest.approx(settle_answer(1e-3, tau=2 * TAU, stop=2e-3), rel=1e-4)
+    assert 1.05e-3 < got < 1.15e-3
+
+
+def test_settle_time_of_a_flat_record_is_its_start():
+    t = np.linspace(1e-6, 1e-3, 101)
+    assert measure.settle_time(t, np.full(t.size, 0.7) + 1e-4 * np.sin(t * 1e5), 1e-3) == 1e-6
+
+
+def test_settle_time_sees_a_late_excursion():
+    t, x = exponential(True)
+    x = x.copy()
+    x[(t > 0.8e-3) & (t < 0.81e-3)] += 5e-3
+    assert 0.81e-3 - 1e-8 <= measure.settle_time(t, x, 1e-3) <= 0.81e-3
+
+
+@pytest.mark.parametrize("tolerance", [0, -1e-3, float("nan"), "x"])
+def test_settle_time_rejects_a_bad_tolerance(tolerance):
+    with pytest.raises(WaveformError):
+        measure.settle_time(*exponential(True), tolerance)
+
+
+def test_settle_time_rejects_garbled_records():
+    t, x = exponential(True)
+    with pytest.raises(WaveformError):
+        measure.settle_time(t, x[:-1], 1e-3)
+    x = x.copy()
+    x[5] = np.nan
+    with pytest.raises(WaveformError):
+        measure.settle_time(t, x, 1e-3)
+
+
+def test_largest_step_counts_from_start():
+    t = np.array([0, 1, 2, 4, 5, 5.5]) * 1e-12
+    assert measure.largest_step(t, 2.5e-12) == pytest.approx(2e-12)
+    assert measure.largest_step(t, 4e-12) == pytest.approx(1e-12)
+    assert measure.largest_step(t, 0) == pytest.approx(2e-12)
+
+
+def test_largest_step_rejects_a_start_outside_the_record():
+    t = np.array([0, 1, 2, 4]) * 1e-12
+    with pytest.raises(WaveformError):
+        measure.largest_step(t, 5e-12)
+    with pytest.raises(WaveformError):
+        measure.largest_step(t, -1e-12)
