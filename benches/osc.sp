@@ -85,29 +85,34 @@ let iref_v = -1
 let vvar_v = -1
 let vbp_v = -1
 let idd = 1
+let idd_off = 1
 let vsd = -1
 let vcoil = -1
 meas tran iref_v find v(iref) at=0.9n >> meas.log
 meas tran vvar_v find v(xdut.vvar) at=0.9n >> meas.log
 meas tran vbp_v find v(xdut.vbp) at=0.9n >> meas.log
 meas tran idd avg i(vsup) from=$&from to=$&stop >> meas.log
+* supply current with en low, before the en edge at 1 ns
+meas tran idd_off avg i(vsup) from=0.2n to=0.9n >> meas.log
 let vsdtail = v(vdd) - v(xdut.xcore.td)
 meas tran vsd avg vsdtail from=$&from to=$&stop >> meas.log
 let vcoilt = v(xdut.tail) - v(xdut.com)
 meas tran vcoil avg vcoilt from=$&from to=$&stop >> meas.log
-if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or vsd < 0 or vcoil < 0
+if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or idd_off > 0 or vsd < 0 or vcoil < 0
   echo "error: an operating figure was not measured"
   quit 1
 end
 
 * the mean coil voltage over its series resistance is the mean core current
 let idd_ma = -idd*1e3
+let idd_off_ma = -idd_off*1e3
 let tail_vsd_mv = vsd*1e3
 let core_ma = vcoil/7.57*1e3
 echo "iref_v = $&iref_v"
 echo "vvar_v = $&vvar_v"
 echo "vbp_v = $&vbp_v"
 echo "idd_ma = $&idd_ma"
+echo "idd_off_ma = $&idd_off_ma"
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "core_ma = $&core_ma"
 .endc
