@@ -1,7 +1,7 @@
 gaito whole circuit, power-up from an all-zero state
 .include $ROOT/cells/gaito.spice
 .include $ROOT/benches/whole_circuit.sp
-.param seedrms=1.17u rampus=10 quietus=1000 stop_ns=22 seedns=1
+.param seedrms=1.17u rampus=10 quietus=2000 stop_ns=22 seedns=1
 .csparam rampstop={rampus} quietstop={quietus} startstop={stop_ns}
 
 * start-up seed as in the osc bench, silent until seedns so that the quiet runs take long steps
@@ -16,7 +16,7 @@ iseed xdut.outp xdut.outn dc 0 trrandom(2 10p {seedns*1n} {seedrms} 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(xdut.com) v(vdd) v(en) v(iref) v(xdut.vbp) v(xdut.vvar) v(xdut.vbr) v(xdut.xbias.hold) v(xdut.tail) v(xdut.xbias.sn) v(xdut.vsw) v(xdut.vbn) v(xdut.vcmb) v(xdut.xcore.td)
+save v(xdut.outp) v(xdut.outn) v(xdut.com) v(vdd) v(en) v(iref) v(xdut.vbp) v(xdut.vvar) v(xdut.vbr) v(xdut.xbias.hold) v(xdut.tail) v(xdut.xbias.sn) v(xdut.vsw) v(xdut.vbn) v(xdut.vcmb) v(xdut.vnw) v(xdut.xcore.td)
 
 let ramp_ns = rampstop * 1e3
 let quiet = quietstop * 1e-6
@@ -87,7 +87,7 @@ foreach high 0 1
   set vbr_from = $&vbr_at
   set hold_from = $&hold_at
   set tail_from = $&tail_at
-  set fast = ( xdut.com xdut.xbias.sn xdut.vsw xdut.vbn xdut.vcmb xdut.xcore.td xdut.outp iref )
+  set fast = ( xdut.com xdut.xbias.sn xdut.vsw xdut.vbn xdut.vcmb xdut.vnw xdut.xcore.td xdut.outp iref )
   set fast_from = ( )
   foreach node $fast
     let value = -100
@@ -126,13 +126,13 @@ foreach high 0 1
   wrdata powerup_start_{$case}.txt tank origin
 
   * the operating point must put the fast nodes where the quiet run left them
-  let start_fast = vector(8)
+  let start_fast = vector(9)
   let index = 0
   foreach node $fast
     let start_fast[index] = v($node)[0]
     let index = index + 1
   end
-  let end_fast = vector(8)
+  let end_fast = vector(9)
   let index = 0
   foreach value $fast_from
     let end_fast[index] = $value

@@ -31,16 +31,15 @@ meas tran vbp_on find v(xdut.vbp) at=15n >> meas.log
 let vbp_short_mv = (vbp_on - vbp_off) * 1e3
 echo "vbp_short_mv = $&vbp_short_mv"
 
-* a long interval: with en low the hold switch is off, and its channel leakage slowly takes the
-* hold to the sense node, the en-low tail voltage that the trickle device holds. op gives that
-* sense voltage (op ignores .ic, and leaves the hold itself to gmin), and the start-up from en
-* low (en rising at 1 ns) begins with the hold there
+* a long interval: with en low the hold is preset to the bias block's tail level. op gives that
+* level, since the preset drives the hold (op ignores .ic), and the start-up from en low (en
+* rising at 1 ns) begins with the hold there
 alterparam enref=0
 alterparam offns=1e6
 alterparam onns=2e6
 reset
 op
-let hleak = v(xdut.xbias.sn)
+let hleak = v(xdut.xbias.hold)
 echo "hold_long_v = $&hleak"
 alterparam vhold = $&hleak
 reset

@@ -20,7 +20,7 @@ MODEL = "model estimate"
 # the benches that hold the drawn core use its extraction, the bias benches hold a stand-in
 SOURCES = {
     "osc": EXTRACTED, "tune": EXTRACTED, "push": EXTRACTED, "restart": EXTRACTED,
-    "loopgain": EXTRACTED, "tailloop": EXTRACTED,
+    "powerup": EXTRACTED, "loopgain": EXTRACTED, "tailloop": EXTRACTED,
     "bias_dc": SCHEMATIC, "bias_noise": SCHEMATIC, "bias_kick": SCHEMATIC,
     "pn": MODEL, "model": MODEL,
 }
