@@ -16,6 +16,7 @@ from gaito.osc import START_FILE, read_wrdata
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
 MODEL = "model estimate"
+ROUTED = "routed logic"
 
 # the benches that hold the drawn core use its extraction, the bias benches hold a stand-in
 SOURCES = {
@@ -23,6 +24,7 @@ SOURCES = {
     "powerup": EXTRACTED, "loopgain": EXTRACTED, "tailloop": EXTRACTED,
     "bias_dc": SCHEMATIC, "bias_noise": SCHEMATIC, "bias_kick": SCHEMATIC,
     "pn": MODEL, "model": MODEL,
+    "band_search": MODEL, "band_flow": ROUTED,
 }
 
 PORTS = [

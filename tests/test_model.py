@@ -146,7 +146,7 @@ def test_missing_column_fails(tmp_path):
         model.read_block(tmp_path, "band", ["_00", "_01"])
 
 
-BIAS_LOG = "vvar = 0.891\nvsw = 0.891\nvbn = 0.534\nvcmb = 0.953\nsink = -6.28e-05\n"
+BIAS_LOG = "vvar = 0.891\nvsw = 0.891\nvbn = 0.534\nvcmb = 0.953\nvnw = 0.681\nsink = -6.28e-05\n"
 
 
 def test_bias_is_read(tmp_path):
