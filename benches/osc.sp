@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset)
 
-* run lengths; the reference runs start from a 150 fc kick with en high, so the tank is near its
+* run lengths; the reference runs start from a 120 fc kick with en high, so the tank is near its
 * settled swing within 2 ns and 6 ns runs measure the last 3 ns
 let stop = startstop * 1e-9
 let refstop = 6e-9
@@ -28,7 +28,7 @@ let reffrom = refstop - 3e-9
 * from the settled hold of the nominal die (hset)
 * a failed meas keeps its old value, so each starts impossible
 alterparam enref=1
-alterparam kickq=150f
+alterparam kickq=120f
 op
 setplot const
 let hold = op1.v(hset)

@@ -5,7 +5,7 @@
 * where the bench has found it (the mean tail voltage of steady oscillation)
 .ic v(xdut.xbias.hold)={vhold}
 
-* a charge across the tank at the start, for runs that begin with en high (enref=1): 150 fc puts
+* a charge across the tank at the start, for runs that begin with en high (enref=1): 120 fc puts
 * the tank near its settled swing, so such a run does not wait for a start-up from the seed
 .param kickq=0
 ikick xdut.outp xdut.outn pwl(0 0 10p {kickq*1e11} 20p 0)

@@ -24,15 +24,15 @@ xch hold vss cap_cmim w=32u l=32u ; 2 pf
 * a stack of one pmos and one nmos diode, at about the pairs' density, sits near the mean tail
 * voltage of steady oscillation over process and temperature. the feed comes from the
 * iref copy, not a resistor, so the level does not follow vdd.
-xmpre vpre pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 5 ua, copy of xmpb
-xmsp vpre vsx vsx vpre sg13_lv_pmos w=1u l=0.13u ng=1
-xmsn vsx vsx vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1
+xmpre vpre pb vdd vdd sg13_lv_pmos w=2.2u l=1u ng=1 ; 2.8 ua from the iref copy xmpb
+xmsp vpre vsx vsx vpre sg13_lv_pmos w=1u l=0.3u ng=1
+xmsn vsx vsx vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * pmos pair well bias
-* 0.71 of the tail level keeps the pair's sources 0.25 to 0.28 v forward of their well, and
+* 0.72 of the tail level keeps the pair's sources 0.25 to 0.28 v forward of their well, and
 * under 0.4 v at the top of com's 2f0 swing
-xrw1 vpre vnw vss rhigh w=0.5u l=98.6u ; 290 kohm
-xrw2 vnw vss vss rhigh w=0.5u l=241.5u ; 710 kohm
+xrw1 vpre vnw vss rhigh w=0.5u l=95.2u ; 280 kohm
+xrw2 vnw vss vss rhigh w=0.5u l=244.8u ; 720 kohm
 xcw vnw vss cap_cmim w=60u l=60u ; 5.4 pf, 135 khz
 
 * regulation amplifier

@@ -26,7 +26,7 @@ BAND, VTUNE = measure.NOMINAL_SETTING
 # transients: gear at 2 ps, which reads the carrier about 1% low but keeps the twins' step
 # sequences alike; the ideal lc known-answer test runs at the same step
 STEP_S = 2e-12
-# every run starts with the 150 fC kick, which puts the tank within about 1% of its settled swing
+# every run starts with the 120 fC kick, which puts the tank within about 1% of its settled swing
 # in 2 ns, so the settle and gain runs measure the last 3 ns of 6 ns; the impulses start at 3 ns,
 # since at 2 ns the envelope at tt still fell by 1.1% over the last 0.7 ns of the lead (make
 # corners), more than measure allows

@@ -19,7 +19,7 @@ INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 # the step limit and integration method are the osc deck's (trapezoidal at 2 ps)
 STOP_NS = 9.0
 STEP_PS = 2.0
-KICK_C = 150e-15
+KICK_C = 120e-15
 
 COIL_OHM = 7.57
 NOMINAL_VDD = 1.2
