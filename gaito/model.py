@@ -620,15 +620,20 @@ class NoiseInputs:
     The weighted densities are cycle means of (h i)^2 in (rad/s)^2/Hz: tank at
     f0 with each tank node's sensitivity less its mean, low at the offset with
     the means, tail at 2 f0 with the tail's sensitivity less its mean. The
-    gains are in Hz/V and Hz/A, the densities in V^2/Hz and A^2/Hz at the
-    offset.
+    current densities are in A^2/Hz and the voltage densities in V^2/Hz at the
+    offset. Each gain is the carrier's change in Hz per ampere or volt at the
+    place where its noise enters: tail_gain for a current into the tail
+    device's drain, switch_gain for a current through the en switch from that
+    drain to the tail node.
     """
 
     tank: float
     low: float
     tail: float
-    dfdi: float
     tail_current: float
+    tail_gain: float
+    switch_current: float
+    switch_gain: float
     kvtune: float
     vtune: float
     kgate: float
@@ -640,9 +645,10 @@ def phase_noise_terms(inputs, offset_hz=1e6):
     """Each term of the estimate in dBc/Hz at offset_hz.
 
     The tail node's sensitivity less its mean catches the tail's noise near
-    2 f0; its noise at the offset acts through df/dI instead, so it is not
-    counted twice. The gate's density holds vvar and the two Rb, which tune
-    half the tank each, so Rb's share is the gate's less vvar's.
+    2 f0; the tail device's and the en switch's noise at the offset act
+    through their own gains instead, so neither is counted twice. The gate's
+    density holds vvar and the two Rb, which tune half the tank each, so Rb's
+    share is the gate's less vvar's.
     """
     if inputs.gate <= inputs.vvar:
         raise BlockError("the varactor gates are quieter than vvar")
@@ -650,7 +656,8 @@ def phase_noise_terms(inputs, offset_hz=1e6):
         "tank": phasenoise.isf_term(inputs.tank, offset_hz),
         "tank_low": phasenoise.isf_term(inputs.low, offset_hz),
         "tail": phasenoise.isf_term(inputs.tail, offset_hz),
-        "core_current": phasenoise.fm_term(inputs.dfdi, inputs.tail_current, offset_hz),
+        "core_current": phasenoise.fm_term(inputs.tail_gain, inputs.tail_current, offset_hz),
+        "en_switch": phasenoise.fm_term(inputs.switch_gain, inputs.switch_current, offset_hz),
         "vtune": phasenoise.fm_term(inputs.kvtune, inputs.vtune, offset_hz),
         "rb": phasenoise.fm_term(inputs.kgate, inputs.gate - inputs.vvar, offset_hz),
         "vvar": phasenoise.fm_term(inputs.kgate, inputs.vvar, offset_hz),

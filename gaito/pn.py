@@ -3,7 +3,9 @@
 The estimate is a model figure. ngspice's devices are silent in transient, so
 the impulse sensitivity comes from twin transients with charge impulses, the
 device noise from .noise at bias points frozen across the cycle, and the two
-are combined in gaito.phasenoise.
+are combined in gaito.phasenoise. The low-frequency noise currents of the
+tail device and the en switch reach the carrier through the transfers of dc
+currents injected where they enter.
 """
 
 import argparse
@@ -16,12 +18,11 @@ from pathlib import Path
 
 import numpy as np
 
-from gaito import isf, measure, model, ngspice, phasenoise
+from gaito import isf, measure, model, ngspice, phasenoise, tuning
 from gaito.osc import read_wrdata
 from gaito.tuning import COIL_OHM, KICK_C, expand, hold_guess
 
 OFFSET_HZ = 1e6
-BAND, VTUNE = measure.NOMINAL_SETTING
 
 # transients: gear at 2 ps, which reads the carrier about 1% low but keeps the twins' step
 # sequences alike; the ideal lc known-answer test runs at the same step
@@ -47,11 +48,18 @@ GAP_S = {"outp": 1.1e-9, "outn": 1.1e-9, "tail": 1.5e-9}
 # settling check, so the tail takes 40 fC, four times a tank node's charge
 CHARGE = {"outp": 10e-15, "outn": 10e-15, "tail": 40e-15}
 
-# local gains, each from one run against the settled run
+# tuning gains, each from one run against the settled run
 VTUNE_STEP = 0.02
-HOLD_STEP = 4e-3
 # vvar sits behind 2 Mohm, so 10 nA moves it about 20 mV
 VVAR_CURRENT = 10e-9
+
+# steps of both signs: the hold, and dc currents where the low-frequency noise currents enter
+HOLD_STEP = 4e-3
+INJECTION_A = 20e-6
+TD_LEAST_SHARE = 0.05
+# the step runs are 6 ns long, so the carrier's drift is checked between their last two 1.5 ns
+# windows, with the push bench's bound; it was at most 1.0 MHz at the four corners (extracted core)
+STEP_SPAN_S = 1.5e-9
 
 # forcing at the bias points: ports are shorted by voltage sources, other nodes with state are
 # held through 1 kH, which is open at 1 MHz and above
@@ -72,12 +80,20 @@ def node_column(node):
 class Circuit:
     """Whole-circuit decks for one variant of the tail: "filter", or "plain" with the tail coil shorted."""
 
-    def __init__(self, folder, variant, header, netlist):
+    def __init__(self, folder, variant, header, netlist, band, vtune):
         self.folder = Path(folder)
         self.variant = variant
+        self.band, self.vtune = band, vtune
         fixture = expand(".include $ROOT/cells/gaito.spice\n.include $ROOT/benches/whole_circuit.sp")
+        td, tail = PORTS["td"], PORTS["tail"]
         lines = [f"gaito phase noise, {variant} tail", f".include {header}", f".include {netlist}",
-                 *fixture.splitlines(), ".param ivvar=0", "ivvar 0 xdut.vvar dc {ivvar}"]
+                 *fixture.splitlines(), ".param ivvar=0", "ivvar 0 xdut.vvar dc {ivvar}",
+                 # injections: into td, through the en switch from td to tail, common mode on the tank
+                 ".param itd=0 iswitch=0 itank=0",
+                 f"iinjtd 0 {td} dc {{itd}}",
+                 f"iinjsw {td} {tail} dc {{iswitch}}",
+                 f"iinjp 0 {PORTS['outp']} dc {{itank/2}}",
+                 f"iinjn 0 {PORTS['outn']} dc {{itank/2}}"]
         if variant == "plain":
             # the same ctf straight on com, the coil shorted by a source that also reads the core current
             lines.append("vplain xdut.tail xdut.com 0")
@@ -96,11 +112,11 @@ class Circuit:
             probes[node_column(node)] = (f"v({node})", (f"v({node})",))
         return probes
 
-    @staticmethod
-    def settings(hold, vtune=VTUNE, ivvar=0.0):
-        return [f"alterparam band={BAND}", f"alterparam vtune={vtune:.4f}", "alterparam enref=1",
-                f"alterparam vhold={hold:.6f}", f"alterparam ivvar={ivvar:.4g}",
-                f"alterparam kickq={KICK_C:.4g}", "reset"]
+    def settings(self, hold, vtune_step=0.0, ivvar=0.0, itd=0.0, iswitch=0.0, itank=0.0):
+        return [f"alterparam band={self.band}", f"alterparam vtune={self.vtune + vtune_step:.4f}",
+                "alterparam enref=1", f"alterparam vhold={hold:.6f}", f"alterparam ivvar={ivvar:.4g}",
+                f"alterparam itd={itd:.4g}", f"alterparam iswitch={iswitch:.4g}",
+                f"alterparam itank={itank:.4g}", f"alterparam kickq={KICK_C:.4g}", "reset"]
 
     def run(self, name, hold, **changes):
         return isf.transient(self.folder, f"{self.variant}_{name}", self.body,
@@ -124,6 +140,59 @@ def steady(name, data):
                 "core": measure.cycle_mean(t, carrier, data["core"]),
                 "vvar": measure.cycle_mean(t, carrier, data["vvar"]),
                 "tail": measure.cycle_mean(t, carrier, data[node_column(PORTS["tail"])])}
+
+
+def stepped(name, data):
+    """Carrier in Hz and mean core current in A of a step run, refused when its carrier drifts."""
+    t, carrier = data["time"], data["carrier"]
+    with measure.blame(name):
+        frequency = measure.steady_carrier(t, carrier, span=STEP_SPAN_S)
+        core = measure.cycle_mean(t, carrier, data["core"], span=STEP_SPAN_S)
+    return frequency, core
+
+
+def step_pair(circuit, name, hold, step, parameter):
+    """Changes of the carrier (Hz) and core current (A) from -step to +step.
+
+    parameter is "hold" or one of the injected currents (itd, iswitch, itank).
+    """
+    points = []
+    for sign, suffix in ((-1, "minus"), (1, "plus")):
+        run = f"{name}_{suffix}"
+        if parameter == "hold":
+            data = circuit.run(run, hold + sign * step)
+        else:
+            data = circuit.run(run, hold, **{parameter: sign * step})
+        points.append(stepped(f"{circuit.variant}_{run}", data))
+    (f_minus, core_minus), (f_plus, core_plus) = points
+    return f_plus - f_minus, core_plus - core_minus
+
+
+def injection(circuit, name, hold, parameter, least_share=0.0):
+    """Carrier change in Hz/A and core-current change per ampere of a current injected both ways.
+
+    A share of the injected current below least_share reaching the core is refused.
+    """
+    carrier, core = step_pair(circuit, name, hold, INJECTION_A, parameter)
+    share = core / (2 * INJECTION_A)
+    if abs(share) < least_share:
+        raise measure.WaveformError(
+            f"{circuit.variant}: {name}: {share:.3g} of the injected current reached the core, "
+            f"less than {least_share:.3g}")
+    return carrier / (2 * INJECTION_A), share
+
+
+def common_mode_gain(outp, outn):
+    """Carrier change in Hz/A for a dc current split equally over the tank nodes.
+
+    outp and outn are the nodes' sensitivities in rad/C on equal phases. A dc
+    current moves the phase at the mean sensitivity's rate, so the carrier moves
+    by that rate over 2 pi.
+    """
+    outp, outn = np.asarray(outp, dtype=float), np.asarray(outn, dtype=float)
+    if outp.ndim != 1 or outp.shape != outn.shape or outp.size == 0 or not np.isfinite([*outp, *outn]).all():
+        raise measure.WaveformError("the tank nodes' sensitivities are not two equal, finite series")
+    return float(np.mean(outp) + np.mean(outn)) / 2 / (2 * math.pi)
 
 
 def settle(circuit, start):
@@ -292,26 +361,35 @@ def peak(frequency, magnitude):
 
 # the estimate
 
-def estimate(circuit, start, netlist):
+def estimate(circuit, start, netlist, checks=True):
+    """Figures and terms of one variant; checks adds the runs that only check a transfer."""
     name = circuit.variant
     hold, settled, point = settle(circuit, start)
     frequency = point["frequency"]
     figures = {"hold_v": hold, "carrier_ghz": frequency / 1e9, "amp_mv": point["amplitude"] * 1e3,
                "core_ma": point["core"] * 1e3}
 
-    # local gains
-    tuned = steady(f"{name}_vtune", circuit.run("vtune", hold, vtune=VTUNE + VTUNE_STEP))
+    # tuning gains
+    tuned = steady(f"{name}_vtune", circuit.run("vtune", hold, vtune_step=VTUNE_STEP))
     kvtune = (tuned["frequency"] - frequency) / VTUNE_STEP
     shifted = steady(f"{name}_vvar", circuit.run("vvar", hold, ivvar=VVAR_CURRENT))
     if abs(shifted["vvar"] - point["vvar"]) < 2e-3:
         raise measure.WaveformError(f"{name}: the vvar probe moved vvar by less than 2 mV")
     kgate = (shifted["frequency"] - frequency) / (shifted["vvar"] - point["vvar"])
-    raised = steady(f"{name}_hold", circuit.run("hold", hold + HOLD_STEP))
-    if abs(raised["core"] - point["core"]) < 5e-6:
-        raise measure.WaveformError(f"{name}: the hold step moved the core current by less than 5 uA")
-    dfdi = (raised["frequency"] - frequency) / (raised["core"] - point["core"])
-    figures.update(kvtune_ghz_per_v=kvtune / 1e9, kgate_ghz_per_v=kgate / 1e9,
-                   dfdi_mhz_per_ma=dfdi / 1e9)
+    figures.update(kvtune_ghz_per_v=kvtune / 1e9, kgate_ghz_per_v=kgate / 1e9)
+
+    # transfers of the low-frequency noise currents, each beside the run that checks it
+    # a current into td reaches the core only in part (0.86 at fast, 0.68 at tt and 0.22 at
+    # slow_cold on the extracted core), since the tail in triode takes the rest
+    tail_gain, tail_share = injection(circuit, "inject_td", hold, "itd", least_share=TD_LEAST_SHARE)
+    figures.update(td_mhz_per_ma=tail_gain / 1e9, td_core_share=tail_share)
+    if checks:
+        carrier, core = step_pair(circuit, "hold", hold, HOLD_STEP, "hold")
+        if abs(core) < 5e-6:
+            raise measure.WaveformError(f"{name}: the hold steps moved the core current by less than 5 uA")
+        figures.update(dfdi_mhz_per_ma=carrier / core / 1e9, td_mhz_per_core_ma=tail_gain / tail_share / 1e9)
+    switch_gain, switch_share = injection(circuit, "inject_switch", hold, "iswitch")
+    figures.update(switch_mhz_per_ma=switch_gain / 1e9, switch_core_share=switch_share)
 
     # impulse sensitivity at 16 phases of each node
     rising = isf.fine_crossings(settled["time"], settled["carrier"])
@@ -324,6 +402,11 @@ def estimate(circuit, start, netlist):
         figures[f"isf_{node}_rms_rad_per_pc"] = phasenoise.rms(grid[node]) * 1e-12
         figures[f"isf_{node}_mean_rad_per_pc"] = float(np.mean(grid[node])) * 1e-12
 
+    figures["tank_low_mhz_per_ma"] = common_mode_gain(grid["outp"], grid["outn"]) / 1e9
+    if checks:
+        tank_gain, _ = injection(circuit, "inject_tank", hold, "itank")
+        figures["tank_cm_mhz_per_ma"] = tank_gain / 1e9
+
     # noise at the bias points
     points = bias_points(settled, [*PORTS.values(), *circuit.held])
     weights = {"tank_outp": grid["outp"] - np.mean(grid["outp"]),
@@ -334,15 +417,20 @@ def estimate(circuit, start, netlist):
     output = ngspice.run(circuit.folder, f"{name}_noise",
                           "\n".join(noise_deck(circuit, points, weights, hold, frequency, switch)))
     values = read_noise(output)
-    tail_current = phase_mean(values, "td") - phase_mean(values, "switch")
+    # the en switch's own noise circulates between the two held ends of the switch, so it is taken
+    # out of td's and carried by the switch's transfer
+    switch_current = phase_mean(values, "switch")
+    tail_current = phase_mean(values, "td") - switch_current
     if tail_current <= 0:
         raise measure.WaveformError(f"{name}: the tail current noise less the en switch is not positive")
     inputs = model.NoiseInputs(
         tank=phase_mean(values, "tank"), low=phase_mean(values, "low"), tail=phase_mean(values, "tail"),
-        dfdi=dfdi, tail_current=tail_current, kvtune=kvtune, vtune=single(values, "vtune"),
+        tail_current=tail_current, tail_gain=tail_gain, switch_current=switch_current,
+        switch_gain=switch_gain, kvtune=kvtune, vtune=single(values, "vtune"),
         kgate=kgate, gate=single(values, "gate"), vvar=single(values, "vvar"))
     terms_dbc = model.phase_noise_terms(inputs, OFFSET_HZ)
     figures["tail_current_pa"] = math.sqrt(tail_current) * 1e12
+    figures["switch_current_pa"] = math.sqrt(switch_current) * 1e12
     figures.update({f"term_{term}_dbc_hz": value for term, value in terms_dbc.items()})
     figures["pn_dbc_hz"] = model.phase_noise(inputs, OFFSET_HZ)
 
@@ -370,23 +458,32 @@ def main(argv=None):
     plain = args.plain == "yes" or (args.plain == "auto" and os.environ["SIGNOFF_CORNER"] == "tt")
 
     def compute():
-        figures, terms = estimate(Circuit(folder, "filter", header, netlist), hold_guess(vdd, temp), netlist)
+        # the push bench's search, on its own trapezoidal runs, since pn's gear runs read the carrier
+        # about 0.6% low
+        start = hold_guess(vdd, temp)
+        band, vtune, _, runs = tuning.nearest_setting(tuning.Bench(folder, tuning.TANK), "setting", start)
+        figures = {"band": band, "vtune_v": vtune, "search_runs": runs}
+
+        filtered, terms = estimate(Circuit(folder, "filter", header, netlist, band, vtune), start, netlist)
+        figures.update(filtered)
         rows = [("filter", term, value) for term, value in terms.items()]
         if plain:
             # the plain tail settles 22 mV lower at tt (pn, extracted core)
-            start = figures["hold_v"] + PLAIN_HOLD_SHIFT
-            other, other_terms = estimate(Circuit(folder, "plain", header, netlist), start, netlist)
+            circuit = Circuit(folder, "plain", header, netlist, band, vtune)
+            other, other_terms = estimate(circuit, filtered["hold_v"] + PLAIN_HOLD_SHIFT, netlist, checks=False)
             rows += [("plain", term, value) for term, value in other_terms.items()]
             figures["pn_plain_dbc_hz"] = other["pn_dbc_hz"]
             figures["filter_gain_db"] = other["pn_dbc_hz"] - figures["pn_dbc_hz"]
             figures.update({f"plain_{key}": value for key, value in other.items()
-                            if key.startswith("term_") or key in ("carrier_ghz", "amp_mv", "core_ma")})
+                            if key.startswith(("term_", "td_", "switch_"))
+                            or key in ("carrier_ghz", "amp_mv", "core_ma", "tail_current_pa")})
         with open(folder / "pn_terms.csv", "w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["variant", "term", "dbc_hz"])
             writer.writerows((variant, term, f"{value:.3f}") for variant, term, value in rows)
         return figures
 
+    print("pn: every figure below is a model estimate from impulse sensitivities and .noise, not a transient result")
     return measure.report("pn", compute)
 
 

@@ -273,11 +273,22 @@ def tune(bench):
     return figures
 
 
-def push(bench, vdd):
-    hold = bench.settle("push_settle", *START)
+def nearest_setting(bench, name, hold=None):
+    """Band and vtune whose carrier lies within TOLERANCE_HZ of TARGET_HZ, searched from START.
+
+    The search runs at one hold, settled at START unless hold is given.
+    Returns (band, vtune, hold, search runs made).
+    """
+    if hold is None:
+        hold = bench.settle(f"{name}_settle", *START)
     searched = iter(range(1, SEARCH_RUNS + 1))
     band, vtune, _, runs = search_setting(
-        lambda band, vtune: bench.carrier(f"push_search{next(searched)}", band, vtune, hold))
+        lambda band, vtune: bench.carrier(f"{name}_search{next(searched)}", band, vtune, hold))
+    return band, vtune, hold, runs
+
+
+def push(bench, vdd):
+    band, vtune, hold, runs = nearest_setting(bench, "push")
 
     # step toward nominal, so the second point stays inside the supply range
     step = PUSH_STEP if vdd < NOMINAL_VDD - 1e-6 else -PUSH_STEP

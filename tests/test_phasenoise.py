@@ -6,6 +6,8 @@ import pytest
 
 from gaito import isf, measure, model, phasenoise, pn
 
+import signals
+
 CASES = Path(__file__).parent / "cases"
 
 
@@ -190,8 +192,9 @@ def test_en_switch_found_by_connection():
 # the model's estimate
 
 def quiet_inputs(**changes):
-    values = dict(tank=1e-6, low=1e-6, tail=1e-6, dfdi=1e3, tail_current=1e-30, kvtune=1e9,
-                  vtune=phasenoise.thermal_density(1e3, 358 - 273.15), kgate=1e3, gate=2e-30, vvar=1e-30)
+    values = dict(tank=1e-6, low=1e-6, tail=1e-6, tail_current=1e-30, tail_gain=1e3, switch_current=1e-30,
+                  switch_gain=1e3, kvtune=1e9, vtune=phasenoise.thermal_density(1e3, 358 - 273.15),
+                  kgate=1e3, gate=2e-30, vvar=1e-30)
     values.update(changes)
     return model.NoiseInputs(**values)
 
@@ -210,3 +213,98 @@ def test_model_estimate_splits_rb_from_vvar():
     assert terms["vvar"] == pytest.approx(phasenoise.dbc(phasenoise.fm_term(1e9, vvar, 1e6)))
     with pytest.raises(measure.MeasurementError):
         model.phase_noise_terms(quiet_inputs(gate=1e-18, vvar=2e-18))
+
+
+def test_each_low_frequency_current_takes_its_own_gain():
+    # 40 pA/rtHz through -200 MHz/mA is -104.9 dBc/Hz, 10 pA/rtHz through -400 MHz/mA is -111.0
+    tail, switch = (40e-12) ** 2, (10e-12) ** 2
+    terms = model.phase_noise_terms(quiet_inputs(tail_current=tail, tail_gain=-200e9,
+                                                 switch_current=switch, switch_gain=-400e9))
+    assert terms["core_current"] == pytest.approx(-104.95, abs=0.01)
+    assert terms["en_switch"] == pytest.approx(-110.97, abs=0.01)
+    swapped = model.phase_noise_terms(quiet_inputs(tail_current=tail, tail_gain=-400e9,
+                                                   switch_current=switch, switch_gain=-200e9))
+    assert swapped["core_current"] == pytest.approx(-98.93, abs=0.01)
+    assert swapped["en_switch"] == pytest.approx(-116.99, abs=0.01)
+
+
+# steps and injections without ngspice
+
+CORE = 1.2e-3
+HOLD = 0.97
+DFDI = -320e9
+CORE_PER_HOLD = 3e-3
+TD_SHARE = 0.68
+SWITCH_SHARE = 0.91
+TANK_GAIN = -130e9
+
+
+class SteppedCircuit:
+    """Stand-in for pn's step runs, with known shares of each injection and a known df/dI."""
+
+    variant = "filter"
+
+    def __init__(self, drift=None):
+        self.drift = drift or {}
+        self.runs = []
+
+    def run(self, name, hold, itd=0.0, iswitch=0.0, itank=0.0):
+        self.runs.append((name, hold, itd, iswitch, itank))
+        core = CORE + TD_SHARE * itd + SWITCH_SHARE * iswitch + CORE_PER_HOLD * (hold - HOLD) / 1e-3
+        freq = 13.9e9 + DFDI * (core - CORE) + TANK_GAIN * itank
+        rate = self.drift.get(name, 0.0) / pn.STEP_SPAN_S
+        t = signals.ngspice_time(pn.SETTLE_STOP_S, 2e-12, seed=len(self.runs))
+        return {"time": t, "carrier": signals.chirp(t, 0.8, freq=freq, rate=rate), "core": np.full_like(t, core)}
+
+
+def test_injections_take_their_own_shares():
+    circuit = SteppedCircuit()
+    gain, share = pn.injection(circuit, "inject_td", HOLD, "itd", least_share=pn.TD_LEAST_SHARE)
+    assert share == pytest.approx(TD_SHARE, rel=1e-6)
+    assert gain == pytest.approx(DFDI * TD_SHARE, rel=1e-2)
+    gain, share = pn.injection(circuit, "inject_switch", HOLD, "iswitch")
+    assert share == pytest.approx(SWITCH_SHARE, rel=1e-6)
+    assert gain == pytest.approx(DFDI * SWITCH_SHARE, rel=1e-2)
+    gain, share = pn.injection(circuit, "inject_tank", HOLD, "itank")
+    assert share == pytest.approx(0.0, abs=1e-9)
+    assert gain == pytest.approx(TANK_GAIN, rel=1e-2)
+    assert [run[2] for run in circuit.runs[:2]] == [-pn.INJECTION_A, pn.INJECTION_A]
+
+
+def test_hold_steps_of_both_signs_give_dfdi():
+    circuit = SteppedCircuit()
+    carrier, core = pn.step_pair(circuit, "hold", HOLD, pn.HOLD_STEP, "hold")
+    assert core == pytest.approx(2 * CORE_PER_HOLD * pn.HOLD_STEP / 1e-3, rel=1e-6)
+    assert carrier / core == pytest.approx(DFDI, rel=1e-2)
+    assert [run[1] for run in circuit.runs] == [pytest.approx(HOLD - pn.HOLD_STEP), pytest.approx(HOLD + pn.HOLD_STEP)]
+
+
+@pytest.mark.parametrize("run", ["hold_minus", "hold_plus"])
+@pytest.mark.parametrize("drift", [2.5e6, -2.5e6])
+def test_steps_refuse_a_drifting_carrier(run, drift):
+    with pytest.raises(measure.NotOscillating, match="carrier moved"):
+        pn.step_pair(SteppedCircuit(drift={run: drift}), "hold", HOLD, pn.HOLD_STEP, "hold")
+
+
+def test_steps_accept_a_drift_inside_the_bound():
+    circuit = SteppedCircuit(drift={"hold_minus": 1.2e6, "hold_plus": -1.2e6})
+    carrier, _ = pn.step_pair(circuit, "hold", HOLD, pn.HOLD_STEP, "hold")
+    assert carrier < 0
+
+
+def test_an_injection_that_misses_the_core_is_refused():
+    with pytest.raises(measure.WaveformError, match="reached the core"):
+        pn.injection(SteppedCircuit(), "inject_tank", HOLD, "itank", least_share=pn.TD_LEAST_SHARE)
+
+
+def test_common_mode_gain_of_the_mean_sensitivities():
+    phases = phasenoise.uniform_phases()
+    outp = -2e12 + 3e12 * np.cos(phases)
+    outn = -1e12 - 3e12 * np.cos(phases)
+    # a mean of -1.5 rad/pC is -1.5e12 rad/s per ampere, 238.7 MHz/mA
+    assert pn.common_mode_gain(outp, outn) == pytest.approx(-1.5e12 / (2 * math.pi), rel=1e-9)
+    assert pn.common_mode_gain(outn, outp) == pytest.approx(pn.common_mode_gain(outp, outn))
+    with pytest.raises(measure.WaveformError):
+        pn.common_mode_gain(outp, outn[:8])
+    with pytest.raises(measure.WaveformError):
+        pn.common_mode_gain(outp, np.full(16, np.nan))

@@ -222,6 +222,16 @@ def test_push_searches_before_stepping(monkeypatch, capsys, environment):
     assert circuit.runs[-1][5] == pytest.approx(HOLD + HOLD_PER_V * 0.06, abs=2 * measure.HOLD_TOLERANCE)
 
 
+def test_nearest_setting_at_a_given_hold_makes_no_settle_run(monkeypatch, tmp_path, environment):
+    circuit = Circuit(centre=13.70e9)
+    monkeypatch.setattr(tuning.Bench, "transient", lambda self, *args: circuit.transient(self, *args))
+    band, vtune, hold, runs = tuning.nearest_setting(tuning.Bench(tmp_path), "setting", HOLD + 0.002)
+    assert (band, runs) == (1, len(circuit.runs))
+    assert [run[0] for run in circuit.runs] == [f"setting_search{count}" for count in range(1, runs + 1)]
+    assert hold == pytest.approx(HOLD + 0.002)
+    assert all(run[5] == hold for run in circuit.runs)
+
+
 @pytest.mark.parametrize("drifting", ["search", "push_step"], ids=["first supply", "second supply"])
 @pytest.mark.parametrize("drift", [2.5e6, -2.5e6])
 def test_push_refuses_a_drifting_carrier(monkeypatch, capsys, environment, drifting, drift):
