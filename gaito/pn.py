@@ -57,8 +57,11 @@ VVAR_CURRENT = 10e-9
 HOLD_STEP = 4e-3
 INJECTION_A = 20e-6
 TD_LEAST_SHARE = 0.05
-# the step runs are 6 ns long, so the carrier's drift is checked between their last two 1.5 ns
-# windows, with the push bench's bound; it was at most 1.0 MHz at the four corners (extracted core)
+# the carrier's drift is checked between the step runs' last two 1.5 ns windows, with the push
+# bench's bound. With the pair's wells on their own bias the carrier at tt still rose by 1.6 to
+# 2.2 MHz between the windows ending at 4.5 and 6 ns, and by 1.0 MHz between those ending at 6 and
+# 7.5 ns, so the step runs are 7.5 ns long.
+STEP_STOP_S = 7.5e-9
 STEP_SPAN_S = 1.5e-9
 
 # forcing at the bias points: ports are shorted by voltage sources, other nodes with state are
@@ -118,9 +121,9 @@ class Circuit:
                 f"alterparam itd={itd:.4g}", f"alterparam iswitch={iswitch:.4g}",
                 f"alterparam itank={itank:.4g}", f"alterparam kickq={KICK_C:.4g}", "reset"]
 
-    def run(self, name, hold, **changes):
+    def run(self, name, hold, stop=SETTLE_STOP_S, **changes):
         return isf.transient(self.folder, f"{self.variant}_{name}", self.body,
-                             self.settings(hold, **changes), SETTLE_STOP_S, STEP_S, self.probes())
+                             self.settings(hold, **changes), stop, STEP_S, self.probes())
 
     def twins(self, node, times, frequency, hold):
         stop = times[-1] + GAP_S[node]
@@ -160,9 +163,9 @@ def step_pair(circuit, name, hold, step, parameter):
     for sign, suffix in ((-1, "minus"), (1, "plus")):
         run = f"{name}_{suffix}"
         if parameter == "hold":
-            data = circuit.run(run, hold + sign * step)
+            data = circuit.run(run, hold + sign * step, stop=STEP_STOP_S)
         else:
-            data = circuit.run(run, hold, **{parameter: sign * step})
+            data = circuit.run(run, hold, stop=STEP_STOP_S, **{parameter: sign * step})
         points.append(stepped(f"{circuit.variant}_{run}", data))
     (f_minus, core_minus), (f_plus, core_plus) = points
     return f_plus - f_minus, core_plus - core_minus

@@ -248,12 +248,12 @@ class SteppedCircuit:
         self.drift = drift or {}
         self.runs = []
 
-    def run(self, name, hold, itd=0.0, iswitch=0.0, itank=0.0):
-        self.runs.append((name, hold, itd, iswitch, itank))
+    def run(self, name, hold, stop=pn.SETTLE_STOP_S, itd=0.0, iswitch=0.0, itank=0.0):
+        self.runs.append((name, hold, itd, iswitch, itank, stop))
         core = CORE + TD_SHARE * itd + SWITCH_SHARE * iswitch + CORE_PER_HOLD * (hold - HOLD) / 1e-3
         freq = 13.9e9 + DFDI * (core - CORE) + TANK_GAIN * itank
         rate = self.drift.get(name, 0.0) / pn.STEP_SPAN_S
-        t = signals.ngspice_time(pn.SETTLE_STOP_S, 2e-12, seed=len(self.runs))
+        t = signals.ngspice_time(stop, 2e-12, seed=len(self.runs))
         return {"time": t, "carrier": signals.chirp(t, 0.8, freq=freq, rate=rate), "core": np.full_like(t, core)}
 
 
@@ -269,6 +269,7 @@ def test_injections_take_their_own_shares():
     assert share == pytest.approx(0.0, abs=1e-9)
     assert gain == pytest.approx(TANK_GAIN, rel=1e-2)
     assert [run[2] for run in circuit.runs[:2]] == [-pn.INJECTION_A, pn.INJECTION_A]
+    assert {run[5] for run in circuit.runs} == {pn.STEP_STOP_S}
 
 
 def test_hold_steps_of_both_signs_give_dfdi():
