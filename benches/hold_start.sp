@@ -2,5 +2,5 @@
 * core (osc, make corners), by supply and temperature: where a bench's hold search starts, and
 * the hold that tailloop forces. gaito/tuning.py's hold_guess holds the same table, and a test
 * compares the two.
-bhold hset 0 v = {vdd} > 1.23 ? 0.9252 : ({vdd} > 1.17 ? 0.9661 : (temper < 20 ? 1.0444 : 1.0147))
+bhold hset 0 v = {vdd} > 1.23 ? 0.8824 : ({vdd} > 1.17 ? 0.9310 : (temper < 20 ? 1.0189 : 0.9858))
 rhset hset 0 1meg

@@ -17,10 +17,11 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset)
 
-* run lengths; the reference runs start from a 120 fc kick with en high, so the tank is near its
-* settled swing within 2 ns and 6 ns runs measure the last 3 ns
+* run lengths; the reference runs start from a 120 fc kick with en high and measure their last
+* 3 ns. with the fourfold tail nearer saturation, the tail node settles more slowly on ctf, and
+* at tt the envelope still fell by 1.2% over 3 to 6 ns, so the runs are 8 ns long.
 let stop = startstop * 1e-9
-let refstop = 6e-9
+let refstop = 8e-9
 let from = stop - 3e-9
 let reffrom = refstop - 3e-9
 

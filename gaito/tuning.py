@@ -35,10 +35,10 @@ SETTLE_RUNS = 6
 def hold_guess(vdd, temp):
     """Settled hold in V of the nominal die at band 2 and 0.6 V, by supply and temperature."""
     if vdd > 1.23:
-        return 0.9252
+        return 0.8824
     if vdd > 1.17:
-        return 0.9661
-    return 1.0444 if temp < 20 else 1.0147
+        return 0.9310
+    return 1.0189 if temp < 20 else 0.9858
 
 
 # dfdi moves the core current by offsetting the hold, since a resistor in the bias sets it

@@ -301,7 +301,7 @@ def test_deck_holds_the_whole_circuit(tmp_path, environment):
     assert ".include $" not in text
     assert "reference_mirror" in text
     for line in ("alterparam band=3", "alterparam vtune=0.1000", "alterparam dv=0.0600",
-                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", "alterparam kickq=1.5e-13",
+                 "alterparam isink=5.15e-05", "alterparam vhold=0.985000", "alterparam kickq=1.2e-13",
                  f"tran 2p {tuning.STOP_NS:g}n 0 2p",
                  "wrdata probe.txt tank tail coil vvar"):
         assert line in text.splitlines()
