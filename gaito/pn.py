@@ -27,11 +27,11 @@ OFFSET_HZ = 1e6
 # transients: gear at 2 ps, which reads the carrier about 1% low but keeps the twins' step
 # sequences alike; the ideal lc known-answer test runs at the same step
 STEP_S = 2e-12
-# every run starts with the 120 fC kick, which puts the tank within about 1% of its settled swing
-# in 2 ns, so the settle and gain runs measure the last 3 ns of 6 ns; the impulses start at 3 ns,
-# since at 2 ns the envelope at tt still fell by 1.1% over the last 0.7 ns of the lead (make
-# corners), more than measure allows
-SETTLE_STOP_S = 6e-9
+# every run starts with the 120 fC kick and measures its last 3 ns. With the pair's wells forward
+# biased and the fourfold tail the envelope at tt still fell by 1.14% over 3 to 6 ns, more than
+# measure allows, so the settle runs are 8 ns long. The impulses start at 3 ns, where the envelope
+# falls by well under 1% over the last 0.7 ns of the lead.
+SETTLE_STOP_S = 8e-9
 SETTLE_RUNS = 6
 SETTLE_TOLERANCE = 0.2e-3
 PLAIN_HOLD_SHIFT = -0.022

@@ -14,10 +14,11 @@ OSC_DECK = ROOT / "benches" / "osc.sp"
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 # every run starts from the operating point with en high and a kick of KICK_C across the tank,
-# which puts the tank near its settled swing, so the last 3 ns of a 9 ns run are steady even at
-# band 3 and 0.1 V at slow_cold (which needs 16 ns to start from the operating point alone);
-# the step limit and integration method are the osc deck's (trapezoidal at 2 ps)
-STOP_NS = 9.0
+# which puts the tank near its settled swing. With the pair's wells forward biased and the
+# fourfold tail the carrier at fast still moved 2.5 MHz between the windows ending at 6 and 9 ns,
+# so the runs are 12 ns long and measure their last 3 ns. The step limit and integration method
+# are the osc deck's (trapezoidal at 2 ps).
+STOP_NS = 12.0
 STEP_PS = 2.0
 KICK_C = 120e-15
 
