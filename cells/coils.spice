@@ -2,7 +2,7 @@
 
 .subckt tank_coil p n
 * re-centred on the extracted core, so that fast's lowest and highest carriers clear 13.6 to 14.4 ghz by about 1.7%
-.param lt=523p rs=3.07 cterm=15f
+.param lt=521p rs=3.06 cterm=15f
 l1 p mid {lt/2}
 r1 mid mid2 {rs}
 l2 mid2 n {lt/2}
