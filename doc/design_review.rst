@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core and the phase-noise estimate (RV-13 and RV-18 to RV-21 belong to the tail filter and the band-select search, which are not built yet).
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,33 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - medium
      - push refuses above a fixed 1.8 MHz drift between the last two windows.
      - The refusal case in tests/test_tuning.py.
+   * - RV-12
+     - At slow and slow_cold the tail has 65 to 95 mV across it in oscillation, so the core current moves 27.5 and 28.1 %/V with the supply, the DC loop gain is 1.65 and 1.42, band 3 at 0.1 V starts in 17.3 ns at slow_cold and a restart after a long en-low interval takes 10.9 ns.
+     - high
+     - The PMOS pair's wells moved to vnw, 0.72 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. loop_gain, startup_band3 and restart_long are met at every corner. core_supply still misses at slow_cold after three attempts and stays in signoff/pending with its best figure; the NMOS pair in an isolated p-well was not built.
+     - Rows core_supply, loop_gain, startup_band3 and restart_long at every corner in make corners; osc prints tail_vsd_mv; the attempts are in the design notes (Headroom from body bias).
+   * - RV-14
+     - The hold powers up near 0 V, below the regulation's follower, where vbr rails to vdd and the tail stays off. The first enable after power-up never starts the core.
+     - high
+     - While en is low the hold is preset through a PMOS switch to the tail level, a vss-referenced diode stack in the bias block that lies within +21 to -2 mV of the settled hold at the four corners. The powerup bench reproduced the failure on the circuit without the preset (hold at 10 mV after 1 ms, vbp at 1.05 V, no start).
+     - Row startup_powerup (powerup at every corner: supply ramped from an all-zero state, en raised once the bias has settled, and a second run with en high through the ramp).
+   * - RV-15
+     - The phase-noise estimate ran only at slow and tt at band 2 and 0.6 V; at fast the core-current term alone reaches about -98.6 dBc/Hz.
+     - high
+     - pn runs at every corner at the setting that the push bench's search puts nearest 14 GHz, the plain variant at tt only. A project row holds -98 dBc/Hz at every corner.
+     - Row phase_noise_corners (pn at every corner in make corners).
+   * - RV-16
+     - osc, loopgain and restart found their operating points only through ngspice's transient fallback, while vbp and vvar settle with 80 and 27 µs.
+     - medium
+     - The fallback came from the hold, which floated while en was low. With the preset the hold has a driven path, and every operating point of osc, restart and loopgain converges by gmin stepping without the fallback. Nodesets alone did not save the en-low operating point at slow.
+     - The run logs of osc, loopgain and restart in make corners, which carry no fallback note.
+   * - RV-17
+     - A trickle that holds the tail node at its oscillating level with en low also holds com there, and the idle pairs draw a fifth to a half of the core current.
+     - high
+     - The hold is preset from a bias-block level instead. The trickle device stays at 0.5/1 µm, which keeps the tail node near 0.6 V with en low, far below its oscillating level.
+     - osc prints idd_off_ma, the supply current with en low, at every corner.
+   * - RV-22
+     - The core-current term multiplied the tail device's noise by df/dI per mA of core current, while a current injected at the tail device's drain moves the core current by only 0.677 of it at tt. The en switch's noise was subtracted whole, and the tank low term's transfer was not checked.
+     - medium
+     - pn injects DC currents of both signs at td, across the en switch and common-mode on the tank, and carries the tail device's and the en switch's noise by their own transfers; the tank low term's transfer from the mean impulse sensitivity is printed beside the common-mode injection.
+     - pn at every corner prints td_mhz_per_ma, switch_mhz_per_ma, tank_low_mhz_per_ma and tank_cm_mhz_per_ma.

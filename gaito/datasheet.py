@@ -46,6 +46,8 @@ BANDS = range(4)
 
 START_CORNERS = ("tt", "slow_cold")
 PN_CORNERS = {"tt": ("filter", "plain"), "slow": ("filter",)}
+RESONANCE_FIGURES = ("com_resonance_ghz", "com_resonance_to_2f0")
+POWERUP_FIGURES = ("bias_settle_us", "startup_ns", "powerup_ns")
 PN_FILE = "pn_terms.csv"
 CURVES_FILE = "model_curves.csv"
 
@@ -394,16 +396,31 @@ def load_terms(path, variants):
     return terms
 
 
+def log_figures(path, names, what):
+    """The figures named in names, each printed once as 'name = value' in a bench's log."""
+    figures = {}
+    for line in read_text(path, what).splitlines():
+        match = re.match(r"^(\w+) = (\S+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in figures:
+                raise InputError(f"{path}: {match.group(1)} is printed twice")
+            figures[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise InputError(f"{path}: {', '.join(missing)} is missing")
+    return figures
+
+
 def load_resonance(path):
     """com's resonance in GHz and as a share of 2f0, from a pn run's command.log."""
-    figures = {}
-    for line in read_text(path, "pn log").splitlines():
-        match = re.match(r"^(com_resonance_ghz|com_resonance_to_2f0) = (\S+)\s*$", line)
-        if match:
-            figures[match.group(1)] = number(match.group(2), f"{path}: {match.group(1)}")
-    if len(figures) != 2:
-        raise InputError(f"{path}: com_resonance_ghz or com_resonance_to_2f0 is missing")
+    figures = log_figures(path, RESONANCE_FIGURES, "pn log")
     return figures["com_resonance_ghz"], figures["com_resonance_to_2f0"]
+
+
+def load_powerup(path):
+    """Bias settling (us from the ramp), start-up from en (ns) and from the ramp with en high (us)."""
+    figures = log_figures(path, POWERUP_FIGURES, "powerup log")
+    return figures["bias_settle_us"], figures["startup_ns"], figures["powerup_ns"] / 1e3
 
 
 def load_start(path):
@@ -459,6 +476,7 @@ class Sheet:
     starts: dict
     terms: dict
     resonance: dict
+    powerup: dict
     area: tuple
     layout_log: str
     diagram: str
@@ -485,10 +503,11 @@ def collect(root, run, config, pending, layout_log, readme, top):
     starts = {name: load_start(spec / "osc" / name / START_FILE) for name in START_CORNERS}
     terms = {name: load_terms(spec / "pn" / name / PN_FILE, variants) for name, variants in PN_CORNERS.items()}
     resonance = {name: load_resonance(spec / "pn" / name / "command.log") for name in PN_CORNERS}
+    powerup = {name: load_powerup(spec / "powerup" / name / "post.log") for name in names}
 
     check_ports(root / top)
     return Sheet(run=str(run), rows=rows, corners=corners, values=values, status=status, pending=items,
-                 open_rows=open_rows, tune=tune, curves=curves, starts=starts, terms=terms, resonance=resonance,
+                 open_rows=open_rows, tune=tune, curves=curves, starts=starts, terms=terms, resonance=resonance, powerup=powerup,
                  area=load_area(root / layout_log), layout_log=str(layout_log),
                  diagram=load_diagram(root / readme))
 
@@ -568,8 +587,10 @@ def render(sheet, run_command):
                "Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common "
                "node (com), meant to resonate with com near twice the carrier. A CML buffer delivers the "
                "differential clock.")
-    out.append("With the n-well diode of the pair's wells, com holds more capacitance than the coil was sized "
-               "for, so the filter resonates " + " and ".join(
+    out.append("The PMOS pair's wells sit on their own node (vnw), a fixed fraction of a tail level of the bias "
+               "block, which biases the pair's sources about 0.25 V forward of their wells for headroom at the "
+               "slow corners. com still holds more capacitance than the tail coil was sized for, so the "
+               "filter resonates " + " and ".join(
                    f"at {ghz:.1f} GHz at {name} ({share:.2f} of 2f0)" for name, (ghz, share) in sheet.resonance.items())
                + " (pn bench, .ac run of com's impedance, model estimate). The leading noise terms of this "
                "circuit act at the offset itself, and the filter does not lower its phase noise against a "
@@ -654,6 +675,25 @@ def render(sheet, run_command):
     out.append(f"*Differential peak amplitude of the tank, cycle by cycle, at "
                f"{' and '.join(START_CORNERS)} ({EXTRACTED}, osc bench of make corners, "
                f"{' and '.join(f'`osc/{name}/{START_FILE}`' for name in START_CORNERS)}).*")
+
+    out.append("## Power-up")
+    settle = max(values[0] for values in sheet.powerup.values())
+    out.append("The bias runs whenever the supply is up, and while en is low it presets the hold of the tail "
+               "regulation to a tail level of its own, so the first enable after power-up starts the core as "
+               "any later one does. The sequence is: ramp the supply with en low, wait until the bias has "
+               f"settled ({settle:.0f} µs from the start of the ramp at the slowest corner), then raise en. "
+               "An en held high through the ramp also starts the core, but the carrier then moves while vbp "
+               "settles through its filter.")
+    out.append(f"The powerup bench ({EXTRACTED}, `powerup/<corner>/post.log` of make corners) ramps the supply "
+               "from an all-zero state in 10 µs, with the reference, the logic pins and vtune following it. The "
+               "bias settling time is the time from the start of the ramp after which vbp, vvar, vbr and the "
+               "hold all stay within 1 mV of their final values.")
+    out.append(table(["figure", *corners], [
+        ("bias settling from the start of the ramp (µs)", *(f"{sheet.powerup[name][0]:.0f}" for name in corners)),
+        ("start-up from the en edge after it (ns)", *(f"{sheet.powerup[name][1]:.2f}" for name in corners)),
+        ("90% amplitude from the start of the ramp, en high throughout (µs)",
+         *(f"{sheet.powerup[name][2]:.0f}" for name in corners)),
+    ]))
 
     out.append("## Phase noise")
     variants = [(name, variant) for name, names in PN_CORNERS.items() for variant in names]

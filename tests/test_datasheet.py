@@ -140,6 +140,7 @@ def test_real_configuration_is_read():
     (SPEC / "pn" / "slow" / "command.log", "command.log"),
     (SPEC / "model" / "fast" / "model_curves.csv", "model_curves.csv"),
     (SPEC / "tune" / "slow_cold" / "command.log", "command.log"),
+    (SPEC / "powerup" / "fast" / "post.log", "post.log"),
     (SPEC / "osc" / "slow_cold" / "osc_start.txt", "osc_start.txt"),
     (Path("layout") / "magic.log", "magic.log"),
     (Path("doc") / "layout.png", "layout.png"),
@@ -164,6 +165,25 @@ def test_missing_run_folder_fails(project, capsys):
 def test_missing_value_fails(project, capsys):
     replace_line(project / SPEC / "values.csv", "startup,fast,2.271578,ns,schematic\n", "")
     fails(project, capsys, "no value at fast")
+
+
+def test_missing_powerup_figure_fails(project, capsys):
+    replace_line(project / SPEC / "powerup" / "slow" / "post.log", "bias_settle_us = 600.5\n", "")
+    fails(project, capsys, "bias_settle_us is missing")
+
+
+def test_repeated_powerup_figure_fails(project, capsys):
+    replace_line(project / SPEC / "powerup" / "slow" / "post.log", "startup_ns = 3.1\n",
+                 "startup_ns = 3.1\nstartup_ns = 9.1\n")
+    fails(project, capsys, "startup_ns is printed twice")
+
+
+def test_powerup_table_by_corner(project):
+    assert generate(project) == 0
+    text = (project / "doc" / "datasheet.md").read_text()
+    assert "| bias settling from the start of the ramp (µs) | 500 | 600 | 700 | 800 |" in text
+    assert "settled (800 µs from the start of the ramp" in text
+    assert "| 90% amplitude from the start of the ramp, en high throughout (µs) | 330 | 380 | 430 | 480 |" in text
 
 
 def test_unmeasured_row_must_be_open(project, capsys):

@@ -22,20 +22,21 @@ A longer NMOS gains about 0.1 V of threshold between 0.13 and 0.3 µm. The PMOS 
 | part | size | reason |
 |---|---|---|
 | NMOS pair | 24/0.2 µm, 6 fingers | starts at slow_cold inside the tank budget |
-| PMOS pair | 60/0.13 µm, 15 fingers, wells at com | lowest VSG for its capacitance |
-| tail | 160/0.3 µm, 20 fingers, gate vbp | wide for headroom and loop gain at slow |
-| en switch | 120/0.13 µm PMOS, 20 fingers, on the tail's drain side | small kick on vbp at en edges |
-| replica | 8/0.3 µm tail finger and 6/0.13 µm switch finger, gate vbr | carries a twentieth of the tail at the same VSG and VSD |
+| PMOS pair | 60/0.13 µm, 15 fingers, wells on vnw | lowest VSG for its capacitance, forward body bias of about 0.25 V |
+| tail | 640/0.3 µm, 40 fingers of 16 µm, gate vbp | headroom and loop gain at the slow corners, and four times the gate area of the first tail for less flicker noise |
+| en switch | 480/0.13 µm PMOS, 40 fingers of 12 µm, on the tail's drain side | small kick on vbp at en edges, a few mV of drop |
+| enable inverter | 4/0.13 µm NMOS and 8/0.13 µm PMOS | drives the switch gate |
+| replica | 32/0.3 µm and 24/0.13 µm, two fingers of each, gate vbr | carries a twentieth of the tail at the same VSG and VSD |
 | trickle device | 0.5/1 µm PMOS, on while en is low | keeps tail and com charged |
 | Ctf | cap_cmim 36 × 36 µm, about 2 pF | shorts tail noise near 2f0 |
 | varactors | 20/0.35 µm NMOS, 10 fingers, per side | tuning of about 4% per band |
 | Cc | cap_cmim 15.2 × 15.2 µm, about 0.35 pF | four times the varactor maximum |
 | Rb | rppd 0.5/5.6 µm, about 3 kΩ | low noise on the varactor gates (RV-5) |
 | band bank | cap_cmim 5.2 µm (bit 0) and 7.2 µm (bit 1) squares, NMOS switches 20/0.13 and 40/0.13 µm with gates at vsw | steps of about 2% |
-| tank coil | 523 pH differential, 3.07 Ω, 15 fF per terminal | centres the bands on the extracted core (RV-4) |
+| tank coil | 521 pH differential, 3.06 Ω, 15 fF per terminal | centres the bands on the extracted core (RV-4) |
 | tail coil | 430 pH, 7.57 Ω, 5 fF per terminal | resonates with com near 28 GHz |
 
-The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH coil. It ran at 18.7 GHz, and at slow_cold it did not start. The pairs were widened, the NMOS length raised to 0.2 µm, and the coil moved to 625 pH, then to 590 pH with the larger band capacitors, to 515 pH on the extracted core, and to 523 pH for the margins below.
+The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH coil. It ran at 18.7 GHz, and at slow_cold it did not start. The pairs were widened, the NMOS length raised to 0.2 µm, and the coil moved to 625 pH, then to 590 pH with the larger band capacitors, to 515 pH on the extracted core, to 523 pH for the margins below, and to 521 pH for the body-biased core, whose highest carrier at fast came to 14.614 GHz at 523 pH (1.49% above 14.4 GHz, tune at fast by hand).
 
 ## Measured values at the DC point and in oscillation
 
@@ -54,6 +55,29 @@ The loopgain bench compares the real part of the tank admittance with en high an
 
 The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2 at slow and slow_cold) are missed at the slow corners. At slow_cold the tail has 67 mV across it in oscillation, so at en rise, before the tail node falls to its oscillating level, the core carries well below its steady 1.2 mA; band 3 adds tank capacitance and the band switches' loss, and its start-up takes 17.3 ns there. Both rows are listed in signoff/pending with these figures. More tail current would lower the tail's headroom further and worsen the core_supply row, which already misses at the slow corners (see Supply pushing), so the next attempt must win headroom in the stack (a lower-threshold pair or body bias of the PMOS pair, as the plan's Tail current section lists) rather than current.
 
+## Headroom from body bias
+
+The four project rows that missed at the slow corners (core_supply, loop_gain, startup_band3, restart_long) all came from the 65 to 95 mV left across the tail there. Attempt 1 is the extracted core of the previous sign-off (27.5 and 28.1 %/V, loop gain 1.65 and 1.42, 9.7 and 17.3 ns at band 3, 9.5 and 10.9 ns after a long en-low interval, at slow and slow_cold). Two further attempts were made, each measured by hand with `signoff sim` on the extracted core (bias and buffer as schematics) at slow and slow_cold.
+
+Attempt 2 moved the PMOS pair's wells from com to vnw, a bias-block node at a fixed fraction of the tail level (see Bias), so the pair's sources sit about 0.25 to 0.3 V forward of their wells, and preset the hold from the same tail level while en is low. The n-well diode moved with the wells. Schematic runs at slow_cold gave the oscillating tail node 12 mV lower at 0.14 mA more core current, about 40 mV at equal current, close to the 48 mV that a DC sweep of 10 µm devices gave for 0.3 V of forward bias.
+
+Attempt 3 kept the body bias and made the tail source and its en switch four times wider (640/0.3 and 480/0.13 µm), with the replica in two fingers of each so that it still carries a twentieth of the tail. The wider tail needs less VSD for the same current and runs closer to saturation, and its four times larger gate area lowers its flicker noise (see Phase noise). The tail level was then retuned to the settled hold at every corner and the well bias set to 0.72 of it.
+
+| row (limit) | corner | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| loop_gain (at least 2) | slow | 1.65 | 1.94 | 2.19 |
+| loop_gain | slow_cold | 1.42 | 1.77 | 2.01 |
+| core_supply (at most 10 %/V) | slow | 27.5 | 17.2 | 11.2 |
+| core_supply | slow_cold | 28.1 | 19.8 | 20.1 |
+| startup_band3 (at most 10 ns) | slow | 9.70 | 7.02 | 7.33 |
+| startup_band3 | slow_cold | 17.31 | 7.89 | 7.10 |
+| mean tail VSD in oscillation (mV) | slow | 94 | 126 | 142 |
+| mean tail VSD in oscillation (mV) | slow_cold | 67 | 93 | 111 |
+
+Attempt 2's figures are from build/att2 runs of loopgain, osc and push, attempt 3's loop gain and start-up from runs with the final tail level, and its core_supply from a push run before the tail level was retuned (the retune moved the hold by under 1 mV at slow_cold). The figures of make corners on the final circuit follow below. The preset brought restart_long within its limit in attempt 2 already (4.4 to 4.8 ns at the slow corners), because a long en-low interval now leaves the hold at the tail level instead of the en-low tail voltage.
+
+core_supply still misses at slow_cold after attempt 3, and the wider tail did not move it there. The push runs show why the loop cannot hold the current: the replica's current is the hold over the 16 kΩ sink resistor, so when the hold rises with the pairs' common mode (4.7 mV for the 60 mV step at slow_cold) the regulated current rises by the same fraction, and the core current's own rise feeds back through the pairs' common mode (0.32 V/mA there). This amplifies the small difference between the replica's share and the tail's share by about 1.6. A current sink in place of the resistor would remove that gain but raises the regulation's loop gain by 10 to 20 dB, which the phase margin row (60 degrees, 74.6 at fast before) cannot carry without a redesign of the amplifier's compensation. The NMOS pair in the kit's isolated p-well was not tried: its deep n-well needs 2.2 µm of p-well to the vnw well and 3.2 µm between deep n-wells, which would reopen the core's floorplan. The row stays in signoff/pending with its best figure after three attempts.
+
 ## Bias
 
 | figure | tt | slow | fast | slow_cold | run |
@@ -69,6 +93,8 @@ The loop gain of the plan (at least 3 at slow_cold) and the project row (at leas
 | vbp step for 25 fC (mV) | 1.27 | 1.16 | 1.41 | 1.16 | bias_kick |
 
 The bias benches hold a stand-in of the core's regulated parts (benches/core_standin.sp): the tail, its en switch and the replica, with the tail node held 0.24 V below vdd. vbp is filtered by 4 MΩ of rhigh and 20 pF of cap_cmim outside the replica loop, a corner near 2 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The rows vvar_supply, vvar_noise and enable_kick hold the bias figures at every corner.
+
+The tail level vpre is a stack of one PMOS diode (1/0.3 µm, well at its source) on one NMOS diode (0.5/4 µm), fed with 2.8 µA from a copy of the bias's iref-derived PMOS diode. It presets the hold while en is low, and 0.72 of it, through 280 and 720 kΩ of rhigh with 5.4 pF of cap_cmim (a corner near 135 kHz), is the PMOS pair's well bias vnw. The stack's sizes were chosen from operating points of the bias alone against the settled holds of the body-biased core with the first tail (osc, build/att2 runs): 0.958, 1.001, 0.894 and 1.074 V at tt, slow, fast and slow_cold with a 5 µA feed and the pairs' own lengths, which put the hold 56 mV above its settled value at slow_cold, far enough to rail the regulation (vbp at 35 mV) while en is low; the final stack gives 0.950, 0.989, 0.883 and 1.023 V, within +21 to -2 mV of those holds. A resistor feed from vdd was tried first and moved the level by about 0.3 V per volt of supply.
 
 ## Large-signal tank capacitance
 
