@@ -104,7 +104,7 @@ The plot below was made by `make cv` on the first circuit's schematic, before Rb
 
 ## Benches
 
-The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 6 ns (secant steps on the mean tail voltage over the last 3 ns, 0.2 mV), from the settled hold of the nominal die at the corner (hset, a table by supply and temperature from the osc runs of make corners in benches/hold_start.sp, which the fixture and tailloop include, and which a test compares with the same table in the tuning code) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). Each reference run starts from the operating point with en high and a 150 fC kick across the tank (kickq of the fixture), which puts the tank within about 1% of its settled swing in 2 ns, so it does not wait for a start-up from the seed. The mean tail voltage still creeps by about 0.5 mV between 6 and 12 ns (hand runs at tt), so the short runs settle the hold slightly above the 12 ns runs of the first sign-off (0.96741 against 0.96681 V at tt with 8 ns runs), about 0.3 MHz of carrier for 0.6 mV. The last reference run is the reference of the start-up run from en low, which starts from the seed alone. tune and push settle the hold the same way to 0.05 mV in 9 ns runs with the same kick, and take their carriers and currents from the last 3 ns. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
+The whole-circuit benches share benches/whole_circuit.sp, which holds the sources of a system and the buffer's load. Since the tail regulation keeps its hold from earlier operation and settles over 400 ns (the hold) and 80 µs (vbp), far longer than a transient, every whole-circuit run starts with the hold set by .ic where the bench has found it: the mean tail voltage of steady oscillation. osc searches it with up to eight reference runs of 8 ns (secant steps on the mean tail voltage over the last 3 ns, 0.2 mV), from the settled hold of the nominal die at the corner (hset, a table by supply and temperature from the osc runs of make corners in benches/hold_start.sp, which the fixture and tailloop include, and which a test compares with the same table in the tuning code) with a Newton first step on the measured slope of the map (the mean tail voltage moves 0.51 to 0.62 V per volt of hold). Each reference run starts from the operating point with en high and a 120 fC kick across the tank (kickq of the fixture), so it does not wait for a start-up from the seed. The body-biased core with the fourfold tail overshoots its settled swing by about 15% in the first nanosecond and then settles more slowly than the first core (at tt the envelope still fell by 1.2% over 3 to 6 ns and the carrier at fast moved 2.5 MHz between the windows ending at 6 and 9 ns, hand runs), so the reference runs were lengthened from 6 to 8 ns, tune's and push's from 9 to 12 ns and pn's settle runs from 6 to 8 ns, and the kick cut from 150 to 120 fC. The mean tail voltage still creeps by about 0.5 mV between 6 and 12 ns (hand runs at tt), so the short runs settle the hold slightly above the 12 ns runs of the first sign-off (0.96741 against 0.96681 V at tt with 8 ns runs), about 0.3 MHz of carrier for 0.6 mV. The last reference run is the reference of the start-up run from en low, which starts from the seed alone. tune and push settle the hold the same way to 0.05 mV in 12 ns runs with the same kick, and take their carriers and currents from the last 3 ns. A hold left 0.05 mV off its map is about 0.1 mV off its fixed point, about 0.25 µA of core current (2.5 mA per volt of hold at tt) and 0.1 MHz of carrier at -332 MHz/mA, so up to about 3 MHz/V of the pushing figure when the two supply points err in opposite directions; the known-answer test of push allows the same bound for its stand-in.
 
 The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. osc, tune, push and restart run trapezoidal integration with a 2 ps step limit; the pn bench's runs use gear at 2 ps (see Phase noise) and the model bench's block decks gear at 1 ps. Hand runs at tt on the extracted core (6 ns from the 150 fC kick, not part of the project) read the carrier at 13.9924 GHz with gear at 0.5 ps, 13.9665 with gear at 1 ps, 13.8917 with gear at 2 ps, 13.9922 with trapezoidal integration at 1 ps and 13.9653 with trapezoidal integration at 2 ps. Trapezoidal integration at 2 ps thus reads the carrier as gear at 1 ps did, about 27 MHz (0.2%) below the fine-step value, with 10833 solver iterations against 19589. The first benches used gear for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); with trapezoidal integration every run of make corners (the osc runs at the four corners and band 3, the 30 mismatch samples, tune, push and restart) completed, and every figure moved by less than 3% from the gear runs (runs/corners.md against the previous commit's). The offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
 
