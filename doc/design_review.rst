@@ -155,7 +155,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-17
      - A trickle that holds the tail node at its oscillating level with en low also holds com there, and the idle pairs draw a fifth to a half of the core current.
      - high
-     - The hold is preset from a bias-block level instead. The trickle device stays at 0.5/1 µm, which keeps the tail node near 0.6 V with en low, far below its oscillating level.
+     - The hold is preset from a bias-block level instead. The trickle device stays at 0.5/1 µm, tens of µA, far too weak to hold the tail node at its oscillating level; with en low the whole IP draws about 0.5 mA (osc, make corners), most of it the bias block.
      - osc prints idd_off_ma, the supply current with en low, at every corner.
    * - RV-22
      - The core-current term multiplied the tail device's noise by df/dI per mA of core current, while a current injected at the tail device's drain moves the core current by only 0.677 of it at tt. The en switch's noise was subtracted whole, and the tank low term's transfer was not checked.

@@ -29,13 +29,13 @@ OFFSET_HZ = 1e6
 STEP_S = 2e-12
 # every run starts with the 120 fC kick and measures its last 3 ns. With the pair's wells forward
 # biased and the fourfold tail the envelope at tt still fell by 1.14% over 3 to 6 ns, more than
-# measure allows, so the settle runs are 8 ns long. The impulses start at 3 ns, where the envelope
-# falls by well under 1% over the last 0.7 ns of the lead.
+# measure allows, so the settle runs are 8 ns long. The impulses start at 5 ns, since at 3 ns the
+# envelope still fell by 1.1 to 1.8% over the last nanosecond of the lead (make corners).
 SETTLE_STOP_S = 8e-9
 SETTLE_RUNS = 6
 SETTLE_TOLERANCE = 0.2e-3
 PLAIN_HOLD_SHIFT = -0.022
-LEAD_S = 3e-9
+LEAD_S = 5e-9
 # gaps, rounded to whole cycles. In make corners with gaps of 1.2 and 1.8 ns, a tank impulse's
 # shift 1.1 ns after it was within 1% of its value at 1.2 ns (tt and slow); the tail node's own
 # shift, which settles with Ctf and the pairs' common-mode conductance, was within 3.7% of its
