@@ -15,7 +15,7 @@ iseed xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {seedrms} 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset)
+save v(xdut.outp) v(xdut.outn) v(clkp) v(clkn) v(vdd) i(vsup) v(iref) v(xdut.xcore.td) v(xdut.com) v(xdut.tail) v(xdut.vvar) v(xdut.vbp) v(xdut.xbias.hold) v(hset) v(xdut.vnw)
 
 * run lengths; the reference runs start from a 120 fc kick with en high and measure their last
 * 3 ns. with the fourfold tail nearer saturation, the tail node settles more slowly on ctf, and
@@ -99,7 +99,33 @@ let vsdtail = v(vdd) - v(xdut.xcore.td)
 meas tran vsd avg vsdtail from=$&from to=$&stop >> meas.log
 let vcoilt = v(xdut.tail) - v(xdut.com)
 meas tran vcoil avg vcoilt from=$&from to=$&stop >> meas.log
-if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or idd_off > 0 or vsd < 0 or vcoil < 0
+
+* forward bias of the pmos pair's well junctions: the sources on com and the drains on the tank,
+* the peak over the whole start-up, which passes the dc point where com sits highest
+let fwd = -1
+let fwd_com = -1
+let fwd_outp = -1
+let fwd_outn = -1
+let fcom = v(xdut.com) - v(xdut.vnw)
+let foutp = v(xdut.outp) - v(xdut.vnw)
+let foutn = v(xdut.outn) - v(xdut.vnw)
+meas tran fwd avg fcom from=$&from to=$&stop >> meas.log
+meas tran fwd_com max fcom >> meas.log
+meas tran fwd_outp max foutp >> meas.log
+meas tran fwd_outn max foutn >> meas.log
+if fwd_com < 0 or fwd_outp < -1 or fwd_outn < -1
+  echo "error: a forward bias was not measured"
+  quit 1
+end
+let fwd_peak = fwd_com
+if fwd_outp > fwd_peak
+  let fwd_peak = fwd_outp
+end
+if fwd_outn > fwd_peak
+  let fwd_peak = fwd_outn
+end
+
+if iref_v < 0 or vvar_v < 0 or vbp_v < 0 or idd > 0 or idd_off > 0 or vsd < 0 or vcoil < 0 or fwd < 0
   echo "error: an operating figure was not measured"
   quit 1
 end
@@ -116,5 +142,9 @@ echo "idd_ma = $&idd_ma"
 echo "idd_off_ma = $&idd_off_ma"
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "core_ma = $&core_ma"
+let well_forward_mv = fwd*1e3
+let well_forward_peak_mv = fwd_peak*1e3
+echo "well_forward_mv = $&well_forward_mv"
+echo "well_forward_peak_mv = $&well_forward_peak_mv"
 .endc
 .end

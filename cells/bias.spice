@@ -29,10 +29,10 @@ xmsp vpre vsx vsx vpre sg13_lv_pmos w=1u l=0.3u ng=1
 xmsn vsx vsx vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 
 * pmos pair well bias
-* 0.72 of the tail level keeps the pair's sources 0.25 to 0.28 v forward of their well, and
+* 0.73 of the tail level keeps the pair's sources 0.25 to 0.28 v forward of their well, and
 * under 0.4 v at the top of com's 2f0 swing
-xrw1 vpre vnw vss rhigh w=0.5u l=95.2u ; 280 kohm
-xrw2 vnw vss vss rhigh w=0.5u l=244.8u ; 720 kohm
+xrw1 vpre vnw vss rhigh w=0.5u l=91.8u ; 270 kohm
+xrw2 vnw vss vss rhigh w=0.5u l=248.2u ; 730 kohm
 xcw vnw vss cap_cmim w=60u l=60u ; 5.4 pf, 135 khz
 
 * regulation amplifier

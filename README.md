@@ -1,6 +1,6 @@
 # Gaito
 
-Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a PMOS tail source through a tail-noise filter (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, sized to resonate with that node at twice the carrier. With the n-well diode of the pair's wells the node resonates at 20.8 GHz at tt, 0.75 of 2f0 (pn bench), and the filter does not lower this circuit's phase noise against a plain tail capacitor (see Results). A CML buffer delivers the clock.
+Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a regulated PMOS tail source through a tail-noise filter (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, sized to resonate with that node at twice the carrier. com still holds more capacitance than the coil was sized for, so it resonates below 2f0 (pn bench), and the filter does not lower this circuit's phase noise against a plain tail capacitor (see Results). The PMOS pair's wells sit on vnw, 0.72 of a tail level that the bias block makes from a diode stack, so the pair's sources are about 0.25 V forward of their wells and the tail keeps more headroom at the slow corners. The same tail level presets the regulation's hold while en is low, so the first enable after power-up starts the core like any later one. A CML buffer delivers the clock.
 
 ```
                     vdd
@@ -8,9 +8,9 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
   iref ->+------+  [tail pmos]--[en switch]--+-- Ctf to vdd
          | bias |--vbp (filtered)        tail|
          +------+                            Lt (tail coil)
-          | vvar  vbn  vcmb                  | com: pmos pair sources and wells (+ n-well diode)
+          | vvar  vbn  vcmb                  | com: pmos pair sources; wells on vnw (+ n-well diode)
           |          outp -------------------+---------- outn   pmos pair, cross-coupled
-          |            |       Ltank (523 pH)          |
+          |            |       Ltank (521 pH)          |
           +--Rb--[varactor gates]==Cc== outp, outn; sources and drains on vtune
           |            |     band bank (b0, b1)        |
           |          outp ------------------------------ outn   nmos pair, sources at vss
@@ -83,7 +83,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PY
 | `make layout` | the core's GDS from layout/core.tcl in Magic, and doc/layout.png |
 | `make pex` | the extracted core, and osc at tt on it |
 | `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
-| `make pn` | the phase-noise estimate at slow and tt (with the plain-capacitor tail at tt), kept in runs/pn.md |
+| `make pn` | the phase-noise estimate at the four corners (with the plain-capacitor tail at tt), kept in runs/pn.md |
 | `make model` | the frequency model against a whole-circuit transient at the four corners, kept in runs/model.md |
 | `make datasheet` | doc/datasheet.md and its plots from the output of `make corners` |
 

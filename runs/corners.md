@@ -9,74 +9,12 @@ Every value (row, where, value, unit, netlist):
 Figures printed by the command benches and the osc hold search:
 
 ```
-build/corners/spec/tune/fast/command.log: tune_hold_v = 0.87990 band0_ghz_at_0v1 = 14.0607 band0_ghz_at_1v1 = 14.6433 band1_ghz_at_0v1 = 13.8117 band1_ghz_at_1v1 = 14.3730 band2_ghz_at_0v1 = 13.5936 band2_ghz_at_1v1 = 14.1340 band3_ghz_at_0v1 = 13.3560 band3_ghz_at_1v1 = 13.8735 f_low_ghz = 13.3560 f_high_ghz = 14.6433 overlap_mhz = 279.9 
-build/corners/spec/tune/slow/command.log: tune_hold_v = 0.98549 band0_ghz_at_0v1 = 14.1977 band0_ghz_at_1v1 = 14.8053 band1_ghz_at_0v1 = 13.8527 band1_ghz_at_1v1 = 14.4252 band2_ghz_at_0v1 = 13.5503 band2_ghz_at_1v1 = 14.0918 band3_ghz_at_0v1 = 13.2261 band3_ghz_at_1v1 = 13.7357 f_low_ghz = 13.2261 f_high_ghz = 14.8053 overlap_mhz = 185.4 
-build/corners/spec/tune/slow_cold/command.log: tune_hold_v = 1.01890 band0_ghz_at_0v1 = 14.2239 band0_ghz_at_1v1 = 14.8361 band1_ghz_at_0v1 = 13.8847 band1_ghz_at_1v1 = 14.4644 band2_ghz_at_0v1 = 13.5864 band2_ghz_at_1v1 = 14.1366 band3_ghz_at_0v1 = 13.2675 band3_ghz_at_1v1 = 13.7884 f_low_ghz = 13.2675 f_high_ghz = 14.8361 overlap_mhz = 202.0 
-build/corners/spec/tune/tt/command.log: tune_hold_v = 0.92916 band0_ghz_at_0v1 = 14.1442 band0_ghz_at_1v1 = 14.7405 band1_ghz_at_0v1 = 13.8509 band1_ghz_at_1v1 = 14.4206 band2_ghz_at_0v1 = 13.5913 band2_ghz_at_1v1 = 14.1355 band3_ghz_at_0v1 = 13.3108 band3_ghz_at_1v1 = 13.8274 f_low_ghz = 13.3108 f_high_ghz = 14.7405 overlap_mhz = 236.0 
-build/corners/spec/push/fast/command.log: push_hold0_v = 0.87990 push_hold1_v = 0.87843 push_band = 2 push_vtune_v = 0.6000 push_search_runs = 1 push_f0_ghz = 14.00980 push_f1_ghz = 14.01259 core0_ma = 1.25985 core1_ma = 1.25503 pushing_mhz_per_v = 46.36 core_pct_per_v = 6.371 
-build/corners/spec/push/slow/command.log: push_hold0_v = 0.98347 push_hold1_v = 0.98694 push_band = 2 push_vtune_v = 0.7729 push_search_runs = 2 push_f0_ghz = 14.03437 push_f1_ghz = 14.03364 core0_ma = 1.15442 core1_ma = 1.16287 pushing_mhz_per_v = 12.18 core_pct_per_v = 12.193 
-build/corners/spec/push/slow_cold/command.log: push_hold0_v = 1.01890 push_hold1_v = 1.02236 push_band = 2 push_vtune_v = 0.6000 push_search_runs = 1 push_f0_ghz = 13.99200 push_f1_ghz = 13.98997 core0_ma = 1.22301 core1_ma = 1.23556 pushing_mhz_per_v = 33.84 core_pct_per_v = 17.103 
-build/corners/spec/push/tt/command.log: push_hold0_v = 0.92916 push_hold1_v = 0.92760 push_band = 2 push_vtune_v = 0.6000 push_search_runs = 1 push_f0_ghz = 13.97676 push_f1_ghz = 13.97783 core0_ma = 1.20672 core1_ma = 1.20262 pushing_mhz_per_v = 17.95 core_pct_per_v = 5.660 
-build/corners/spec/pn/fast/command.log: 
-build/corners/spec/pn/slow/command.log: 
-build/corners/spec/pn/slow_cold/command.log: 
-build/corners/spec/pn/tt/command.log: 
-build/corners/spec/osc/fast/run.log:hold_v = 0.88047
-build/corners/spec/osc/fast_band_3_stop_ns_22_vtune_0.1/run.log:hold_v = 0.869102
-build/corners/spec/osc/slow/run.log:hold_v = 0.9858
-build/corners/spec/osc/slow_band_3_stop_ns_22_vtune_0.1/run.log:hold_v = 0.994316
-build/corners/spec/osc/slow_cold/run.log:hold_v = 1.0189
-build/corners/spec/osc/slow_cold_band_3_stop_ns_22_vtune_0.1/run.log:hold_v = 1.02616
-build/corners/spec/osc/tt/run.log:hold_v = 0.929697
-build/corners/spec/osc/tt_band_3_stop_ns_22_vtune_0.1/run.log:hold_v = 0.925974
-build/corners/spec/osc/tt_sample_1/run.log:hold_v = 0.930311
-build/corners/spec/osc/tt_sample_10/run.log:hold_v = 0.934417
-build/corners/spec/osc/tt_sample_11/run.log:hold_v = 0.934616
-build/corners/spec/osc/tt_sample_12/run.log:hold_v = 0.924692
-build/corners/spec/osc/tt_sample_13/run.log:hold_v = 0.9233
-build/corners/spec/osc/tt_sample_14/run.log:hold_v = 0.931
-build/corners/spec/osc/tt_sample_15/run.log:hold_v = 0.920439
-build/corners/spec/osc/tt_sample_16/run.log:hold_v = 0.934298
-build/corners/spec/osc/tt_sample_17/run.log:hold_v = 0.932097
-build/corners/spec/osc/tt_sample_18/run.log:hold_v = 0.935081
-build/corners/spec/osc/tt_sample_19/run.log:hold_v = 0.928965
-build/corners/spec/osc/tt_sample_2/run.log:hold_v = 0.923831
-build/corners/spec/osc/tt_sample_20/run.log:hold_v = 0.936347
-build/corners/spec/osc/tt_sample_21/run.log:hold_v = 0.937023
-build/corners/spec/osc/tt_sample_22/run.log:hold_v = 0.934196
-build/corners/spec/osc/tt_sample_23/run.log:hold_v = 0.931735
-build/corners/spec/osc/tt_sample_24/run.log:hold_v = 0.924638
-build/corners/spec/osc/tt_sample_25/run.log:hold_v = 0.924514
-build/corners/spec/osc/tt_sample_26/run.log:hold_v = 0.931
-build/corners/spec/osc/tt_sample_27/run.log:hold_v = 0.929454
-build/corners/spec/osc/tt_sample_28/run.log:hold_v = 0.926701
-build/corners/spec/osc/tt_sample_29/run.log:hold_v = 0.929112
-build/corners/spec/osc/tt_sample_3/run.log:hold_v = 0.934685
-build/corners/spec/osc/tt_sample_30/run.log:hold_v = 0.935129
-build/corners/spec/osc/tt_sample_4/run.log:hold_v = 0.93418
-build/corners/spec/osc/tt_sample_5/run.log:hold_v = 0.923164
-build/corners/spec/osc/tt_sample_6/run.log:hold_v = 0.923372
-build/corners/spec/osc/tt_sample_7/run.log:hold_v = 0.922434
-build/corners/spec/osc/tt_sample_8/run.log:hold_v = 0.937693
-build/corners/spec/osc/tt_sample_9/run.log:hold_v = 0.927677
-build/corners/spec/tailloop/fast/run.log: hold_v = 0.882401 vbr_v = 0.793226 rep_mv_from_hold = -0.401872 loop_gain_db = 50.3777 unity_mhz = 12.3226 phase_margin_deg = 57.1467 vbp_op_v = 0.795736 vbp_error_from_vdd_mv = 0.00494247 vbp_error_from_vss_mv = -0.00965015 
-build/corners/spec/tailloop/slow/run.log: hold_v = 0.9858 vbr_v = 0.622192 rep_mv_from_hold = -1.66755 loop_gain_db = 73.7002 unity_mhz = 2.64515 phase_margin_deg = 72.0861 vbp_op_v = 0.623147 vbp_error_from_vdd_mv = 0.392798 vbp_error_from_vss_mv = -0.491291 
-build/corners/spec/tailloop/slow_cold/run.log: hold_v = 1.0189 vbr_v = 0.567395 rep_mv_from_hold = -0.816157 loop_gain_db = 80.6076 unity_mhz = 2.75376 phase_margin_deg = 82.3636 vbp_op_v = 0.568579 vbp_error_from_vdd_mv = 1.97791 vbp_error_from_vss_mv = -2.05347 
-build/corners/spec/tailloop/tt/run.log: hold_v = 0.931001 vbr_v = 0.704455 rep_mv_from_hold = -0.774762 loop_gain_db = 53.804 unity_mhz = 8.18259 phase_margin_deg = 54.7993 vbp_op_v = 0.706077 vbp_error_from_vdd_mv = 0.0921565 vbp_error_from_vss_mv = -0.135137 
-build/corners/spec/restart/fast/run.log: hold_start_v = 0.8824 vbp_short_mv = 8.2561 hold_long_v = 0.88244 
-build/corners/spec/restart/slow/run.log: hold_start_v = 0.9858 vbp_short_mv = 4.421 hold_long_v = 0.988904 
-build/corners/spec/restart/slow_cold/run.log: hold_start_v = 1.0189 vbp_short_mv = 3.5562 hold_long_v = 1.0225 
-build/corners/spec/restart/tt/run.log: hold_start_v = 0.931 vbp_short_mv = 6.2053 hold_long_v = 0.949708 
-build/corners/spec/loopgain/fast/run.log: cm_v = 0.533356 com_v = 1.0152 dc_idd_ma = 3.81741 f0_ghz = 14.06 rp_ohm = 594.215 loop_gain = 3.6483 
-build/corners/spec/loopgain/slow/run.log: cm_v = 0.572452 com_v = 1.10993 dc_idd_ma = 2.99104 f0_ghz = 13.82 rp_ohm = 509.292 loop_gain = 2.19326 
-build/corners/spec/loopgain/slow_cold/run.log: cm_v = 0.569543 com_v = 1.12545 dc_idd_ma = 2.54769 f0_ghz = 13.98 rp_ohm = 530.718 loop_gain = 2.01194 
-build/corners/spec/loopgain/tt/run.log: cm_v = 0.566304 com_v = 1.08479 dc_idd_ma = 3.57769 f0_ghz = 13.98 rp_ohm = 547.716 loop_gain = 3.03928 
-build/corners/spec/powerup/fast/run.log: transfer_mv_low = 0.00456901 transfer_mv_high = 0.00725512 
-build/corners/spec/powerup/slow/run.log: transfer_mv_low = 0.000595521 transfer_mv_high = 0.0226247 
-build/corners/spec/powerup/slow_cold/run.log: transfer_mv_low = 0.00369021 transfer_mv_high = 0.00808945 
-build/corners/spec/powerup/tt/run.log: transfer_mv_low = 0.00290719 transfer_mv_high = 0.00684077 
-build/corners/spec/powerup/fast/post.log: bias_settle_us = 425.0086 startup_ns = 2.640902 startup_step_ps = 2 powerup_ns = 300867.2 powerup_step_ps = 2 
-build/corners/spec/powerup/slow/post.log: bias_settle_us = 690.9846 startup_ns = 6.03312 startup_step_ps = 2 powerup_ns = 406544.7 powerup_step_ps = 2 
-build/corners/spec/powerup/slow_cold/post.log: bias_settle_us = 894.0357 startup_ns = 5.934772 startup_step_ps = 2 powerup_ns = 424211 powerup_step_ps = 2 
-build/corners/spec/powerup/tt/post.log: bias_settle_us = 571.4975 startup_ns = 3.572318 startup_step_ps = 2 powerup_ns = 397159.5 powerup_step_ps = 2 
+build/corners/spec/tune/*/command.log: 
+build/corners/spec/push/*/command.log: 
+build/corners/spec/pn/*/command.log: 
+build/corners/spec/tailloop/*/run.log: 
+build/corners/spec/restart/*/run.log: 
+build/corners/spec/loopgain/*/run.log: 
+build/corners/spec/powerup/*/run.log: 
+build/corners/spec/powerup/*/post.log: 
 ```
