@@ -1,6 +1,6 @@
 # Gaito
 
-Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a regulated PMOS tail source through a tail-noise filter (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, sized to resonate with that node at twice the carrier. com still holds more capacitance than the coil was sized for, so it resonates below 2f0 (pn bench), and the filter does not lower this circuit's phase noise against a plain tail capacitor (see Results). The PMOS pair's wells sit on vnw, 0.72 of a tail level that the bias block makes from a diode stack, so the pair's sources are about 0.25 V forward of their wells and the tail keeps more headroom at the slow corners. The same tail level presets the regulation's hold while en is low, so the first enable after power-up starts the core like any later one. A CML buffer delivers the clock.
+Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built from sg13_lv devices at 1.2 V. It clocks the half-rate serializer of a 28 Gb/s optical-link transmitter. The core is a complementary cross-coupled NMOS/PMOS pair on a differential tank, tuned by AC-coupled inversion-mode varactors and a 2-bit cap_cmim band bank. Its current comes from a regulated PMOS tail source through a tail-noise filter (Hegazi, Sjöland and Abidi, IEEE Journal of Solid-State Circuits, December 2001): a capacitor on the tail node and a series coil to the pair's common node, sized to resonate with that node at twice the carrier. com still holds more capacitance than the coil was sized for, so it resonates below 2f0 (pn bench), and the filter does not lower this circuit's phase noise against a plain tail capacitor (see Results). The PMOS pair's wells sit on vnw, 0.73 of a tail level that the bias block makes from a diode stack, so the pair's sources are about 0.25 V forward of their wells and the tail keeps more headroom at the slow corners. The same tail level presets the regulation's hold while en is low, so the first enable after power-up starts the core like any later one. A CML buffer delivers the clock.
 
 ```
                     vdd

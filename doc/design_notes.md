@@ -61,7 +61,7 @@ The four project rows that missed at the slow corners (core_supply, loop_gain, s
 
 Attempt 2 moved the PMOS pair's wells from com to vnw, a bias-block node at a fixed fraction of the tail level (see Bias), so the pair's sources sit about 0.25 to 0.3 V forward of their wells, and preset the hold from the same tail level while en is low. The n-well diode moved with the wells. Schematic runs at slow_cold gave the oscillating tail node 12 mV lower at 0.14 mA more core current, about 40 mV at equal current, close to the 48 mV that a DC sweep of 10 µm devices gave for 0.3 V of forward bias.
 
-Attempt 3 kept the body bias and made the tail source and its en switch four times wider (640/0.3 and 480/0.13 µm), with the replica in two fingers of each so that it still carries a twentieth of the tail. The wider tail needs less VSD for the same current and runs closer to saturation, and its four times larger gate area lowers its flicker noise (see Phase noise). The tail level was then retuned to the settled hold at every corner and the well bias set to 0.72 of it.
+Attempt 3 kept the body bias and made the tail source and its en switch four times wider (640/0.3 and 480/0.13 µm), with the replica in two fingers of each so that it still carries a twentieth of the tail. The wider tail needs less VSD for the same current and runs closer to saturation, and its four times larger gate area lowers its flicker noise (see Phase noise). The tail level was then retuned to the settled hold at every corner and the well bias set to 0.73 of it.
 
 | row (limit) | corner | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ core_supply still misses at slow_cold after attempt 3, and the wider tail did no
 
 The bias benches hold a stand-in of the core's regulated parts (benches/core_standin.sp): the tail, its en switch and the replica, with the tail node held 0.24 V below vdd. vbp is filtered by 4 MΩ of rhigh and 20 pF of cap_cmim outside the replica loop, a corner near 2 kHz. vvar is filtered by 2 MΩ and 13.5 pF of cap_cmim, near 5.9 kHz. The rows vvar_supply, vvar_noise and enable_kick hold the bias figures at every corner.
 
-The tail level vpre is a stack of one PMOS diode (1/0.3 µm, well at its source) on one NMOS diode (0.5/4 µm), fed with 2.8 µA from a copy of the bias's iref-derived PMOS diode. It presets the hold while en is low, and 0.72 of it, through 280 and 720 kΩ of rhigh with 5.4 pF of cap_cmim (a corner near 135 kHz), is the PMOS pair's well bias vnw. The stack's sizes were chosen from operating points of the bias alone against the settled holds of the body-biased core with the first tail (osc, build/att2 runs): 0.958, 1.001, 0.894 and 1.074 V at tt, slow, fast and slow_cold with a 5 µA feed and the pairs' own lengths, which put the hold 56 mV above its settled value at slow_cold, far enough to rail the regulation (vbp at 35 mV) while en is low; the final stack gives 0.950, 0.989, 0.883 and 1.023 V, within +21 to -2 mV of those holds. A resistor feed from vdd was tried first and moved the level by about 0.3 V per volt of supply.
+The tail level vpre is a stack of one PMOS diode (1/0.3 µm, well at its source) on one NMOS diode (0.5/4 µm), fed with 2.8 µA from a copy of the bias's iref-derived PMOS diode. It presets the hold while en is low, and 0.73 of it, through 270 and 730 kΩ of rhigh with 5.4 pF of cap_cmim (a corner near 135 kHz), is the PMOS pair's well bias vnw. The stack's sizes were chosen from operating points of the bias alone against the settled holds of the body-biased core with the first tail (osc, build/att2 runs): 0.958, 1.001, 0.894 and 1.074 V at tt, slow, fast and slow_cold with a 5 µA feed and the pairs' own lengths, which put the hold 56 mV above its settled value at slow_cold, far enough to rail the regulation (vbp at 35 mV) while en is low; the final stack gives 0.950, 0.989, 0.883 and 1.023 V, within +21 to -2 mV of those holds. A resistor feed from vdd was tried first and moved the level by about 0.3 V per volt of supply.
 
 ## Large-signal tank capacitance
 
@@ -301,3 +301,11 @@ The .ac run of com's impedance at the mean bias point, with the n-well diode and
 - With the impulses moved to 1.2 ns apart on the tank nodes and 1.8 ns on the tail node, to shorten CI, make corners refused the tail node's run at slow: a spread of 0.79 mrad against a largest shift of 14.6 mrad (5.4%). The spread was the twins' wobble from their step sequences, not settling, since it stayed at that level late in each gap. The tail charge was raised from 20 to 40 fC; the run at slow then gave a largest shift of about 26 mrad and a spread of 2.9% (pn at slow by hand, `signoff sim`).
 - At a 2 ps step with the trapezoidal rule the twin runs of the ideal LC oscillator drifted apart by 6 mrad, and with linear interpolation of the crossings the difference wobbled by 0.4 mrad as the step grid slid along the carrier. The impulse runs use gear and a cubic through four samples, and the LC oscillator's Γrms then comes to 0.722 at 2 ps (0.7095 at 1 ps).
 - The restart bench's first long run kept en low for 20 µs in one transient; the seed source's 10 ps steps made that run take longer than any time-out. The long case now starts from the end state of the interval.
+- The first enable after power-up never started the core before the hold was preset (powerup at tt on the schematic). With en low the hold leaked up to only 10 mV in 1 ms, below the regulation's follower, and vbp sat at 1.05 V. With en held high through the ramp the regulation railed (vbp 30 mV, hold 1.139 V). The hold is now preset to the tail level while en is low.
+- Nodesets on vbp, vvar, vbr and the hold did not save the en-low operating point at slow from ngspice's transient fallback, because the hold floated while en was low. The preset gives it a driven path, and every operating point of osc, restart and loopgain now converges without the fallback.
+- Piecewise-linear supply sources in the whole-circuit fixture made ngspice's transient fallback fail (timestep too small) at tt, slow and slow_cold. The power-up ramps are separate sources, zero unless a ramp is set.
+- A power-up start-up run taken from the middle of the en-high quiet run did not match it (15 mV on the tail), because the tail node is slow while the tail device is barely on. The tail is carried over with the slow nodes.
+- The first tail level, a stack fed through a 40 kΩ resistor from vdd, moved by about 0.3 V per volt of supply. Fed from the iref copy with the pairs' own lengths it sat 56 mV above the settled hold at slow_cold, where the preset put the replica drain 65 mV from vdd and railed the regulation (vbp at 35 mV while en was low). The stack's devices were lengthened (1/0.3 and 0.5/4 µm) and its feed cut to 2.8 µA, which puts it within +21 to -2 mV of the hold.
+- The body-biased core with the fourfold tail settles more slowly after the kick: osc's reference run at tt was refused (the envelope fell by 1.2% over the last 3 ns of 6 ns), push at fast was refused (2.5 MHz of drift between the windows ending at 6 and 9 ns), and pn was refused at its settle runs and, in the first make corners of this circuit, at the lead of its impulse runs at tt, slow and fast (1.1 to 1.8% over the last nanosecond of a 3 ns lead). The reference runs are 8 ns, tune's and push's runs 12 ns, pn's settle runs 8 ns and its lead 5 ns, and the kick is 120 fC.
+- With the well bias at 0.72 of the tail level, the forward bias of the pair's wells peaked at 406 mV at slow_cold during start-up (osc by hand), above the 400 mV held for latch-up. At 0.73 it peaks at 396 mV, and the loop gain at slow_cold falls from 2.013 to 1.997.
+- With the body-biased core the highest carrier at fast came to 14.614 GHz with the 523 pH coil (tune by hand), 1.49% above 14.4 GHz against the 1.5% kept for RV-4. The coil is now 521 pH.
