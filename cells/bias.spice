@@ -51,7 +51,7 @@ xma4 o1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1
 xma5 vbr o1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ; 10 ua
 xma6 vbr pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1
 xrz o1 oz vss rppd w=0.5u l=10u ; 5 kohm, moves the miller zero off the right half plane
-xcm oz vbr cap_cmim w=62u l=62u ; 6 pf
+xcm oz vbr cap_cmim w=107u l=107u ; 18 pf, about 63 degrees at tt with the two-finger replica
 
 * vbp filter, outside the replica loop
 xrp vbr vbp vss rhigh w=0.5u l=1360u ; 4 mohm, 2 khz with xcp
