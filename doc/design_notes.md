@@ -309,3 +309,4 @@ The .ac run of com's impedance at the mean bias point, with the n-well diode and
 - The body-biased core with the fourfold tail settles more slowly after the kick: osc's reference run at tt was refused (the envelope fell by 1.2% over the last 3 ns of 6 ns), push at fast was refused (2.5 MHz of drift between the windows ending at 6 and 9 ns), and pn was refused at its settle runs and, in the first make corners of this circuit, at the lead of its impulse runs at tt, slow and fast (1.1 to 1.8% over the last nanosecond of a 3 ns lead). The reference runs are 8 ns, tune's and push's runs 12 ns, pn's settle runs 8 ns and its lead 5 ns, and the kick is 120 fC.
 - With the well bias at 0.72 of the tail level, the forward bias of the pair's wells peaked at 406 mV at slow_cold during start-up (osc by hand), above the 400 mV held for latch-up. At 0.73 it peaks at 396 mV, and the loop gain at slow_cold falls from 2.013 to 1.997.
 - With the body-biased core the highest carrier at fast came to 14.614 GHz with the 523 pH coil (tune by hand), 1.49% above 14.4 GHz against the 1.5% kept for RV-4. The coil is now 521 pH.
+- The fourfold tail and its two-finger replica raised the tail regulation's unity-gain frequency at tt from 2.4 to 8.2 MHz and cut its phase margin to 54.8 degrees at tt and 57.1 at fast (tailloop, make corners), below the 60 degrees of the row tail_phase_margin. The Miller capacitor went from 6 to 18 pF, which gave 62.9, 68.4, 74.7 and 84.7 degrees at tt, fast, slow and slow_cold (tailloop by hand). 30 pF gave only 64.6 degrees at tt, so a second pole a few MHz up sets the margin; it was not traced.
