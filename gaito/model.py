@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gaito import measure, ngspice, phasenoise, tuning
+from gaito import measure, netlist as joined, ngspice, phasenoise, tuning
 from gaito.osc import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -284,7 +284,7 @@ def fundamental(t, current, amplitude, freq=DRIVE_HZ, cycles=MEASURED_CYCLES):
 def bias_deck(hold):
     """Operating point of the bias cell on the bench reference, en high."""
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = joined.for_benches()
     lines = ["gaito model block, bias operating point",
              f".include {header}",
              f".include {netlist}",
@@ -348,7 +348,7 @@ def deck(title, body, copies, name):
     into the block.
     """
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = joined.for_benches()
     columns = [f"i{suffix}" for suffix in copies]
     lines = [f"gaito model block, {title}",
              f".include {header}",

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gaito import isf, measure, model, ngspice, phasenoise, tuning
+from gaito import isf, measure, model, netlist as joined, ngspice, phasenoise, tuning
 from gaito.osc import read_wrdata
 from gaito.tuning import COIL_OHM, KICK_C, expand, hold_guess
 
@@ -456,7 +456,7 @@ def main(argv=None):
         if name not in os.environ:
             raise SystemExit(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], joined.for_benches()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     plain = args.plain == "yes" or (args.plain == "auto" and os.environ["SIGNOFF_CORNER"] == "tt")
 

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from gaito import measure, ngspice
+from gaito import measure, netlist as joined, ngspice
 from gaito.osc import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,7 +94,7 @@ def netlist_part():
 def deck_text(name, band, vtune, dv, isink, hold, probes):
     """The whole-circuit deck of one run, which writes its probes to name.txt."""
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = joined.for_benches()
     lines = netlist_part().splitlines()
     title, body = lines[0], lines[1:]
     saves = sorted({node for _, nodes in probes.values() for node in nodes})

@@ -154,8 +154,10 @@ class Circuit:
 def environment(monkeypatch, tmp_path):
     def set_vdd(vdd):
         monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    (tmp_path / "header.spice").write_text(".lib cornerMOSlv.lib mos_tt\n")
+    (tmp_path / "cells.spice").write_text(".subckt core a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     set_vdd(1.14)
@@ -300,6 +302,7 @@ def test_deck_holds_the_whole_circuit(tmp_path, environment):
     assert "$ROOT" not in text
     assert ".include $" not in text
     assert "reference_mirror" in text
+    assert f".include {tmp_path / 'cells_joined.spice'}" in text.splitlines()
     for line in ("alterparam band=3", "alterparam vtune=0.1000", "alterparam dv=0.0600",
                  "alterparam isink=5.15e-05", "alterparam vhold=0.985000", "alterparam kickq=1.2e-13",
                  f"tran 2p {tuning.STOP_NS:g}n 0 2p",
