@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-12
      - At slow and slow_cold the tail has 65 to 95 mV across it in oscillation, so the core current moves 27.5 and 28.1 %/V with the supply, the DC loop gain is 1.65 and 1.42, band 3 at 0.1 V starts in 17.3 ns at slow_cold and a restart after a long en-low interval takes 10.9 ns.
      - high
-     - The PMOS pair's wells moved to vnw, 0.73 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. loop_gain, startup_band3 and restart_long are met at every corner. core_supply still misses at slow_cold after three attempts and stays in signoff/pending with its best figure; the NMOS pair in an isolated p-well was not built.
+     - The PMOS pair's wells moved to vnw, 0.73 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. startup_band3 (7.33 ns at slow_cold at worst) and restart_long (4.52 ns at slow) are met at every corner. loop_gain reaches 1.997 at slow_cold and core_supply 17.7 %/V at slow_cold and 12.5 at slow after three attempts, and both stay in signoff/pending with these figures (make corners, extracted core); the NMOS pair in an isolated p-well was not built.
      - Rows core_supply, loop_gain, startup_band3 and restart_long at every corner in make corners; osc prints tail_vsd_mv; the attempts are in the design notes (Headroom from body bias).
    * - RV-14
      - The hold powers up near 0 V, below the regulation's follower, where vbr rails to vdd and the tail stays off. The first enable after power-up never starts the core.
@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-15
      - The phase-noise estimate ran only at slow and tt at band 2 and 0.6 V; at fast the core-current term alone reaches about -98.6 dBc/Hz.
      - high
-     - pn runs at every corner at the setting that the push bench's search puts nearest 14 GHz, the plain variant at tt only. A project row holds -98 dBc/Hz at every corner.
+     - pn runs at every corner at the setting that the push bench's search puts nearest 14 GHz, the plain variant at tt only. A project row holds -98 dBc/Hz at every corner; it misses at fast and tt (make corners, extracted core, model estimates) and stays in signoff/pending, with the next levers named there.
      - Row phase_noise_corners (pn at every corner in make corners).
    * - RV-16
      - osc, loopgain and restart found their operating points only through ngspice's transient fallback, while vbp and vvar settle with 80 and 27 µs.

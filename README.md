@@ -22,30 +22,35 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push at the band and vtune that its search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core's area is 3209.7 µm² as `signoff run signoff/core.toml` reports it (the bounding box that Magic prints for the drawn cells, which the datasheet quotes, is 57.00 × 56.11 µm, 3198 µm²), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
+Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push and pn at the band and vtune that push's search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core's area is 3751.2 µm² as `signoff run signoff/core.toml` reports it (the bounding box that Magic prints for the drawn cells, which the datasheet quotes, is 57.00 × 65.61 µm, 3740 µm²), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.954 | 13.874 | 13.978 | 13.982 |
-| start-up from en to 90% (ns) | at most 10 | 3.17 | 5.66 | 2.26 | 7.01 |
-| start-up at band 3, 0.1 V (ns) | at most 10 (project row) | 4.08 | 9.70 | 2.75 | **17.31** |
-| restart after a long en-low interval (ns) | at most 10 (project row) | 4.20 | 9.49 | 2.96 | **10.90** |
-| buffer swing (mVpp differential) | at least 300 | 723 | 658 | 765 | 666 |
-| duty cycle (%) | 48 to 52 | 49.93 | 49.81 | 50.00 | 49.84 |
-| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.33 to 50.63 | | | |
-| supply current (mA) | at most 12 at tt | 3.68 | 3.34 | 3.97 | 3.40 |
-| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.320 | 13.246 | 13.361 | 13.284 |
-| highest carrier over bands and vtune (GHz) | at least 14.4 | 14.770 | 14.851 | 14.649 | 14.873 |
-| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 232 | 185 | 276 | 199 |
-| supply pushing (MHz/V) | at most 150 | 56.7 | 126.2 | 34.6 | 115.4 |
-| core current change per volt of supply (%/V) | at most 10 (project row) | 9.5 | **27.5** | 2.1 | **28.1** |
-| small-signal loop gain at the DC point | at least 2 (project row) | 2.83 | **1.65** | 3.88 | **1.42** |
-| phase margin of the tail regulation (degrees) | at least 60 (project row) | 80.3 | 89.1 | 74.6 | 90.1 |
-| phase noise at 1 MHz, model estimate (dBc/Hz) | at most -98 at slow, goal -104 at tt | **-98.0** | -100.2 | | |
-| tail filter against a plain Ctf, model estimate (dB) | goal at least 1.5 at tt | **-0.9** | | | |
-| model carrier error at band 2, 0.6 V (%) | at most 1.5 | 0.39 | 0.19 | 0.98 | 0.08 |
+| carrier at band 2, 0.6 V (GHz) | 13.6 to 14.4 at tt | 13.935 | 13.855 | 13.959 | 13.974 |
+| start-up from en to 90% (ns) | at most 10 | 3.01 | 4.53 | 2.35 | 4.43 |
+| start-up at band 3, 0.1 V (ns) | at most 10 (project row) | 3.68 | 6.91 | 2.90 | 7.33 |
+| start-up at the first enable after power-up (ns) | at most 10 (project row) | 3.58 | 6.07 | 2.64 | 6.00 |
+| restart after 5 ns of en low (ns) | at most 10 (project row) | 2.95 | 4.28 | 2.41 | 4.34 |
+| restart after a long en-low interval (ns) | at most 10 (project row) | 2.97 | 4.52 | 2.35 | 4.42 |
+| buffer swing (mVpp differential) | at least 300 | 715 | 649 | 760 | 660 |
+| duty cycle (%) | 48 to 52 | 49.87 | 49.74 | 49.97 | 49.75 |
+| duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.27 to 50.44 | | | |
+| supply current (mA) | at most 12 at tt | 3.67 | | | |
+| lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.312 | 13.228 | 13.357 | 13.269 |
+| highest carrier over bands and vtune (GHz) | at least 14.4 | 14.743 | 14.808 | 14.645 | 14.839 |
+| smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 236 | 186 | 280 | 202 |
+| supply pushing (MHz/V) | at most 150 | 18.7 | 14.7 | 46.0 | 37.0 |
+| core current change per volt of supply (%/V) | at most 10 (project row) | 5.6 | **12.5** | 6.3 | **17.7** |
+| small-signal loop gain at the DC point | at least 2 (project row) | 3.04 | 2.19 | 3.65 | **1.997** |
+| phase margin of the tail regulation (degrees) | at least 60 (project row) | 62.9 | 74.7 | 68.4 | 84.7 |
+| forward bias of the PMOS pair's wells, peak (mV) | at most 400 (project row) | 389 | 365 | 369 | 396 |
+| phase noise at 1 MHz, model estimate (dBc/Hz) | at most -98 at slow; -98 at every corner (project row); goal -104 at tt | **-96.5** | -98.9 | **-96.1** | -99.3 |
+| tail filter against a plain Ctf, model estimate (dB) | goal at least 1.5 at tt | **-2.6** | | | |
+| model carrier error at band 2, 0.6 V (%) | at most 1.5 | 0.46 | 0.20 | 1.06 | 0.01 |
 
-Figures in bold miss their limit and are listed in signoff/pending with their reasons. The phase noise and the tail filter's gain are model estimates of the pn bench (impulse sensitivity from twin transients and device noise from .noise at 16 bias points, on the extracted core), not transient results; the phase-noise row binds at slow and holds there, and the goal at tt is missed. The model's carrier is compared with one whole-circuit transient at each corner. doc/datasheet.md is the reference manual, generated by `make datasheet` from the same run. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst. runs/corners.log ends in SIGNOFF OPEN. The last make corners took 28.6 minutes on this machine's 8 cores: the spec group of signoff/gaito.toml 1593 s and its faults 122 s. signoff starts its jobs in the order of the rows, so pn at tt began 584 s into the spec group, after osc's 34 runs and the tune and push searches, and ran 1007 s, alone for its last 8.5 minutes; it is what bounds the sign-off's time. CI runs the same sign-off with signoff/core.toml beside it, and its time is in the CI log. The first CI run with the pn and model benches took 45.5 minutes; the design notes' CI time section says what was changed.
+Figures in bold miss their limit and are listed in signoff/pending with their reasons: the locked rows of the specification hold, and three project rows (core_supply, loop_gain and phase_noise_corners) and the two stretch goals are missed. The phase noise and the tail filter's gain are model estimates of the pn bench (impulse sensitivity from twin transients and device noise from .noise at 16 bias points, on the extracted core), not transient results. The model's carrier is compared with one whole-circuit transient at each corner. doc/datasheet.md is the reference manual, generated by `make datasheet` from the same run. The design values and failures are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst. runs/corners.log ends in SIGNOFF OPEN; the reasons it prints beside the pending rows are those of signoff/pending when the run started, before their figures were brought up to this run.
+
+The last make corners took 37.1 minutes on this machine's 8 cores (the spec group 2066 s, its faults 159 s) and 232 core-minutes of user time (`/usr/bin/time make corners`), against the 150 aimed at: on a machine with 2 cores its simulation alone would take about 116 minutes, at the edge of CI's 120-minute limit. osc's 30 mismatch samples take 78 of those core-minutes, since each settles its own hold in up to three reference runs before its start-up run, and the deck benches (osc, restart, powerup, tailloop, loopgain and the bias benches), which signoff runs on the netlist as extracted, 145 in all; the command benches (pn, tune, push, model) take 79, on the netlist with its parallel fingers joined. The design notes' CI time section gives the split. The overrun stays in signoff/pending as sign_off_time. CI runs the same sign-off with signoff/core.toml beside it, and its time is in the CI log.
 
 ## Ports
 

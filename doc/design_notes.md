@@ -40,20 +40,23 @@ The first core used 16/0.13 µm NMOS and 40/0.13 µm PMOS pairs with a 500 pH co
 
 ## Measured values at the DC point and in oscillation
 
-The loopgain bench compares the real part of the tank admittance with en high and with en low at the DC point. The osc bench prints the mean tail VSD, the core current and the hold of the tail regulation in steady oscillation (band 2, vtune 0.6 V). All from make corners, on the extracted core with the 523 pH coil.
+The loopgain bench compares the real part of the tank admittance with en high and with en low at the DC point. The osc bench prints the mean tail VSD, the core current, the hold of the tail regulation and the well junctions' forward bias in steady oscillation (band 2, vtune 0.6 V). All from the last make corners (runs/corners.md), on the extracted core with the 521 pH coil, the PMOS pair's wells on vnw and the fourfold tail.
 
 | figure | tt | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|
-| small-signal loop gain at the DC point | 2.83 | 1.65 | 3.88 | 1.42 | loopgain |
-| tank parallel resistance (Ω, differential) | 552 | 514 | 597 | 528 | loopgain |
-| mean tail VSD in oscillation (mV) | 200 | 94 | 302 | 67 | osc |
-| core current (mA) | 1.24 | 1.14 | 1.34 | 1.23 | osc |
-| settled tank amplitude (mV, differential peak) | 804 | 755 | 829 | 833 | osc |
-| hold of the tail regulation (V) | 0.968 | 1.015 | 0.928 | 1.044 | osc |
-| start-up at band 2, 0.6 V (ns) | 3.17 | 5.66 | 2.26 | 7.01 | osc |
-| start-up at band 3, 0.1 V (ns) | 4.08 | 9.70 | 2.75 | 17.31 | osc, row startup_band3 |
+| small-signal loop gain at the DC point | 3.04 | 2.19 | 3.65 | 1.997 | loopgain |
+| tank parallel resistance (Ω, differential) | 548 | 509 | 594 | 531 | loopgain |
+| mean tail VSD in oscillation (mV) | 252 | 141 | 354 | 110 | osc |
+| core current (mA) | 1.26 | 1.19 | 1.32 | 1.22 | osc |
+| settled tank amplitude (mV, differential peak) | 769 | 723 | 800 | 798 | osc |
+| hold of the tail regulation (V) | 0.931 | 0.987 | 0.882 | 1.021 | osc |
+| mean forward bias of the PMOS pair's sources on com against vnw (mV) | 246 | 256 | 241 | 265 | osc |
+| peak forward bias of the well junctions, en low to steady oscillation (mV) | 389 | 365 | 369 | 396 | osc, row well_forward_bias |
+| supply current with en low (mA) | 0.511 | 0.499 | 0.525 | 0.497 | osc |
+| start-up at band 2, 0.6 V (ns) | 3.01 | 4.53 | 2.35 | 4.43 | osc |
+| start-up at band 3, 0.1 V (ns) | 3.68 | 6.91 | 2.90 | 7.33 | osc, row startup_band3 |
 
-The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2 at slow and slow_cold) are missed at the slow corners. At slow_cold the tail has 67 mV across it in oscillation, so at en rise, before the tail node falls to its oscillating level, the core carries well below its steady 1.2 mA; band 3 adds tank capacitance and the band switches' loss, and its start-up takes 17.3 ns there. Both rows are listed in signoff/pending with these figures. More tail current would lower the tail's headroom further and worsen the core_supply row, which already misses at the slow corners (see Supply pushing), so the next attempt must win headroom in the stack (a lower-threshold pair or body bias of the PMOS pair, as the plan's Tail current section lists) rather than current.
+The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2) are missed at slow_cold only, by 0.003. At the DC point of a core that does not oscillate both pairs' thresholds at -20 C fill most of the 1.14 V supply, and the pairs sit near weak inversion. The one lever left inside this issue's bounds was more forward bias of the PMOS pair's wells, and it is bounded by the 400 mV held for latch-up (see Headroom from body bias and the design failures). The row stays in signoff/pending with its best figure after three attempts.
 
 ## Headroom from body bias
 
@@ -66,17 +69,19 @@ Attempt 3 kept the body bias and made the tail source and its en switch four tim
 | row (limit) | corner | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
 | loop_gain (at least 2) | slow | 1.65 | 1.94 | 2.19 |
-| loop_gain | slow_cold | 1.42 | 1.77 | 2.01 |
-| core_supply (at most 10 %/V) | slow | 27.5 | 17.2 | 11.2 |
-| core_supply | slow_cold | 28.1 | 19.8 | 20.1 |
-| startup_band3 (at most 10 ns) | slow | 9.70 | 7.02 | 7.33 |
-| startup_band3 | slow_cold | 17.31 | 7.89 | 7.10 |
-| mean tail VSD in oscillation (mV) | slow | 94 | 126 | 142 |
-| mean tail VSD in oscillation (mV) | slow_cold | 67 | 93 | 111 |
+| loop_gain | slow_cold | 1.42 | 1.77 | 1.997 |
+| core_supply (at most 10 %/V) | slow | 27.5 | 17.2 | 12.5 |
+| core_supply | slow_cold | 28.1 | 19.8 | 17.7 |
+| startup_band3 (at most 10 ns) | slow | 9.70 | 7.02 | 6.91 |
+| startup_band3 | slow_cold | 17.31 | 7.89 | 7.33 |
+| restart_long (at most 10 ns) | slow | 9.49 | 4.4 to 4.8 | 4.52 |
+| restart_long | slow_cold | 10.90 | 4.4 to 4.8 | 4.42 |
+| mean tail VSD in oscillation (mV) | slow | 94 | 126 | 141 |
+| mean tail VSD in oscillation (mV) | slow_cold | 67 | 93 | 110 |
 
-Attempt 2's figures are from build/att2 runs of loopgain, osc and push, attempt 3's loop gain and start-up from runs with the final tail level, and its core_supply from a push run before the tail level was retuned (the retune moved the hold by under 1 mV at slow_cold). The figures of make corners on the final circuit follow below. The preset brought restart_long within its limit in attempt 2 already (4.4 to 4.8 ns at the slow corners), because a long en-low interval now leaves the hold at the tail level instead of the en-low tail voltage.
+Attempt 2's figures are from build/att2 runs of loopgain, osc and push by hand, and attempt 3's from the last make corners on the final circuit (runs/corners.md): the well bias at 0.73 of the tail level, the 18 pF Miller capacitor and the 521 pH coil. By-hand runs of attempt 3 before the well bias went from 0.72 to 0.73 of the tail level gave a loop gain of 2.01 at slow_cold and a core_supply of 20.1 %/V there. The preset brought restart_long within its limit in attempt 2 already, because a long en-low interval now leaves the hold at the tail level instead of the en-low tail voltage.
 
-core_supply still misses at slow_cold after attempt 3, and the wider tail did not move it there. The push runs show why the loop cannot hold the current: the replica's current is the hold over the 16 kΩ sink resistor, so when the hold rises with the pairs' common mode (4.7 mV for the 60 mV step at slow_cold) the regulated current rises by the same fraction, and the core current's own rise feeds back through the pairs' common mode (0.32 V/mA there). This amplifies the small difference between the replica's share and the tail's share by about 1.6. A current sink in place of the resistor would remove that gain but raises the regulation's loop gain by 10 to 20 dB, which the phase margin row (60 degrees, 74.6 at fast before) cannot carry without a redesign of the amplifier's compensation. The NMOS pair in the kit's isolated p-well was not tried: its deep n-well needs 2.2 µm of p-well to the vnw well and 3.2 µm between deep n-wells, which would reopen the core's floorplan. The row stays in signoff/pending with its best figure after three attempts.
+core_supply still misses at slow and slow_cold after attempt 3 (12.5 and 17.7 %/V), and loop_gain at slow_cold (1.997). The push runs show why the loop cannot hold the current: the replica's current is the hold over the 16 kΩ sink resistor, so when the hold rises with the pairs' common mode (4.7 mV for the 60 mV step at slow_cold) the regulated current rises by the same fraction, and the core current's own rise feeds back through the pairs' common mode (0.32 V/mA there). This amplifies the small difference between the replica's share and the tail's share by about 1.6. A current sink in place of the resistor would remove that gain but raises the regulation's loop gain by 10 to 20 dB, which the phase margin row (60 degrees, 74.6 at fast before) cannot carry without a redesign of the amplifier's compensation. The NMOS pair in the kit's isolated p-well was not tried: its deep n-well needs 2.2 µm of p-well to the vnw well and 3.2 µm between deep n-wells, which would reopen the core's floorplan. The row stays in signoff/pending with its best figure after three attempts.
 
 ## Bias
 
@@ -134,145 +139,170 @@ Moving the band-switch gates and the off-state plate bias from vdd to vsw (the v
 
 Attempt 2 added a one-finger replica of the tail and its switch, with an amplifier that sets vbp so that the replica carries a tenth of the core current while its drain sits at a fixed reference. The tail sits in triode with 120 to 200 mV across it, so a replica whose drain differs from the real tail node by a few millivolts carries a different share of the current at each supply. The pushing moved by about 10 MHz/V for each millivolt of error, and its zero lay near 0.94 V at tt and above 1.02 V at slow_cold, too far apart for any vss-referenced level.
 
-Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit now uses a third amplifier: NMOS followers move rep and hold down to a PMOS input pair, a second stage drives the replica gate (vbr) with Miller compensation (6 pF and 5 kΩ), and the 4 MΩ and 20 pF vbp filter sits outside the replica loop, so the loop's bandwidth does not reach the real tail at 1 MHz. A 16 kΩ resistor sinks the replica current and bounds the replica's gain when it saturates. With the loop broken between the amplifier and the replica gate and the hold held at its settled level, hand-run .ac gave 65 dB and 79 degrees at tt, 73 dB and 74 degrees at fast, 44 dB and 90 degrees at slow_cold and 39 dB and 90 degrees at slow. The hand-run transients then gave -42, -115, -36 and -88 MHz/V at tt, slow, fast and slow_cold (schematic, one hold for both supplies), with the core current moving 4.8, 13.5, 1.6 and 14.5 %/V. On the extracted core (make corners, 523 pH coil) push gives the figures below, each at the band and vtune that its search put within 100 MHz of 14 GHz, with the hold settled at both supplies. Pushing is met at every corner. The core current's change per volt misses the project row of 10 %/V at slow and slow_cold, where the tail has 65 to 95 mV across it: there the replica, which sees the mean tail voltage, carries a share of the current that moves with the supply as the tail's 2f0 swing changes, and the loop gain of the regulation falls to 42 to 43 dB. The row stays in signoff/pending with these figures.
+Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ and a 2 pF hold capacitor whose switch opens while en is low, and met the limit at tt, slow and fast. Its state differs between the DC point and oscillation (at tt the core carries 0.79 mA at the DC point and 1.11 mA in oscillation), so every transient bench must start with the hold node at the settled tail voltage, found by two to four extra transients. The figures above were taken that way. The amplifiers tried for this loop failed in one of two ways. A two-stage amplifier with a cascoded sink gave 63 to 97 dB of loop gain and no phase margin, because the replica's gain rises by about 40 dB when it saturates (loop broken between the amplifier and the replica gate, en low and at the DC point). A resistor sink and a single degenerated stage were stable (56 to 85 degrees), but gave only 6 to 13 dB at slow and slow_cold, where the replica sits 70 mV from vdd and its gate has little control, and ran out of range at the top of vbp at tt. The circuit now uses a third amplifier: NMOS followers move rep and hold down to a PMOS input pair, a second stage drives the replica gate (vbr) with Miller compensation (6 pF and 5 kΩ), and the 4 MΩ and 20 pF vbp filter sits outside the replica loop, so the loop's bandwidth does not reach the real tail at 1 MHz. A 16 kΩ resistor sinks the replica current and bounds the replica's gain when it saturates. With the loop broken between the amplifier and the replica gate and the hold held at its settled level, hand-run .ac gave 65 dB and 79 degrees at tt, 73 dB and 74 degrees at fast, 44 dB and 90 degrees at slow_cold and 39 dB and 90 degrees at slow. The hand-run transients then gave -42, -115, -36 and -88 MHz/V at tt, slow, fast and slow_cold (schematic, one hold for both supplies), with the core current moving 4.8, 13.5, 1.6 and 14.5 %/V. On the extracted core of the last make corners (runs/corners.md; 521 pH coil, wells on vnw, fourfold tail) push gives the figures below, each at the band and vtune that its search put within 100 MHz of 14 GHz, with the hold settled at both supplies. Pushing is met at every corner. The core current's change per volt misses the project row of 10 %/V at slow and slow_cold; the Headroom from body bias section gives the three attempts and the cause, and the row stays in signoff/pending.
 
 | corner | band, vtune (V) | pushing (MHz/V) | core current (mA, first and second supply) | core current change (%/V) |
 |---|---|---|---|---|
-| tt | 2, 0.600 | 56.7 | 1.250, 1.243 | 9.5 |
-| slow | 2, 0.755 | 126.2 | 1.162, 1.181 | 27.5 |
-| fast | 2, 0.600 | 34.6 | 1.334, 1.332 | 2.1 |
-| slow_cold | 2, 0.600 | 115.4 | 1.222, 1.243 | 28.1 |
+| tt | 2, 0.600 | 18.7 | 1.208, 1.204 | 5.6 |
+| slow | 2, 0.770 | 14.7 | 1.156, 1.165 | 12.5 |
+| fast | 2, 0.600 | 46.0 | 1.262, 1.257 | 6.3 |
+| slow_cold | 2, 0.600 | 37.0 | 1.224, 1.237 | 17.7 |
 
 ## Loop gain and the band bank
 
 The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so their on-resistance rose and Rp fell from 741 to 609 Ω at tt. Doubling both switches restored it (731 Ω). The tail was doubled to 160/0.3 µm to raise the DC current at slow, and the gate resistors were set to 10 kΩ of rppd as a middle point between their noise and the tank loading. The loopgain bench then gives 3.39 at tt, 2.04 at slow, 5.27 at fast and 1.81 at slow_cold (`signoff sim signoff/gaito.toml loopgain`, schematic, before the band capacitors were enlarged), so slow_cold is still short of 2. A 240 µm tail gave only 1.93 there, because at the DC point the pairs sit in weak inversion under a stack that fills the supply. The band capacitors were enlarged by about 27% (5.2 and 7.2 µm squares) and the tank coil moved to 590 pH, which put band 3 at 0.1 V at 13.21 GHz at slow_cold and band 0 at 1.1 V at 14.65 GHz at fast (hand-run transients, schematic).
 
-Rb then went to 3 kΩ of rppd for its noise (RV-5), and with the regulated tail and the extracted core the DC loop gain is as the table of Measured values gives (1.42 to 3.88, make corners).
+Rb then went to 3 kΩ of rppd for its noise (RV-5), and with the regulated tail, the body bias and the extracted core the DC loop gain is as the table of Measured values gives (1.997 to 3.65, make corners).
 
 ## Tuning range and margins
 
-tune runs each band at vtune 0.1 and 1.1 V at every corner (make corners, extracted core). With the 515 pH coil that the diode-biased circuit's extraction had set, fast's lowest carrier was 13.465 GHz, a margin of 1.0% below 13.6 GHz (first signoff run of the regulated circuit, build output not kept). Every carrier scales as the inverse root of the coil, so a factor of 0.9925 balances fast's margins at both ends: the coil is now 523 pH, its 3.07 Ω keeping Q. The margins are:
+tune runs each band at vtune 0.1 and 1.1 V at every corner (make corners, extracted core). With the 515 pH coil that the diode-biased circuit's extraction had set, fast's lowest carrier was 13.465 GHz, a margin of 1.0% below 13.6 GHz (first signoff run of the regulated circuit, build output not kept). Every carrier scales as the inverse root of the coil, so a factor of 0.9925 balances fast's margins at both ends: the coil is now 523 pH, its 3.07 Ω keeping Q. With the PMOS pair's wells on vnw the highest carrier at fast fell to 14.614 GHz (tune by hand), 1.49% above 14.4 GHz, so the coil went to 521 pH with 3.06 Ω. The margins in the last make corners are:
 
 | corner | lowest carrier (GHz) | margin below 13.6 GHz | highest carrier (GHz) | margin above 14.4 GHz | smallest overlap (MHz) |
 |---|---|---|---|---|---|
-| tt | 13.320 | 2.1% | 14.770 | 2.6% | 232 |
-| slow | 13.246 | 2.6% | 14.851 | 3.1% | 185 |
-| fast | 13.361 | 1.8% | 14.649 | 1.7% | 276 |
-| slow_cold | 13.284 | 2.3% | 14.873 | 3.3% | 199 |
+| tt | 13.312 | 2.1% | 14.743 | 2.4% | 236 |
+| slow | 13.228 | 2.7% | 14.808 | 2.8% | 186 |
+| fast | 13.357 | 1.8% | 14.645 | 1.7% | 280 |
+| slow_cold | 13.269 | 2.4% | 14.839 | 3.0% | 202 |
 
-At tt, band 2 runs from 13.598 GHz at 0.1 V to 14.139 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.954 GHz.
+At tt, band 2 runs from 13.593 GHz at 0.1 V to 14.137 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.935 GHz.
 
 ## Tail regulation loop
 
-tailloop (make corners, extracted core) breaks the loop between the amplifier output and the replica gate, with the hold at the corner's settled hold.
+tailloop (the last make corners, extracted core, 18 pF Miller capacitor) breaks the loop between the amplifier output and the replica gate, with the hold at the corner's settled hold.
 
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| loop gain at 100 Hz (dB) | 78.3 | 43.5 | 59.0 | 42.1 |
-| unity-gain frequency (MHz) | 2.44 | 0.20 | 6.59 | 0.15 |
-| phase margin (degrees) | 80.3 | 89.1 | 74.6 | 90.1 |
-| replica drain against the hold (mV) | -1.0 | -2.4 | -0.6 | -1.3 |
-| vbp 800 µs after release from vdd, against its operating point (mV) | 0.07 | 0.39 | 0.003 | 2.17 |
-| the same from vss (mV) | -0.06 | -0.18 | -0.004 | -0.74 |
+| loop gain at 100 Hz (dB) | 53.9 | 72.4 | 50.4 | 76.3 |
+| unity-gain frequency (MHz) | 2.84 | 0.90 | 4.32 | 0.93 |
+| phase margin (degrees) | 62.9 | 74.7 | 68.4 | 84.7 |
+| replica drain against the hold (mV) | -0.8 | -1.7 | -0.4 | -0.8 |
+| vbp 800 µs after release from vdd, against its operating point (mV) | 0.09 | 0.39 | 0.005 | 1.98 |
+| the same from vss (mV) | -0.14 | -0.49 | -0.009 | -2.05 |
 
-The row tail_phase_margin holds the phase margin to 60 degrees. The transients release vbp from vdd and from vss with the loop closed and the hold at its settled value, and both reach the operating point; the 2.2 mV left at slow_cold after 800 µs is the 80 µs vbp filter's tail with the loop's low gain there. These runs hold the hold, so they do not show the slow outer path through the tail node; that path's gain is the slope of the hold map, 0.51 to 0.62, below one at every corner, so it converges.
+The row tail_phase_margin holds the phase margin to 60 degrees. The transients release vbp from vdd and from vss with the loop closed and the hold at its settled value, and both reach the operating point; the 2 mV left at slow_cold after 800 µs is the 80 µs vbp filter's tail with the loop's low gain there. These runs hold the hold, so they do not show the slow outer path through the tail node; that path's gain is the slope of the hold map, 0.51 to 0.62, below one at every corner, so it converges.
+
 
 ## Restart after en low
 
-restart (make corners, extracted core) gives the start-up from en rise to 90% of the final amplitude:
+restart (the last make corners, extracted core) gives the start-up from en rise to 90% of the final amplitude:
 
 | case | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| en low for 5 ns, from steady oscillation (ns) | 3.05 | 5.43 | 2.26 | 6.91 |
-| vbp change over those 5 ns (mV) | 2.6 | 1.5 | 3.4 | 1.4 |
-| after a long en-low interval (ns) | 4.20 | 9.49 | 2.96 | 10.90 |
-| en-low tail voltage that the hold leaks to (V) | 0.639 | 0.634 | 0.625 | 0.827 |
+| en low for 5 ns, from steady oscillation (ns) | 2.95 | 4.28 | 2.41 | 4.34 |
+| vbp change over those 5 ns (mV) | 6.2 | 4.4 | 8.3 | 3.6 |
+| after a long en-low interval (ns) | 2.97 | 4.52 | 2.35 | 4.42 |
+| hold at the end of a long en-low interval (V) | 0.950 | 0.989 | 0.882 | 1.023 |
 
-With en low the hold's switch is off, and its leakage takes the hold to the sense node, the en-low tail voltage, over a time far beyond any transient. The bench takes that end state from the operating point with en low (op leaves the hold itself to gmin, 15 mV at slow_cold, which is no state of the circuit). With the hold there, the replica regulates at a drain voltage 0.2 to 0.4 V below the oscillating tail level, the core starts with less current, and at slow_cold the start-up takes 10.9 ns against the 10 ns of the start-up limit. The row restart_long is listed in signoff/pending. The osc bench's start-up row starts from en low with the hold at its settled value, the state after a short interval.
+While en is low the hold is preset through a PMOS switch to the tail level of the bias block, so after a long interval it sits at that level instead of leaking to the en-low tail voltage, as it did before the preset (0.639 V at tt and 0.827 V at slow_cold, which took the restart at slow_cold to 10.9 ns). The level lies 1 to 19 mV above the settled hold (the table's last row against the hold of Measured values), so the restart after a long interval takes about as long as the start-up from a settled hold. The run starts from the operating point with en low, which the preset now fixes.
 
-## Core current to frequency
+## Power-up
 
-dfdi (run by hand: `signoff sim signoff/gaito.toml dfdi --corner tt,slow` and `--corner fast,slow_cold`, extracted core) steps the hold by ±3 mV at band 2 and 0.6 V, since a resistor in the bias, not the reference, now sets the core current: the carrier moves -332 MHz/mA at tt (1.243 to 1.256 mA, 13.976 to 13.972 GHz), -225 MHz/mA at slow, -411 MHz/mA at fast and -305 MHz/mA at slow_cold. The first circuit gave -600 to -735 MHz/mA. tt and fast stay above the 300 MHz/mA aimed at in RV-2. vvar moves at most 0.08 mV between the two runs, so the figure is the pairs' and the tail node's own, not the varactor bias. Which parts of the tank cause the rest (varactor_cv at two amplitudes) was not run on this circuit.
-
-## Mismatch
-
-The mismatch run of make corners (30 fixed seeds at tt, osc at band 2 and 0.6 V, extracted core) gives:
-
-| figure | least | greatest | standard deviation |
-|---|---|---|---|
-| hold (V) | 0.957 | 0.985 | 0.008 |
-| core current (mA) | 1.207 | 1.317 | 0.034 |
-| carrier (GHz) | 13.918 | 13.979 | 0.015 |
-| duty cycle (%) | 49.33 | 50.63 | 0.35 |
-| start-up (ns) | 2.88 | 3.51 | 0.16 |
-
-The core current spreads by 2.7% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run.
-
-## Crossings
-
-`make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, and kept the result in runs/crossings.md. Every row holds at the crossings; the one miss is startup_band3 at slow_cold (17.3 ns), which is the row already in signoff/pending. The carrier at band 2 and 0.6 V stays between 13.89 and 14.07 GHz, and vvar moves at most 21.7 mV/V (slow_fast_passives).
-
-## CI time
-
-The first CI run with the pn and model benches (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds against the 30 minutes aimed at. Its gaito spec group took 40.8 minutes and about 270 core-minutes of transients (osc 130 with its 30 mismatch samples, tune 51, pn 29, push 29, restart 15 and model 7). signoff starts its jobs in the order of the rows, so pn at tt, the longest single job, began only after osc's 34 runs and the tune and push searches. The benches now spend fewer simulated nanoseconds on the same figures:
-
-- A 150 fC kick across the tank (kickq of the whole-circuit fixture) starts every run that begins with en high near its settled swing. osc's reference runs are 6 ns instead of 12, tune's and push's runs 9 ns instead of 18, and pn's settle and gain runs 6 ns instead of 8.
-- osc, tune, push and restart integrate with the trapezoidal rule at a 2 ps step instead of gear at 1 ps (see Benches), with the same carrier to about 1 MHz and about half the solver iterations.
-- pn's impulses are 1.1 ns apart on the tank nodes and 1.5 ns on the tail node instead of 1.5 and 2.5 ns, and the tail node takes 40 fC instead of 20 (see Phase noise).
-- .ci/run runs signoff/core.toml beside signoff/gaito.toml instead of before it.
-
-In the last make corners (runs/corners.log, 8 cores) the whole target took 28.6 minutes: the spec group 1593 s and its faults 122 s, with about 151 core-minutes of simulation in all (the user time of `time make corners`), against 270 before. pn at tt still bounds the time. signoff started it 584 s into the spec group, after osc's 34 runs (each 60 to 110 s) and the tune (280 to 380 s) and push (150 to 260 s) searches, and it ran 1007 s, the last 8.5 minutes alone: the filter and plain variants one after another, each with at most 11 transients (one or two settle runs, three gain runs and six impulse runs of 21 to 29 ns) and a noise deck. The spec group took 1463, 1628 and 1593 s in the three make corners made while these changes were tried (the later two with pn's settle runs at 6 ns, the last with the shorter gaps and reference runs), and pn at tt 914, 1041 and 1007 s, so this machine's speed varies by about a tenth from run to run. Between the make corners before and after these changes, the carriers, start-up and restart times, swings, duty cycles and coverage moved by less than 1%. pushing rose by 1.1 to 12.9 MHz/V (102.5 to 115.4 MHz/V at slow_cold, 122.6 to 126.2 at slow) and core_supply by 0.1 to 0.6 %/V: the mean tail voltage still creeps over the short runs, and its creep differs a little between the two supply points, so the two holds settle 0.3 mV further apart at slow_cold. model_agreement moved by at most 0.015 points of percent, stability (the amplitude's ripple, against a limit of 3%) from 0.03 to 0.13% to 0.05 to 0.14%, and the phase-noise figures as the Phase noise section gives. A CI run adds the Python environment, the tests and the drawing (about 1.5 minutes), and runs core.toml beside the spec group; its time is in its log.
-
-## Frequency model
-
-gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L = 523 pH and R = 3.07 Ω of the tank coil and C half the capacitance on one side of the tank, the sum of eight named parts. The model bench (`signoff sim signoff/gaito.toml model`, one command a corner) first runs a bias operating point, which gives vvar, vsw, vbn, vcmb and the replica's current with the hold at the corner's settled value. Four block decks then run at the corner with the sizes of the model's own table (the sizes of cells/core.spice, which a test compares with that file), each driven differentially at 14 GHz with 0.25 to 0.55 V on each side. Each part's capacitance and conductance are the quadrature and in-phase fundamentals of its drive current. The varactor branch runs at 21 vtune points and the band bits on and off. The pairs sit on the tail coil and Ctf, fed with twenty replica currents, and the buffer runs with the testbench's load. The coil's terminal capacitance and the top level's route capacitors are read from their cells, and only the wiring capacitors of the extracted core (on outp, outn and the branches' inner nets) are taken from the extracted netlist. The swing comes from the model too, by first-harmonic balance of the pairs' negative conductance against the coil's loss and the other parts' in-phase conductance, and it agrees with the transient within 2%.
+The powerup bench (benches/powerup.sp, gaito/powerup.py) starts the whole circuit from an all-zero state (uic) and ramps the supply to the corner's vdd in 10 µs. In the first case en stays low through a 2 ms quiet run, with long gear steps and the seed silent, and the post step finds when vbp, vvar, vbr and the hold stay within 1 mV of their final values; a start-up run then takes the slow nodes from the end of the quiet run and raises en. In the second case en follows the supply through the ramp, and the start-up run begins where vbp has fallen near its operating point. From the last make corners (extracted core):
 
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| model carrier at band 2, 0.6 V (GHz) | 13.922 | 13.918 | 13.865 | 14.006 |
-| transient carrier (GHz) | 13.976 | 13.892 | 14.002 | 13.995 |
-| error (%, limit 1.5) | 0.39 | 0.19 | 0.98 | 0.08 |
-| pairs (fF a side) | 239.4 | 228.4 | 253.7 | 227.2 |
-| varactor branch (fF) | 47.1 | 50.9 | 44.7 | 45.9 |
-| band bit 1, on (fF) | 78.7 | 86.2 | 71.2 | 86.2 |
-| extracted wiring (fF) | 60.9 | 60.9 | 60.9 | 60.9 |
+| bias settling from the start of the ramp (µs) | 571 | 691 | 425 | 894 |
+| start-up from the en edge after it (ns, row startup_powerup) | 3.58 | 6.07 | 2.64 | 6.00 |
+| 90% amplitude from the start of the ramp, en high throughout (µs) | 395 | 404 | 300 | 424 |
 
-All figures are from `make model` (runs/model.md, extracted core for the wiring and the transient, which is a 9 ns run of the tune bench's kind, trapezoidal at 2 ps from the 150 fC kick, with the hold from the corner's table). The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 0.98% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
+The bias settling is set by vbp's 2 kHz filter and the hold's preset, so a system waits about 1 ms after the supply is up before it raises en, which the datasheet's Power-up section states. With en high through the ramp the core starts once the bias is up, and the carrier moves while vbp settles.
+
+## Core current to frequency
+
+On the first regulated circuit, before the body bias and the fourfold tail, dfdi (run by hand: `signoff sim signoff/gaito.toml dfdi --corner tt,slow` and `--corner fast,slow_cold`, extracted core) steps the hold by ±3 mV at band 2 and 0.6 V, since a resistor in the bias, not the reference, now sets the core current: the carrier moves -332 MHz/mA at tt (1.243 to 1.256 mA, 13.976 to 13.972 GHz), -225 MHz/mA at slow, -411 MHz/mA at fast and -305 MHz/mA at slow_cold. The first circuit gave -600 to -735 MHz/mA. tt and fast stay above the 300 MHz/mA aimed at in RV-2. vvar moves at most 0.08 mV between the two runs, so the figure is the pairs' and the tail node's own, not the varactor bias. Which parts of the tank cause the rest (varactor_cv at two amplitudes) was not run on this circuit. On the final circuit pn prints df/dI from hold steps of both signs at the setting nearest 14 GHz: -488, -380, -546 and -361 MHz/mA at tt, slow, fast and slow_cold (make corners), about half again the first circuit's; which parts of the tank carry the rise was not traced (see Phase noise).
+
+## Mismatch
+
+The mismatch run of the last make corners (30 fixed seeds at tt, osc at band 2 and 0.6 V, extracted core) gives:
+
+| figure | least | greatest | standard deviation |
+|---|---|---|---|
+| hold (V) | 0.922 | 0.939 | 0.005 |
+| core current (mA) | 1.189 | 1.296 | 0.024 |
+| carrier (GHz) | 13.908 | 13.965 | 0.015 |
+| duty cycle (%) | 49.27 | 50.44 | 0.33 |
+| start-up (ns) | 2.83 | 3.46 | 0.16 |
+
+The core current spreads by 1.9% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run. Start-up at band 3 and 0.1 V under 12 mismatch samples at slow_cold, which the headroom work called for once outside CI, was not run in this session; the nominal die takes 7.33 ns there.
+
+## Crossings
+
+`make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, on the final circuit, and kept the result in runs/crossings.md. Every row holds at every crossing. The carrier at band 2 and 0.6 V stays between 13.89 and 14.00 GHz, start-up takes at most 4.43 ns (7.33 ns at band 3 and 0.1 V, slow_cold), vvar moves at most 21.7 mV/V (slow_fast_passives), and the wells' forward bias peaks at 396 mV (slow_cold) against the 400 mV held for latch-up.
+
+## CI time
+
+The first CI run with the pn and model benches (.ci/run on a clean clone, empty HOME, 8 cores) took 45 minutes 31 seconds against the 30 minutes aimed at, with about 270 core-minutes of transients. The benches were then shortened: a 120 fC kick across the tank (kickq of the whole-circuit fixture) starts every run that begins with en high near its settled swing; osc, tune, push and restart integrate with the trapezoidal rule at a 2 ps step instead of gear at 1 ps (see Benches), with the same carrier to about 1 MHz and about half the solver iterations; pn's impulses are 1.1 ns apart on the tank nodes and 1.5 ns on the tail node; and .ci/run runs signoff/core.toml beside signoff/gaito.toml. The make corners after those changes took 28.6 minutes and about 151 core-minutes.
+
+This issue's benches added pn at every corner, the powerup bench and two restart cases, and the body-biased core's slower settling lengthened every reference run (see Benches), while the fourfold tail and en switch brought the extracted core from 143 to 191 devices. The first make corners of the final circuit took 53.9 minutes and 312 core-minutes (user time of `/usr/bin/time make corners`), pn at tt alone 32 minutes on one core. The command benches now join the extracted netlist's identical parallel fingers (see Benches), and the last make corners took 37.1 minutes on 8 cores, the spec group 2066 s and its faults 159 s, and 232 core-minutes:
+
+| bench | core-minutes | runs |
+|---|---|---|
+| osc, 30 mismatch samples at tt | 78.2 | each up to three 8 ns reference runs and a 14 ns start-up run, on the netlist as extracted |
+| osc, four corners at band 2 and at band 3 | 22.2 | band 3's start-up runs are 22 ns |
+| pn, four corners (and the plain variant at tt) | 44.6 | pn at tt 15.1 minutes, the longest single job |
+| powerup | 21.8 | two runs of about 1 ms a corner |
+| tune | 17.6 | |
+| restart | 17.4 | |
+| push | 11.6 | |
+| model | 5.0 | |
+| tailloop, loopgain and the bias benches | 5.4 | |
+
+The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth.
+
+## Frequency model
+
+gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L = 521 pH and R = 3.06 Ω of the tank coil and C half the capacitance on one side of the tank, the sum of eight named parts. The model bench (`signoff sim signoff/gaito.toml model`, one command a corner) first runs a bias operating point, which gives vvar, vsw, vbn, vcmb and the replica's current with the hold at the corner's settled value. Four block decks then run at the corner with the sizes of the model's own table (the sizes of cells/core.spice, which a test compares with that file), each driven differentially at 14 GHz with 0.25 to 0.55 V on each side. Each part's capacitance and conductance are the quadrature and in-phase fundamentals of its drive current. The varactor branch runs at 21 vtune points and the band bits on and off. The pairs sit on the tail coil and Ctf, fed with twenty replica currents, and the buffer runs with the testbench's load. The coil's terminal capacitance and the top level's route capacitors are read from their cells, and only the wiring capacitors of the extracted core (on outp, outn and the branches' inner nets) are taken from the extracted netlist. The swing comes from the model too, by first-harmonic balance of the pairs' negative conductance against the coil's loss and the other parts' in-phase conductance, and it agrees with the transient within 2%.
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| model carrier at band 2, 0.6 V (GHz) | 13.914 | 13.909 | 13.861 | 13.997 |
+| transient carrier (GHz) | 13.978 | 13.882 | 14.010 | 13.995 |
+| error (%, limit 1.5) | 0.46 | 0.20 | 1.06 | 0.01 |
+| pairs (fF a side) | 243.7 | 232.4 | 257.7 | 231.6 |
+| varactor branch (fF) | 46.2 | 50.1 | 43.7 | 44.8 |
+| band bit 1, on (fF) | 78.8 | 86.2 | 71.2 | 86.2 |
+| extracted wiring (fF) | 59.8 | 59.8 | 59.8 | 59.8 |
+
+All figures are from the model bench of the last make corners (runs/corners.md, extracted core for the wiring and the transient, which is a 12 ns run of the tune bench's kind, trapezoidal at 2 ps from the 120 fC kick, with the hold from the corner's table); runs/model.md holds an earlier circuit's `make model`, which was not rerun. The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 1.06% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
 
 ## Phase noise
 
-The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner slow` and `--corner tt`) makes a model estimate at 1 MHz on the extracted core. It is not a transient result, because the simulator's devices are silent in transient. Each of its figures is computed from the following runs, all at band 2 and 0.6 V with the hold of the tail regulation settled first (6 ns runs from an operating point with en high and a 150 fC kick across the tank, which puts the tank within about 1% of its settled swing in 2 ns, measured over their last 3 ns; gear at a 2 ps step).
+The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner NAME`) makes a model estimate at 1 MHz on the extracted core at every corner, at the band and vtune that push's search puts nearest 14 GHz, and at tt also with a plain capacitor in place of the tail filter. It is not a transient result, because the simulator's devices are silent in transient. Each of its figures is computed from the following runs, all with the hold of the tail regulation settled first (8 ns runs from an operating point with en high and a 120 fC kick across the tank, measured over their last 3 ns; gear at a 2 ps step).
 
-- Impulse sensitivity. Charge impulses of 10 fC (tank nodes) and 40 fC (tail node) are injected at 16 phases in one transient a node, from 3 ns after the kick and 1.1 ns apart (1.5 ns on the tail node, whose shift settles with Ctf and the pairs' common-mode conductance), rounded to whole cycles, with a twin run of opposite charge. In make corners with gaps of 1.2 and 1.8 ns, a tank impulse's shift 1.1 ns after it was within 1% of its value at 1.2 ns, and the tail node's within 3.7% after 1.3 ns and 0.3% after 1.7 ns of its value at 1.8 ns. A remainder passes to the next impulse, whose charge has the opposite sign, so it lowers mostly the tail's mean sensitivity, which the estimate does not use. The twins' half-difference wobbles by up to about 0.8 mrad at slow as their step sequences differ, and 20 fC on the tail node moved the phase by at most 14.6 mrad there; the tail node takes 40 fC, so that the largest settled shifts of every node are more than 30 times the wobble. The settled phase shift is half the difference between the twins' zero crossings, found with a cubic through four samples. The charges alternate in sign from one impulse to the next, because the tail node's sensitivity has a large mean and 16 impulses of one sign piled up more than a quarter cycle of phase. The sensitivity is fitted with seven harmonics and taken on 16 equal phases.
+- Impulse sensitivity. Charge impulses of 10 fC (tank nodes) and 40 fC (tail node) are injected at 16 phases in one transient a node, from 5 ns after the kick and 1.1 ns apart (1.5 ns on the tail node, whose shift settles with Ctf and the pairs' common-mode conductance), rounded to whole cycles, with a twin run of opposite charge. In make corners with gaps of 1.2 and 1.8 ns, a tank impulse's shift 1.1 ns after it was within 1% of its value at 1.2 ns, and the tail node's within 3.7% after 1.3 ns and 0.3% after 1.7 ns of its value at 1.8 ns. A remainder passes to the next impulse, whose charge has the opposite sign, so it lowers mostly the tail's mean sensitivity, which the estimate does not use. The twins' half-difference wobbles by up to about 0.8 mrad at slow as their step sequences differ, and 20 fC on the tail node moved the phase by at most 14.6 mrad there; the tail node takes 40 fC, so that the largest settled shifts of every node are more than 30 times the wobble. The settled phase shift is half the difference between the twins' zero crossings, found with a cubic through four samples. The charges alternate in sign from one impulse to the next, because the tail node's sensitivity has a large mean and 16 impulses of one sign piled up more than a quarter cycle of phase. The sensitivity is fitted with seven harmonics and taken on 16 equal phases.
 - Device noise. At 16 bias points across the cycle, taken from the settled run, every node with state is held at its instantaneous voltage: outp, outn, tail and the tail device's drain td by voltage sources, whose currents are the short-circuit noise currents, and com, the varactor gates, the band plates, the buffer's gates and the hold through 1 kH, which is open at the frequencies of interest. .noise runs with the bias block inside, so vbp's filter and the tail regulation count.
 - Tank term: the cycle mean of (h_p·i_p + h_n·i_n)² at f0, with each tank node's sensitivity less its mean, so the two nodes' correlated currents are weighted together.
 - Tank low term: the same with the sensitivities' means, at 1 MHz. It carries the pairs' flicker noise, which moves the tank's common mode and with it the pairs' capacitance.
 - Tail term: (h_t less its mean) times the tail and td currents at 2f0, the tail's noise near 2f0.
-- Core-current term: (df/dI)²·S_I/(2fm²), with df/dI from a run with the hold 4 mV higher and S_I the noise of the td current at 1 MHz less the en switch's own, which circulates between the two held ends of the switch and does not reach the core. The tail's noise at the offset is counted here and only here: the tail term uses the tail sensitivity less its mean, and the tail node's own current at 1 MHz, which holds the pairs' noise returning through the tail coil, is left out.
+- Core-current and en switch terms (RV-22): (df/dI)²·S_I/(2fm²) for each low-frequency noise current, carried by the transfer where it enters. A DC current of 20 µA of both signs injected at the tail device's drain td gives td_mhz_per_ma and the share of it that reaches the core (td_core_share), and the same across the en switch gives switch_mhz_per_ma; S_I is the td current's noise at 1 MHz less the en switch's own, which is carried by the switch's transfer. Hold steps of ±4 mV give df/dI per mA of core current (dfdi_mhz_per_ma), which pn prints beside td_mhz_per_ma over td_core_share as their check. The tail's noise at the offset is counted here and only here: the tail term uses the tail sensitivity less its mean, and the tail node's own current at 1 MHz, which holds the pairs' noise returning through the tail coil, is left out. The tank low term's transfer from the tank nodes' mean sensitivity (tank_low_mhz_per_ma) is printed beside that of a common-mode DC current injected on both tank nodes (tank_cm_mhz_per_ma).
 - Tuning terms: K²·S/(2fm²) with the local gains from runs at vtune 20 mV higher and with vvar moved about 20 mV by 10 nA, and the densities at 1 MHz of the vtune pin, of the varactor gates' mean and of vvar. Rb's share is the gates' less vvar's, because each Rb tunes one varactor.
 
-| term | tt, filter | tt, plain Ctf | slow, filter |
-|---|---|---|---|
-| tank, at f0 | -106.8 | -106.6 | -106.5 |
-| tank low, pairs' flicker through the common mode | -103.1 | -103.4 | -105.6 |
-| tail, near 2f0 | -134.0 | -135.8 | -133.2 |
-| core current, df/dI | -101.4 | -103.4 | -106.0 |
-| vtune's 1 kΩ source | -111.6 | -112.0 | -110.2 |
-| Rb | -110.9 | -111.1 | -109.4 |
-| vvar | -122.9 | -123.1 | -123.0 |
-| sum (dBc/Hz) | **-98.0** | -99.0 | -100.2 |
-| carrier (GHz, at a 2 ps step) | 13.892 | 13.849 | 13.803 |
-| tank amplitude (mV, differential peak) | 792 | 799 | 744 |
-| local tuning gain of vtune (GHz/V) | 0.92 | 0.87 | 0.99 |
-| local gain of the varactor gates (GHz/V) | -0.86 | -0.84 | -0.89 |
-| df/dI (MHz/mA) | -320 | -252 | -207 |
-| tail current noise at 1 MHz (pA/√Hz) | 37.4 | not printed | 34.3 |
+| term | tt, filter | tt, plain Ctf | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| tank, at f0 | -105.6 | -106.2 | -104.8 | -106.0 | -106.6 |
+| tank low, pairs' flicker through the common mode | -100.6 | -103.1 | -103.0 | -101.7 | -102.6 |
+| tail, near 2f0 | -127.0 | -132.3 | -128.8 | -126.7 | -131.3 |
+| core current, through the td transfer | -100.2 | -104.5 | -104.3 | -98.6 | -105.7 |
+| en switch | -129.6 | -142.7 | -134.2 | -131.7 | -135.6 |
+| vtune's 1 kΩ source | -111.7 | -111.5 | -114.5 | -113.1 | -112.1 |
+| Rb | -110.4 | -110.9 | -112.6 | -112.3 | -111.3 |
+| vvar | -122.4 | -122.9 | -126.1 | -122.2 | -126.2 |
+| sum (dBc/Hz) | **-96.5** | -99.1 | -98.9 | **-96.1** | -99.3 |
+| band, vtune (V) | 2, 0.600 | 2, 0.600 | 2, 0.769 | 2, 0.600 | 2, 0.600 |
+| carrier (GHz, gear at 2 ps) | 13.911 | 13.863 | 13.958 | 13.944 | 13.932 |
+| tank amplitude (mV, differential peak) | 741 | 769 | 715 | 761 | 788 |
+| local tuning gain of vtune (GHz/V) | 0.90 | | 0.60 | 0.84 | 0.94 |
+| td transfer (MHz/mA) and its share of the core current | -402, 0.85 | -247, 0.89 | -262, 0.73 | -481, 0.88 | -227, 0.63 |
+| df/dI from the hold steps (MHz/mA of core current) | -488 | | -380 | -546 | -361 |
+| td transfer over its share (MHz/mA) | -472 | | -357 | -543 | -362 |
+| tank low transfer from the mean sensitivity, against the common-mode injection (MHz/mA) | -159, -209 | | -116, -177 | -147, -240 | -129, -156 |
+| tail current noise less the en switch at 1 MHz (pA/√Hz) | 34.2 | 33.9 | 33.0 | 34.6 | 32.2 |
+| com's resonance against 2f0 | 0.84 | | 0.82 | 0.85 | 0.84 |
 
-All figures are model estimates of the pn bench in make corners (runs/corners.md, extracted core), except the plain variant's gains and df/dI, which the bench uses but does not print: they were computed from its run files (plain_settle2, plain_vtune, plain_vvar and plain_hold in build/corners/spec/pn/tt) with the bench's own measure functions, the same computation giving the filter variant's printed 0.9175, -0.8614 and -320.4. The phase-noise row (at most -98 dBc/Hz at slow) holds with 2.2 dB to spare. The goal of -104 dBc/Hz at tt is missed by 6.0 dB. The estimate repeats to about 0.3 dB between runs of the bench with different run lengths: pn at slow read -99.78, -100.01, -100.25 and -100.15 dBc/Hz in four runs with impulse gaps and settle runs changed between them (make corners and `signoff sim`, the last the figure above), and the filter gain read -1.03, -0.92, -0.94 and -0.92 dB at tt. The plain variant's df/dI comes from a single 4 mV step of the hold, and read -234 MHz/mA in the first make corners with the pn bench against -252 MHz/mA here.
+All figures are model estimates of the pn bench in the last make corners (runs/corners.md, extracted core). The plain variant runs without the consistency checks (hold steps and the common-mode injection), so its df/dI and tank transfer are not printed. The locked phase-noise row (at most -98 dBc/Hz at slow) holds with 0.9 dB to spare. The project row phase_noise_corners misses at tt and fast, and the goal of -104 at tt is missed by 7.5 dB; both stay in signoff/pending.
 
-The two leading terms act at the offset itself, where no tail filter helps. The tail device's flicker noise (36.5 pA/√Hz of the 37.4 pA/√Hz at tt, in a hand run of the bench's noise deck at one bias point that printed every device's share) reaches the carrier through df/dI, and the pairs' flicker noise (about 92% of the tank low term at tt, in the same kind of hand run) reaches it through the common mode. A larger tail device or longer pair channels lower both, at the cost of headroom and tank capacitance, which are already short at the slow corners. The hand estimate of the earlier plan gave -100.7 dBc/Hz at tt, because it used band 2's mean tuning gain (0.54 GHz/V) in place of the local 0.92 GHz/V and had no tank low term.
-
-The .ac run of com's impedance at the mean bias point, with the n-well diode and the tank nodes free, peaks at 20.8 GHz at tt and 20.4 GHz at slow, 0.75 and 0.74 of 2f0, because com holds about 137 fF (the pair's sources, Cgs and the well diode) against the plan's 75 fF. Re-tuning the tail coil to 240 pH (4.19 Ω, Q of 10 at 28 GHz) was tried at tt in a copy of the project, with the first pn bench, and made the estimate worse, -95.4 against -97.8 dBc/Hz: the amplitude fell from 791 to 757 mV, the tuning gain rose and both low-frequency terms grew. The tail coil stays at 430 pH. The same estimate with a plain capacitor in place of the filter (the same Ctf on com, the tail coil shorted) is 0.9 dB lower than with the filter at tt (filter_gain_db of -0.92), so the filter as built does not earn the stretch goal's 1.5 dB.
+The core-current term and the pairs' flicker through the tank common mode lead at every corner, and both act at the offset, where no tail filter helps. The fourfold tail lowered the tail device's flicker (the td noise less the switch is 34.2 pA/√Hz at tt against 37.4 before, and in a hand run of fast's noise deck at one bias point, which printed each device's share, the tail's flicker was 27.4 of its 34.6 pA/√Hz, its channel noise 16.5 and its gate current 8.2), but the body-biased core moves more with its current: the td transfer at tt rose from -216 to -402 MHz/mA, so the core-current term reads -100.2 dBc/Hz at tt. At fast, -98 dBc/Hz needs the core-current term near -102.7, the tail's noise near 21 pA/√Hz (its flicker near 10 pA/√Hz, a channel about 2.7 times longer at equal W/L) or a transfer near -300 MHz/mA; neither was tried in this issue. The plain variant's td transfer is -247 MHz/mA against the filter's -402, so with this com the tail coil itself raises the carrier's sensitivity to the tail current, and the filter comes out 2.6 dB worse than the plain capacitor (tail_filter). com resonates at 0.82 to 0.85 of 2f0 (the .ac run of com's impedance at the mean bias point): moving the wells off com raised it from 0.75, but com still holds the pairs' source capacitance. Retuning the tail coil to 240 pH was tried on the first circuit (-95.4 against -97.8 dBc/Hz at tt) and the coil stays at 430 pH; the filter's retuning belongs to the tail-filter issue.
 
 ## Design failures
 
@@ -290,7 +320,7 @@ The .ac run of com's impedance at the mean bias point, with the n-well diode and
 - The first CI run of the regulated circuit failed. The bias benches still named the bias block's old port list, and ngspice refused the instance; they now carry a stand-in of the tail, its switch and the replica. The stand-in's replica drain was first named rd, the bench's reference node, which starved the reference and put vvar at 0.17 V; it was renamed.
 - In the same run tune and push passed their 30-minute time-out at every corner, and the whole CI took 116 minutes. Each 18 ns transient on the extracted core took about 3.5 minutes, because the seed source's new value every picosecond set a breakpoint every picosecond, and every hold settle took four to six runs from a guess of 1.0 V. The seed now changes every 10 ps at the same density, runs use a 1 ps step limit (see Benches), and the searches start from the corner's settled hold; an 18 ns run takes about a minute with six in parallel.
 - osc's hold search at band 3 and 0.1 V at slow_cold did not settle in five runs. From 1.0 V the Newton step took the hold to 1.106 V, where the replica sits 35 mV from vdd and the map bends, and the secant steps wandered. The search now starts from the corner's settled hold and may take eight runs.
-- A restart after a long en-low interval takes 11.0 ns at slow_cold, because the hold leaks to the en-low tail voltage (see Restart after en low). Not mended; the row restart_long is in signoff/pending.
+- A restart after a long en-low interval took 11.0 ns at slow_cold, because the hold leaked to the en-low tail voltage. The hold is now preset to the bias block's tail level while en is low, and the restart takes 4.42 ns there (see Restart after en low).
 - The restart bench first held the hold where op put it with en low, 15 mV, which is gmin's doing and not a state of the circuit; from there the regulation amplifier's follower is off and the core never started. The bench now takes the sense node's voltage.
 - Retuning the tail coil to resonate with com at 2f0 (240 pH) raised the phase-noise estimate at tt by 2.4 dB (see Phase noise). The coil stays at 430 pH.
 - The first pn run on the tail node stopped because the twin runs lost their matching zero crossings. The tail sensitivity is nearly all mean (-1.39 rad/pC), so 16 impulses of 40 fC of one sign moved the phase by 0.9 rad. The impulses now alternate in sign and carry 20 fC.

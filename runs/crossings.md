@@ -4,17 +4,18 @@ Corners: slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives. Rows that
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the whole circuit oscillates in the specified range at its nominal band and tuning voltage | at least 13.6, at most 14.4 | 13.893 | GHz | fast_slow_passives | 13.893 | 14.071 | met on the schematic |
-| the whole circuit oscillates on the tank's fundamental at its nominal band and tuning voltage | at least 12.6, at most 15.4 | 13.893 | GHz | fast_slow_passives | 13.893 | 14.071 | met on the schematic |
-| peak-to-peak change of the settled tank amplitude, so no squegging or common-mode oscillation | at most 3 | 0.062155 | % | fast_slow_passives | 0.025994 | 0.062155 | met on the schematic |
-| from enable to 90% of the final tank amplitude | at most 10 | 7.0463 | ns | slow_cold | 3.111 | 7.0463 | met on the schematic |
-| differential buffer output into a copy of its own input pair and 20 fF per side | at least 300 | 659.65 | mVpp | slow_fast_passives | 659.65 | 729.82 | met on the schematic |
-| differential duty cycle of the buffer output, untrimmed | at least 48, at most 52 | 49.831 | % | slow_fast_passives | 49.831 | 49.975 | met on the schematic |
-| average supply current of the oscillating circuit, bias and buffer included | at most 12 | 3.7111 | mA | fast_hot_low | 3.4003 | 3.7111 | met on the schematic |
-| step of the filtered tail gate bias for the 25 fC that an enable edge couples into it, about 1.5% of the core current | at most 1.5 | 1.4076 | mV | slow_fast_passives | 1.1603 | 1.4076 | met on the schematic |
-| change of the varactor gate bias per volt of supply, 30 mV toward nominal | at most 50 | 21.72 | mV/V | slow_fast_passives | -4.1094 | 21.72 | met on the schematic |
-| from enable to 90% of the final tank amplitude at the slowest setting, band 3 and vtune 0.1 V | at most 10 | 17.342 | ns | slow_cold band=3 stop_ns=22 vtune=0.1 | 3.7953 | 17.342 | missed on the schematic |
+| the whole circuit oscillates in the specified range at its nominal band and tuning voltage | at least 13.6, at most 14.4 | 13.89 | GHz | fast_hot_low | 13.89 | 14.001 | met on the schematic |
+| the whole circuit oscillates on the tank's fundamental at its nominal band and tuning voltage | at least 12.6, at most 15.4 | 13.89 | GHz | fast_hot_low | 13.89 | 14.001 | met on the schematic |
+| peak-to-peak change of the settled tank amplitude, so no squegging or common-mode oscillation | at most 3 | 0.10492 | % | slow_cold | 0.040686 | 0.10492 | met on the schematic |
+| from enable to 90% of the final tank amplitude | at most 10 | 4.4255 | ns | slow_cold | 3.198 | 4.4255 | met on the schematic |
+| differential buffer output into a copy of its own input pair and 20 fF per side | at least 300 | 659.98 | mVpp | slow_cold | 659.98 | 714.02 | met on the schematic |
+| differential duty cycle of the buffer output, untrimmed | at least 48, at most 52 | 49.754 | % | slow_cold | 49.754 | 49.93 | met on the schematic |
+| average supply current of the oscillating circuit, bias and buffer included | at most 12 | 3.7172 | mA | slow_fast_passives | 3.4009 | 3.7172 | met on the schematic |
+| step of the filtered tail gate bias for the 25 fC that an enable edge couples into it, about 1.5% of the core current | at most 1.5 | 1.3296 | mV | slow_fast_passives | 1.1021 | 1.3296 | met on the schematic |
+| change of the varactor gate bias per volt of supply, 30 mV toward nominal | at most 50 | 21.721 | mV/V | slow_fast_passives | -4.1091 | 21.721 | met on the schematic |
+| from enable to 90% of the final tank amplitude at the slowest setting, band 3 and vtune 0.1 V | at most 10 | 7.3258 | ns | slow_cold band=3 stop_ns=22 vtune=0.1 | 3.8687 | 7.3258 | met on the schematic |
+| largest forward bias of the pmos pair's well junctions (com and the tank nodes against vnw) from en low through start-up to steady oscillation, held below the latch-up bound | at most 400 | 396.03 | mV | slow_cold | 298.96 | 396.03 | met on the schematic |
 
 Rows missed or not measured, and runs that failed:
 
-- row startup_band3, missed on the schematic: 17.34241 ns (at most 10) at slow_cold band=3 stop_ns=22 vtune=0.1; 4 values from 3.7953 to 17.342, 1 outside
+- none
