@@ -224,7 +224,7 @@ The mismatch run of the last make corners (30 fixed seeds at tt, osc at band 2 a
 | duty cycle (%) | 49.27 | 50.44 | 0.33 |
 | start-up (ns) | 2.83 | 3.46 | 0.16 |
 
-The core current spreads by 1.9% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run. Start-up at band 3 and 0.1 V under 12 mismatch samples at slow_cold, which the headroom work called for once outside CI, was not run in this session; the nominal die takes 7.33 ns there.
+The core current spreads by 1.9% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run. Start-up at band 3 and 0.1 V under 12 mismatch samples at slow_cold, where the loop gain is smallest, was run once outside CI (`signoff sim signoff/gaito.toml osc --corner slow_cold --samples 12 --at band=3 --at vtune=0.1 --at stop_ns=22`, extracted core, fixed seeds): the samples start in 5.94 to 6.87 ns against 7.33 ns for the nominal die, their holds settle at 1.022 to 1.034 V, the wells' forward bias peaks at 378 to 387 mV, and the duty cycle stays within 48.96 to 50.05%. The samples use the kit's mismatch library for ss, whose mean devices differ a little from the ss corner's, which may be why every sample starts faster than the nominal die. The same run reports function_tt as missed at 13.26 GHz, because that row is defined at band 2 and 0.6 V and this run is at band 3 and 0.1 V.
 
 ## Crossings
 
