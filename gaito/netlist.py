@@ -12,7 +12,7 @@ import os
 import re
 from pathlib import Path
 
-MERGED_NAME = "cells_joined.spice"
+JOINED_NAME = "cells_joined.spice"
 # a four-terminal instance of one of the kit's mos devices: name, four nets, model, parameters
 MOS = re.compile(r"^(x\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+(sg13_(?:lv|hv)_(?:n|p)mos)\s+(.*?)\s*$", re.IGNORECASE)
 MULTIPLIER = re.compile(r"(^|\s)m\s*=", re.IGNORECASE)
@@ -68,6 +68,6 @@ def joined_file(netlist, header, folder):
         raise NetlistError(f"cannot be read: {error}") from None
     if "_mismatch" in header_text.lower():
         return netlist
-    joined = Path(folder) / MERGED_NAME
+    joined = Path(folder) / JOINED_NAME
     joined.write_text(join_parallel(text))
     return str(joined)

@@ -46,8 +46,8 @@ def test_mismatch_header_keeps_the_netlist_whole(tmp_path, monkeypatch):
     header2.write_text(".lib cornerMOSlv.lib mos_tt\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header2))
     joined = netlist.for_benches()
-    assert joined == str(tmp_path / netlist.MERGED_NAME)
-    assert " m=3" in (tmp_path / netlist.MERGED_NAME).read_text()
+    assert joined == str(tmp_path / netlist.JOINED_NAME)
+    assert " m=3" in (tmp_path / netlist.JOINED_NAME).read_text()
 
 
 def test_an_unreadable_netlist_fails(tmp_path, monkeypatch):

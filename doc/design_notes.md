@@ -113,7 +113,7 @@ The whole-circuit benches share benches/whole_circuit.sp, which holds the source
 
 The seed current across the tank is a trrandom source of 1.17 µA rms with a new value every 10 ps, the white density 4kT/Rp of a 600 Ω tank up to 50 GHz. osc, tune, push and restart run trapezoidal integration with a 2 ps step limit; the pn bench's runs use gear at 2 ps (see Phase noise) and the model bench's block decks gear at 1 ps. Hand runs at tt on the extracted core (6 ns from the 150 fC kick, not part of the project) read the carrier at 13.9924 GHz with gear at 0.5 ps, 13.9665 with gear at 1 ps, 13.8917 with gear at 2 ps, 13.9922 with trapezoidal integration at 1 ps and 13.9653 with trapezoidal integration at 2 ps. Trapezoidal integration at 2 ps thus reads the carrier as gear at 1 ps did, about 27 MHz (0.2%) below the fine-step value, with 10833 solver iterations against 19589. The first benches used gear for its robustness with the kit's MOS (Tool notes, on 'timestep too small'); with trapezoidal integration every run of make corners (the osc runs at the four corners and band 3, the 30 mismatch samples, tune, push and restart) completed, and every figure moved by less than 3% from the gear runs (runs/corners.md against the previous commit's). The offset is far inside the 1.7% margins of the coverage rows and cancels in pushing.
 
-The extracted core has 191 MOS devices, one for each drawn finger (the tail and the en switch are 42 each with their replicas), against 23 in the schematic core, and the device models take most of a whole-circuit run. The deck benches (osc, restart, powerup, loopgain, tailloop) simulate the extracted netlist as signoff writes it. The command benches (tune, push, pn, model, dfdi) simulate it with each set of identical parallel fingers joined into one instance with m set to their count (gaito/netlist.py): instances in one subcircuit with the same four nets, model and parameters, which leaves 94 of the 232 MOS instances of the whole circuit. Parallel identical devices carry the same current, charge and noise as one with m, and in hand runs at the extracted core's bias the joined netlist gave the mean tail voltage and tank node over 1 to 2 ns within 1e-7 V of the unjoined one, in 4.6 s against 11.3 s, and the same td noise at 1 MHz at one of pn's fast bias points (7.73027e-11 against 7.73027e-11). push at tt gave 18.69 MHz/V and 5.57 %/V joined against 18.86 and 5.59 unjoined (`signoff sim` against make corners, the difference from the two runs' step sequences) in 148 s against 324 s. Under a mismatch header each finger draws its own deviation, so there the netlist is used whole; no command bench runs mismatch samples.
+The extracted core has 191 MOS devices, one for each drawn finger (the tail and the en switch are 42 each with their replicas), against 23 in the schematic core, and the device models take most of a whole-circuit run. The deck benches (osc, restart, powerup, loopgain, tailloop) simulate the extracted netlist as signoff writes it. The command benches (tune, push, pn, model, dfdi) simulate it with each set of identical parallel fingers joined into one instance with m set to their count (gaito/netlist.py): instances in one subcircuit with the same four nets, model and parameters, which leaves 94 of the 232 MOS instances of the whole circuit. Parallel identical devices carry the same current, charge and noise as one with m, and in hand runs at the extracted core's bias the joined netlist gave the mean tail voltage and tank node over 1 to 2 ns within 1e-7 V of the unjoined one, in 4.6 s against 11.3 s, and the same td noise at 1 MHz at one of pn's fast bias points (7.73027e-11 against 7.73027e-11). push at tt gave 18.69 MHz/V and 5.57 %/V joined against 18.86 and 5.59 unjoined (`signoff sim` against make corners, the difference from the two runs' step sequences). Between the two make corners of the final circuit, unjoined and joined, pn at fast printed the en switch's own noise as 69.069 and 69.070 pA/√Hz, so the joined instances' noise scales with m, and push's four corners took 1415 and 696 s, pn's 5654 and 2677 s. Under a mismatch header each finger draws its own deviation, so there the netlist is used whole; no command bench runs mismatch samples.
 
 tailloop breaks the regulation loop between the amplifier output and the replica gate, with the hold forced to the corner's settled hold and a 20 Ω resistor across the tank so that the core does not oscillate at its DC point. restart starts the whole circuit with en high, takes en low for 5 ns and high again, and in a second run starts it from the end state of a long en-low interval.
 
