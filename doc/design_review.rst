@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core and the phase-noise estimate (RV-13 and RV-18 to RV-21 belong to the tail filter and the band-select search, which are not built yet).
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core and the phase-noise estimate; RV-13 and RV-18 to RV-21 belong to the tail filter, the phase-noise budget and the band-select search, which are not built yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - high
      - The PMOS pair's wells moved to vnw, 0.73 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. startup_band3 (7.33 ns at slow_cold at worst) and restart_long (4.52 ns at slow) are met at every corner. loop_gain reaches 1.997 at slow_cold and core_supply 17.7 %/V at slow_cold and 12.5 at slow after three attempts, and both stay in signoff/pending with these figures (make corners, extracted core); the NMOS pair in an isolated p-well was not built.
      - Rows core_supply, loop_gain, startup_band3 and restart_long at every corner in make corners; osc prints tail_vsd_mv; the attempts are in the design notes (Headroom from body bias).
+   * - RV-13
+     - com holds about 137 fF with the n-well diode, so the 430 pH tail coil resonates at 0.75 of 2f0, and the filter estimate is worse than a plain capacitor.
+     - high
+     - Not built yet. Moving the wells off com raised com's resonance to 0.82 to 0.85 of 2f0 (pn, make corners); the coil's retune from a sweep of five points or more belongs to the tail-filter work.
+     - Not yet covered; pn prints com_resonance_to_2f0 and filter_gain_db at every corner, and the stretch row tail_filter stays in signoff/pending.
    * - RV-14
      - The hold powers up near 0 V, below the regulation's follower, where vbr rails to vdd and the tail stays off. The first enable after power-up never starts the core.
      - high
@@ -157,6 +162,26 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - high
      - The hold is preset from a bias-block level instead. The trickle device stays at 0.5/1 µm, tens of µA, far too weak to hold the tail node at its oscillating level; with en low the whole IP draws about 0.5 mA (osc, make corners), most of it the bias block.
      - osc prints idd_off_ma, the supply current with en low, at every corner.
+   * - RV-18
+     - The pairs' flicker term cannot fall to the first phase-noise budget by scaling and the filter alone; the pairs already hold about half of the tank.
+     - medium
+     - Not built yet: the tank scaled by N = 2 with the term budgeted at -109 dBc/Hz belongs to the phase-noise work.
+     - Not yet covered; pn at tt prints every term, and phase_noise_typical and phase_noise_corners stay in signoff/pending.
+   * - RV-19
+     - Under the band-select bench's ±3% perturbation two bands can land within the count's error of each other, so a correct search may end on either.
+     - medium
+     - Not built yet: the band-select search is not built.
+     - Not yet covered; the band_search rows stay in signoff/pending.
+   * - RV-20
+     - A stopped divided clock hangs a handshake in the band-select search, and a Gray count stopped at reset release reports a band anyway.
+     - medium
+     - Not built yet: the band-select search is not built.
+     - Not yet covered; the band_search rows stay in signoff/pending.
+   * - RV-21
+     - A previous lock may leave vtune at 1.1 V, and its settling to the hold voltage spoils the first window's count.
+     - medium
+     - Not built yet: the band-select search is not built.
+     - Not yet covered; the band_search rows stay in signoff/pending.
    * - RV-22
      - The core-current term multiplied the tail device's noise by df/dI per mA of core current, while a current injected at the tail device's drain moves the core current by only 0.677 of it at tt. The en switch's noise was subtracted whole, and the tank low term's transfer was not checked.
      - medium

@@ -300,7 +300,16 @@ The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner NAME`) ma
 | tail current noise less the en switch at 1 MHz (pA/√Hz) | 34.2 | 33.9 | 33.0 | 34.6 | 32.2 |
 | com's resonance against 2f0 | 0.84 | | 0.82 | 0.85 | 0.84 |
 
-All figures are model estimates of the pn bench in the last make corners (runs/corners.md, extracted core). The plain variant runs without the consistency checks (hold steps and the common-mode injection), so its df/dI and tank transfer are not printed. The locked phase-noise row (at most -98 dBc/Hz at slow) holds with 0.9 dB to spare. The project row phase_noise_corners misses at tt and fast, and the goal of -104 at tt is missed by 7.5 dB; both stay in signoff/pending.
+Attempts on the row phase_noise_corners (at most -98 dBc/Hz at every corner), each from a make corners on the extracted core:
+
+| attempt | circuit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| 1 | wells on com, the first tail (160/0.3 µm) | -99.3 | -101.5 | -97.0 | -103.0 |
+| 2 | wells on vnw at 0.73 of the tail level, the fourfold tail (640/0.3 µm) | -96.5 | -98.9 | -96.1 | -99.3 |
+
+Attempt 1's figures are those that signoff/pending held before this circuit; a third attempt (a longer tail channel or a lower df/dI) was not made.
+
+All figures of the table above are model estimates of the pn bench in the last make corners (runs/corners.md, extracted core). The plain variant runs without the consistency checks (hold steps and the common-mode injection), so its df/dI and tank transfer are not printed. The locked phase-noise row (at most -98 dBc/Hz at slow) holds with 0.9 dB to spare. The project row phase_noise_corners misses at tt and fast, and the goal of -104 at tt is missed by 7.5 dB; both stay in signoff/pending.
 
 The core-current term and the pairs' flicker through the tank common mode lead at every corner, and both act at the offset, where no tail filter helps. The fourfold tail lowered the tail device's flicker (the td noise less the switch is 34.2 pA/√Hz at tt against 37.4 before, and in a hand run of fast's noise deck at one bias point, which printed each device's share, the tail's flicker was 27.4 of its 34.6 pA/√Hz, its channel noise 16.5 and its gate current 8.2), but the body-biased core moves more with its current: the td transfer at tt rose from -216 to -402 MHz/mA, so the core-current term reads -100.2 dBc/Hz at tt. At fast, -98 dBc/Hz needs the core-current term near -102.7, the tail's noise near 21 pA/√Hz (its flicker near 10 pA/√Hz, a channel about 2.7 times longer at equal W/L) or a transfer near -300 MHz/mA; neither was tried in this issue. The plain variant's td transfer is -247 MHz/mA against the filter's -402, so with this com the tail coil itself raises the carrier's sensitivity to the tail current, and the filter comes out 2.6 dB worse than the plain capacitor (tail_filter). com resonates at 0.82 to 0.85 of 2f0 (the .ac run of com's impedance at the mean bias point): moving the wells off com raised it from 0.75, but com still holds the pairs' source capacitance. Retuning the tail coil to 240 pH was tried on the first circuit (-95.4 against -97.8 dBc/Hz at tt) and the coil stays at 430 pH; the filter's retuning belongs to the tail-filter issue.
 
@@ -340,3 +349,5 @@ The core-current term and the pairs' flicker through the tank common mode lead a
 - With the well bias at 0.72 of the tail level, the forward bias of the pair's wells peaked at 406 mV at slow_cold during start-up (osc by hand), above the 400 mV held for latch-up. At 0.73 it peaks at 396 mV, and the loop gain at slow_cold falls from 2.013 to 1.997.
 - With the body-biased core the highest carrier at fast came to 14.614 GHz with the 523 pH coil (tune by hand), 1.49% above 14.4 GHz against the 1.5% kept for RV-4. The coil is now 521 pH.
 - The fourfold tail and its two-finger replica raised the tail regulation's unity-gain frequency at tt from 2.4 to 8.2 MHz and cut its phase margin to 54.8 degrees at tt and 57.1 at fast (tailloop, make corners), below the 60 degrees of the row tail_phase_margin. The Miller capacitor went from 6 to 18 pF, which gave 62.9, 68.4, 74.7 and 84.7 degrees at tt, fast, slow and slow_cold (tailloop by hand). 30 pF gave only 64.6 degrees at tt, so a second pole a few MHz up sets the margin; it was not traced.
+- The first make corners of the final circuit took 312 core-minutes and 53.9 minutes on 8 cores, against about 150 core-minutes: pn at every corner, the powerup bench and the longer reference runs added transients, and the fourfold tail and en switch brought the extracted core to 191 devices, one a drawn finger. The command benches now join identical parallel fingers into one instance with m (see Benches), which took the sign-off to 232 core-minutes; the rest is listed as sign_off_time in signoff/pending (see CI time).
+- With the fourfold tail the phase-noise estimate at fast came to -96.1 dBc/Hz against the -98 of the row phase_noise_corners (pn, make corners), worse than the -97.0 of the first tail. The wider tail lowered the tail device's flicker, but the body-biased core's carrier moves more with the core current (the td transfer at fast rose from -348 to -481 MHz/mA). Not mended in this issue; the row stays in signoff/pending (see Phase noise).
