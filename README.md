@@ -35,7 +35,7 @@ Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, out
 | buffer swing (mVpp differential) | at least 300 | 715 | 649 | 760 | 660 |
 | duty cycle (%) | 48 to 52 | 49.87 | 49.74 | 49.97 | 49.75 |
 | duty cycle, 30 mismatch samples (%) | 48 to 52 | 49.27 to 50.44 | | | |
-| supply current (mA) | at most 12 at tt | 3.67 | | | |
+| supply current (mA) | at most 12 at tt | 3.67 | 3.35 | 3.96 | 3.40 |
 | lowest carrier over bands and vtune (GHz) | at most 13.6 | 13.312 | 13.228 | 13.357 | 13.269 |
 | highest carrier over bands and vtune (GHz) | at least 14.4 | 14.743 | 14.808 | 14.645 | 14.839 |
 | smallest band overlap in 13.6 to 14.4 GHz (MHz) | at least 0 | 236 | 186 | 280 | 202 |
