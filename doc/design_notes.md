@@ -248,7 +248,7 @@ This issue's benches added pn at every corner, the powerup bench and two restart
 | model | 5.0 | |
 | tailloop, loopgain and the bias benches | 5.4 | |
 
-The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. The CI run of the final commit (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, the gaito spec group 1958 s, against the 30 minutes aimed at. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth.
+The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth.
 
 ## Frequency model
 
