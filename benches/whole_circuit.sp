@@ -44,11 +44,18 @@ cvt vtune 0 2p
 ven ens 0 pwl(0 {enref*rampfrom*(vdd+dv)} {enns*1n} {enref*(vdd+dv)} {enns*1n+50p} {vdd+dv}
 + {offns*1n} {vdd+dv} {offns*1n+50p} 0 {onns*1n} 0 {onns*1n+50p} {vdd+dv})
 ren ens en 1k
+
+* a bench with its own band logic sets bandlogic=1 and drives b0s and b1s itself
+.param bandlogic=0
+.if (bandlogic == 0)
 vb0 b0a 0 {bit0*(vdd+dv)}
 vrb0 b0a b0s pwl(0 {bit0*(1-rampfrom)*(vdd+dv)} {rampend} 0)
+.endif
 rb0 b0s b0 1k
+.if (bandlogic == 0)
 vb1 b1a 0 {bit1*(vdd+dv)}
 vrb1 b1a b1s pwl(0 {bit1*(1-rampfrom)*(vdd+dv)} {rampend} 0)
+.endif
 rb1 b1s b1 1k
 
 xdut vdd 0 iref en b0 b1 vtune clkp clkn gaito

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core and the phase-noise estimate; RV-13 and RV-18 to RV-21 belong to the tail filter, the phase-noise budget and the band-select search, which are not built yet, and their rows say so.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core, the phase-noise estimate and the band-select search; RV-13 and RV-18 belong to the tail filter and the phase-noise budget, which are not built yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -170,18 +170,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-19
      - Under the band-select bench's ±3% perturbation two bands can land within the count's error of each other, so a correct search may end on either.
      - medium
-     - Not built yet: the band-select search is not built.
-     - Not yet covered; the band_search rows stay in signoff/pending.
+     - The testbench accepts either band where their distances from the target at mid-tune differ by at most twice the count's error (4 counts), and keeps the span rule as the hard check. The logic keeps the nearest band by count, as planned.
+     - band_search (``python3 -m gaito.search``, in signoff run): the perturbed runs at every corner and both references. It also prints conflicts, the failed searches that no band could pass under both rules.
    * - RV-20
      - A stopped divided clock hangs a handshake in the band-select search, and a Gray count stopped at reset release reports a band anyway.
      - medium
-     - Not built yet: the band-select search is not built.
-     - Not yet covered; the band_search rows stay in signoff/pending.
+     - fdiv's edges are counted in Gray code in its own domain, and the reference domain reads the count through a two-flop synchroniser READ_WAIT cycles after each window closes, with no handshake. A window count below MIN_COUNT (half the window, half the count of a 12.8 GHz carrier at 200 MHz) ends the search on band 2 with error raised.
+     - band_search: the cases fdiv stopped in the middle of the first window, a quarter into the last window, and from before reset release, each ending with done, error and band 2, then a whole search once fdiv is back.
    * - RV-21
      - A previous lock may leave vtune at 1.1 V, and its settling to the hold voltage spoils the first window's count.
      - medium
-     - Not built yet: the band-select search is not built.
-     - Not yet covered; the band_search rows stay in signoff/pending.
+     - The search waits SETTLE (1024) reference cycles after hold_vtune rises, stated in the README as the loop's settling requirement: vtune within 10 mV of 0.6 V, which a first-order hold with a time constant up to 1.31 µs meets at 200 MHz.
+     - band_search: every target from vtune at 0.1 and at 1.1 V, with the behavioural oscillator's vtune settling at a 1 µs time constant while hold_vtune is high.
    * - RV-22
      - The core-current term multiplied the tail device's noise by df/dI per mA of core current, while a current injected at the tail device's drain moves the core current by only 0.677 of it at tt. The en switch's noise was subtracted whole, and the tank low term's transfer was not checked.
      - medium

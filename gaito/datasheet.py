@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from gaito import measure, plots
 from gaito.osc import START_FILE, read_wrdata
 
@@ -17,6 +19,7 @@ EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
 MODEL = "model estimate"
 ROUTED = "routed logic"
+LOGIC = "RTL in Icarus"
 
 # the benches that hold the drawn core use its extraction, the bias benches hold a stand-in
 SOURCES = {
@@ -24,7 +27,7 @@ SOURCES = {
     "powerup": EXTRACTED, "loopgain": EXTRACTED, "tailloop": EXTRACTED,
     "bias_dc": SCHEMATIC, "bias_noise": SCHEMATIC, "bias_kick": SCHEMATIC,
     "pn": MODEL, "model": MODEL,
-    "band_search": MODEL, "band_flow": ROUTED,
+    "band_search": LOGIC, "band_flow": ROUTED,
 }
 
 PORTS = [
@@ -51,10 +54,31 @@ POWERUP_FIGURES = ("bias_settle_us", "startup_ns", "powerup_ns")
 PN_FILE = "pn_terms.csv"
 CURVES_FILE = "model_curves.csv"
 
+LOGIC_PORTS = [
+    ("clk_ref", "input", "the loop's reference clock, 100 to 200 MHz"),
+    ("rst_n", "input", "reset, asserted asynchronously and released synchronously in each clock domain"),
+    ("start", "input", "a rising edge starts a search; synchronous to clk_ref, ignored while busy"),
+    ("fdiv", "input", "the carrier divided by the loop's divider N (N = 64 gives 200 to 245 MHz)"),
+    ("target[15:0]", "input", "the fdiv count that the wanted carrier gives in one window, taken at start"),
+    ("band[1:0]", "output", "to b1 and b0; 2 after reset, after an error and while idle after reset"),
+    ("hold_vtune", "output", "high while a search runs; the loop holds vtune at 0.6 V"),
+    ("busy", "output", "a search runs"),
+    ("done", "output", "the last search has ended and band holds its result"),
+    ("error", "output", "the last search saw a count below MIN_COUNT and ended on band 2"),
+    ("outside", "output", "the last search's target lies beyond the reach of the highest or lowest band"),
+]
+LOGIC_SOURCE = "rtl/band_search.sv"
+LOGIC_PARAMETERS = ("WINDOW", "SETTLE", "BAND_WAIT", "READ_WAIT", "ABOVE_256", "BELOW_256")
+SEARCH_FIGURES = ("searches", "failures", "conflicts", "search_us", "unknown_outputs")
+FLOW_FIGURES = ("slack_slow_ns", "slack_fast_ns", "violations", "area_um2", "cells")
+REFERENCES_HZ = (156.25e6, 200e6)
+DIVIDER = 64
+
 TUNING_PLOT = "datasheet_tuning.png"
 START_PLOT = "datasheet_startup.png"
 PN_PLOT = "datasheet_phase_noise.png"
 LAYOUT_PLOT = "layout.png"
+LOGIC_PLOT = "band_search.png"
 
 
 class InputError(Exception):
@@ -445,6 +469,27 @@ def load_area(path):
     return x1 - x0, y1 - y0
 
 
+def load_parameters(path):
+    """Integer defaults of the logic's parameters named in LOGIC_PARAMETERS."""
+    text = read_text(path, "logic source")
+    found = {}
+    for name in LOGIC_PARAMETERS:
+        match = re.search(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\s*,?\s*(//.*)?$", text, re.MULTILINE)
+        if not match:
+            raise InputError(f"{path}: no integer parameter {name}")
+        found[name] = int(match.group(1))
+    return found
+
+
+def search_cycles(parameters):
+    """Reference cycles from the start edge to done: the settling wait, four bands and the decision.
+
+    Each band adds a cycle for its distance and one for the comparison, and the decision takes two.
+    """
+    band = parameters["BAND_WAIT"] + parameters["WINDOW"] + parameters["READ_WAIT"] + 2
+    return 1 + parameters["SETTLE"] + 4 * band + 2
+
+
 def load_diagram(path):
     match = re.search(r"^```[^\n]*\n(.*?)^```", read_text(path, "readme"), re.MULTILINE | re.DOTALL)
     if not match:
@@ -480,6 +525,9 @@ class Sheet:
     area: tuple
     layout_log: str
     diagram: str
+    parameters: dict
+    search: dict
+    flow: dict
 
 
 def collect(root, run, config, pending, layout_log, readme, top):
@@ -506,7 +554,10 @@ def collect(root, run, config, pending, layout_log, readme, top):
     powerup = {name: load_powerup(spec / "powerup" / name / "post.log") for name in names}
 
     check_ports(root / top)
-    return Sheet(run=str(run), rows=rows, corners=corners, values=values, status=status, pending=items,
+    parameters = load_parameters(root / LOGIC_SOURCE)
+    search = log_figures(spec / "band_search" / "tt" / "command.log", SEARCH_FIGURES, "band_search log")
+    flow = log_figures(spec / "band_flow" / "tt" / "command.log", FLOW_FIGURES, "band_flow log")
+    return Sheet(parameters=parameters, search=search, flow=flow, run=str(run), rows=rows, corners=corners, values=values, status=status, pending=items,
                  open_rows=open_rows, tune=tune, curves=curves, starts=starts, terms=terms, resonance=resonance, powerup=powerup,
                  area=load_area(root / layout_log), layout_log=str(layout_log),
                  diagram=load_diagram(root / readme))
@@ -627,7 +678,9 @@ def render(sheet, run_command):
     out.append(f"- {EXTRACTED}: the core extracted from its layout (capacitance only), with the bias and "
                f"buffer as schematics.\n"
                f"- {SCHEMATIC}: the bias block as a schematic, with a stand-in of the core's regulated parts.\n"
-               f"- {MODEL}: a model estimate, not a transient result.")
+               f"- {MODEL}: a model estimate, not a transient result.\n"
+               f"- {LOGIC}: the band-select search's RTL in its testbench.\n"
+               f"- {ROUTED}: the band-select search as the stock flow routes it.")
     out.append("A value in bold misses its limit, and a row marked open is held in the pending list "
                "(see Open items). A stretch row is printed and gates nothing. An empty cell is a corner at "
                "which the row is not stated.")
@@ -711,6 +764,84 @@ def render(sheet, run_command):
                       for name, variant in variants)) for term in term_names]
     out.append(table(["term", *(f"{name}, {variant}" for name, variant in variants)], lines))
 
+    out.append("## Band-select search")
+    parameters = sheet.parameters
+    cycles = search_cycles(parameters)
+    out.append(f"A frequency-locked loop outside the IP first picks the band and then closes on vtune. The "
+               f"band-select search ({LOGIC_SOURCE}, synthesisable SystemVerilog) picks the band. It is "
+               f"clocked by the loop's reference and placed beside the oscillator, outside the drawn core.")
+    out.append(table(["port", "direction", "description"], LOGIC_PORTS))
+    out.append(table(["parameter", "default", "meaning"], [
+        ("WINDOW", parameters["WINDOW"], "reference cycles over which each band's fdiv edges are counted"),
+        ("SETTLE", parameters["SETTLE"], "reference cycles from hold_vtune rising to the first band, which "
+                                         "the loop must bring vtune to 0.6 V in"),
+        ("BAND_WAIT", parameters["BAND_WAIT"], "reference cycles from a band change to its window"),
+        ("READ_WAIT", parameters["READ_WAIT"], "reference cycles from a window's close to reading its count"),
+        ("MIN_COUNT", "WINDOW / 2", "a count below it ends the search on band 2 with error raised"),
+        ("ABOVE_256, BELOW_256", f"{parameters['ABOVE_256']}, {parameters['BELOW_256']}",
+         "outside is raised for a target above the highest count by more than ABOVE_256/256 of it, or "
+         "below the lowest by more than BELOW_256/256 of it"),
+    ]))
+    out.append(f"On a start edge the search takes target, raises busy and hold_vtune, and waits SETTLE cycles "
+               f"for the loop to bring vtune from wherever a previous lock left it to 0.6 V. The loop must "
+               f"settle within 10 mV in that time (a first-order hold with a time constant up to "
+               f"{parameters['SETTLE'] * 5e-3 / math.log(50):.2f} µs at 200 MHz). For each band in turn it "
+               f"then sets band, waits BAND_WAIT cycles, counts fdiv edges over WINDOW cycles and reads the "
+               f"count READ_WAIT cycles after the window closes. It keeps the band whose count is nearest the "
+               f"target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes "
+               f"{cycles} reference cycles, " + " and ".join(
+                   f"{cycles / hz * 1e6:.1f} µs at {hz / 1e6:g} MHz" for hz in REFERENCES_HZ) + ".")
+    out.append("The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable "
+               "through a two-flop synchroniser, and the reference domain reads the count through another "
+               "with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv "
+               "stopped, the oscillator off, the divider held in reset) ends the search on band 2 with error "
+               "raised, and a target beyond the outer bands ends on the nearest band with outside raised. A "
+               "reset in the middle of a search returns every output to its reset value at once.")
+    lines = []
+    for name in corners:
+        mids = sorted(float(np.interp(0.6, *zip(*sheet.curves[name][band]))) for band in BANDS)
+        step = min(high - low for low, high in zip(mids, mids[1:]))
+        counts = [step * 1e9 * parameters["WINDOW"] / (DIVIDER * hz) for hz in REFERENCES_HZ]
+        lines.append((name, f"{step * 1e3:.0f}", *(f"{value:.1f}" for value in counts),
+                      f"{200 / min(counts):.1f}"))
+    out.append(f"The count of a window is f0 · WINDOW / (N · f_ref), and its error is at most ±2 counts "
+               f"(quantisation and the synchroniser). The target is the wanted carrier's count, rounded. With "
+               f"N = {DIVIDER} the smallest step between adjacent bands at mid-tune ({MODEL}, model bench) is:")
+    out.append(table(["corner", "smallest band step (MHz)",
+                      *(f"counts at {hz / 1e6:g} MHz" for hz in REFERENCES_HZ), "count error in % of the step"],
+                     lines))
+    search, flow = sheet.search, sheet.flow
+    out.append(f"The testbench (benches/band_search_tb.sv in Icarus) drives the logic from a behavioural "
+               f"oscillator built on the model's band table (benches/band_table.txt, written by make model), "
+               f"with the reference at 156.25 and 200 MHz. It runs 41 targets over 13.6 to 14.4 GHz at each "
+               f"corner, again with every band moved by a fixed-seed random amount of up to ±3%, each from "
+               f"vtune at 0.1 and at 1.1 V, and the cases of defined behaviour above. A search fails when the "
+               f"chosen band's span at 0.1 to 1.1 V misses a target that another band's span holds, or when "
+               f"it ends on a band other than the nearest at mid-tune by more than twice the count error. "
+               f"The flow is the kit's stock OpenROAD flow at the kit's slow and fast libraries, with a 5% "
+               f"derate (make flow).")
+    out.append(table(["figure", "value", "source", "run"], [
+        ("searches", f"{search['searches']:.0f}", LOGIC, "`band_search/tt/command.log`"),
+        ("failed searches (limit 0)", f"**{search['failures']:.0f}**" if search["failures"] else "0", LOGIC,
+         "`band_search/tt/command.log`"),
+        ("of those, searches that no band could pass", f"{search['conflicts']:.0f}", LOGIC,
+         "`band_search/tt/command.log`"),
+        ("longest search (µs)", f"{search['search_us']:.2f}", LOGIC, "`band_search/tt/command.log`"),
+        ("outputs unknown after reset (limit 0)", f"{search['unknown_outputs']:.0f}", LOGIC,
+         "`band_search/tt/command.log`"),
+        ("worst setup and hold slack at slow (ns, limit 0)", f"{flow['slack_slow_ns']:.3f}", ROUTED,
+         "`band_flow/tt/command.log`"),
+        ("worst setup and hold slack at fast (ns, limit 0)", f"{flow['slack_fast_ns']:.3f}", ROUTED,
+         "`band_flow/tt/command.log`"),
+        ("routing, DRC and antenna violations (limit 0)", f"{flow['violations']:.0f}", ROUTED,
+         "`band_flow/tt/command.log`"),
+        ("area (µm²)", f"{flow['area_um2']:.0f}", ROUTED, "`band_flow/tt/command.log`"),
+        ("cells", f"{flow['cells']:.0f}", ROUTED, "`band_flow/tt/command.log`"),
+    ]))
+    out.append(f"![The routed band-select search]({LOGIC_PLOT})")
+    out.append(f"*The band-select search as the flow routes it ({ROUTED}, make flow), not part of the sign-off "
+               f"run.*")
+
     out.append("## Layout and area")
     out.append(f"The drawn core measures {width:.2f} × {height:.2f} µm ({width * height:.0f} µm²). The box is "
                f"the one that Magic reports when `make layout` draws the core ({sheet.layout_log}), "
@@ -764,6 +895,8 @@ def main(argv=None):
         sheet = collect(root, args.run, args.config, args.pending, args.layout_log, args.readme, args.top)
         if not (out.parent / LAYOUT_PLOT).is_file():
             raise InputError(f"{out.parent / LAYOUT_PLOT} is missing; make layout draws it")
+        if not (out.parent / LOGIC_PLOT).is_file():
+            raise InputError(f"{out.parent / LOGIC_PLOT} is missing; make flow draws it")
         text = render(sheet, f"signoff run {args.config} --out {args.run}")
         draw(sheet, out.parent)
     except (InputError, measure.MeasurementError) as error:

@@ -19,6 +19,7 @@ def project(tmp_path):
     shutil.copytree(CASE, root)
     (root / "doc").mkdir()
     (root / "doc" / datasheet.LAYOUT_PLOT).write_bytes(b"stand-in for the layout picture")
+    (root / "doc" / datasheet.LOGIC_PLOT).write_bytes(b"stand-in for the routed logic's picture")
     return root
 
 
@@ -147,6 +148,10 @@ def test_real_configuration_is_read():
     (Path("signoff") / "pending", "pending"),
     (Path("signoff") / "gaito.limits.toml", "gaito.limits.toml"),
     (SPEC / "bias_noise" / "fast", "bias_noise/fast"),
+    (SPEC / "band_search" / "tt" / "command.log", "band_search"),
+    (SPEC / "band_flow" / "tt" / "command.log", "band_flow"),
+    (Path("rtl") / "band_search.sv", "band_search.sv"),
+    (Path("doc") / datasheet.LOGIC_PLOT, datasheet.LOGIC_PLOT),
 ])
 def test_missing_input_fails(project, capsys, missing, words):
     path = project / missing
@@ -249,3 +254,30 @@ def test_values_are_placed_by_corner_not_by_order(project):
     assert generate(project) == 0
     startup = performance(project)["startup"]
     assert [startup[name] for name in ("tt", "slow", "fast", "slow_cold")] == ["3.1753", "5.6828", "2.2716", "7.0463"]
+
+
+def test_logic_section_states_search_time_and_results(project):
+    assert generate(project) == 0
+    section = (project / "doc" / "datasheet.md").read_text().split("## Band-select search", 1)[1].split("\n## ", 1)[0]
+    # 1 + 1024 + 4 (64 + 1536 + 16 + 2) + 2 reference cycles
+    assert "7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz" in section
+    assert "| failed searches (limit 0) | **45** |" in section
+    assert "| worst setup and hold slack at fast (ns, limit 0) | 0.083 |" in section
+    # a 300 MHz step is 36 counts at 200 MHz, of which 2 counts are 5.6%
+    steps = [line.split("|")[2:6] for line in section.splitlines() if line.startswith("| tt |")]
+    step_mhz, at_156, at_200, share = (float(text) for text in steps[0])
+    assert at_200 == pytest.approx(step_mhz * 1e6 * 1536 / (64 * 200e6), abs=0.1)
+    assert at_156 == pytest.approx(at_200 * 200 / 156.25, abs=0.1)
+    assert share == pytest.approx(200 / at_200, abs=0.1)
+
+
+def test_logic_parameter_missing_fails(project, capsys):
+    path = project / "rtl" / "band_search.sv"
+    path.write_text(path.read_text().replace("BAND_WAIT = 64", "BAND_WAIT = WINDOW / 24"))
+    fails(project, capsys, "BAND_WAIT")
+
+
+def test_repeated_flow_figure_fails(project, capsys):
+    path = project / SPEC / "band_flow" / "tt" / "command.log"
+    path.write_text(path.read_text() + "violations = 0\n")
+    fails(project, capsys, "printed twice")

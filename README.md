@@ -65,6 +65,42 @@ The last make corners took 37.1 minutes on this machine's 8 cores (the spec grou
 
 The top level is `gaito` in cells/gaito.spice, with the port order `vdd vss iref en b0 b1 vtune clkp clkn`. Each block is one file in cells/. The tank and tail coils are lumped models in cells/coils.spice, because the kit has no inductor model.
 
+## Band-select search
+
+A frequency-locked loop outside the IP first picks the band and then closes on vtune. The band-select search in rtl/band_search.sv (synthesisable SystemVerilog) picks the band. It is clocked by the loop's reference and placed beside the oscillator, outside the drawn core.
+
+| port | direction | description |
+|---|---|---|
+| clk_ref | input | the loop's reference clock, 100 to 200 MHz |
+| rst_n | input | reset, asserted asynchronously and released synchronously in each clock domain |
+| start | input | a rising edge starts a search; synchronous to clk_ref, ignored while busy |
+| fdiv | input | the carrier divided by the loop's divider N (N = 64 gives 200 to 245 MHz) |
+| target[15:0] | input | the fdiv count of the wanted carrier in one window, taken at start |
+| band[1:0] | output | to b1 and b0; 2 after reset |
+| hold_vtune | output | high while a search runs; the loop must then hold vtune at 0.6 V |
+| busy, done | output | a search runs; the last search has ended and band holds its result |
+| error | output | the last search saw a count below MIN_COUNT and ended on band 2 |
+| outside | output | the last search's target lies beyond the reach of the highest or lowest band |
+
+On a start edge the search raises busy and hold_vtune and waits SETTLE (1024) reference cycles. This is the loop's settling requirement: from wherever a previous lock left it, vtune must be within 10 mV of 0.6 V after 1024 reference cycles, which a first-order hold with a time constant up to 1.31 µs meets at 200 MHz. For each band in turn the search then sets band, waits BAND_WAIT (64) cycles for the band switch rail, counts fdiv edges over WINDOW (1536) cycles, and reads the count READ_WAIT (16) cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz. The target is the wanted carrier's count, f0 · 1536 / (64 · f_ref) rounded, 1672 for 13.93 GHz at 200 MHz.
+
+The count's error is at most ±2 counts (quantisation and the synchronisers). The smallest step between adjacent bands at mid-tune is 225 MHz, between bands 1 and 2 at fast (model, make model), which is 27 counts at 200 MHz and 35 at 156.25 MHz, so the error is at most 7.4% of the step. fdiv is counted in Gray code in its own domain, and the reference domain reads the count with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (half the window, so half the count of 12.8 GHz at 200 MHz) ends the search on band 2 with error raised, and a target beyond the outer bands ends on the nearest band with outside raised. A band change pulls vsw, the band switch rail of the bias block, down by about 0.3 V, and the carrier settles within 0.01% in 206 ns at tt and 222 ns at slow_cold (band_step, extracted core, run by hand), which BAND_WAIT covers.
+
+| figure | limit | value | source and run |
+|---|---|---|---|
+| failed searches of the testbench | 0 | **45** of 1321 | RTL in Icarus, `make search` |
+| of those, searches that no band could pass | | 39 | RTL in Icarus, `make search` |
+| longest search (µs) | | 48.00 | RTL in Icarus, `make search` |
+| outputs unknown after reset | 0 | 0 | RTL in Icarus, `make search` |
+| worst setup and hold slack at the slow library (ns) | at least 0 | 0.227 | routed logic, `make flow` |
+| worst setup and hold slack at the fast library (ns) | at least 0 | 0.112 | routed logic, `make flow` |
+| routing, DRC and antenna violations | 0 | 0 | routed logic, `make flow` |
+| die area (µm²) and cells | | 69264 and 1915 | routed logic, `make flow` |
+
+The testbench (benches/band_search_tb.sv, `make search`, and the bench band_search of the sign-off) drives the logic from a behavioural oscillator built on the model's band table (benches/band_table.txt, written by `make model`), with the reference at 156.25 and 200 MHz. It runs 41 targets over 13.6 to 14.4 GHz at each corner, again with every band moved by a fixed-seed random amount of up to ±3%, each from vtune at 0.1 and at 1.1 V, and the cases of defined behaviour: start while a search runs, reset in the middle of one, fdiv stopped in a window or at reset release, and targets below and above every band. A search fails when the chosen band's span at 0.1 to 1.1 V misses a target that another band's span holds, or when it ends on a band other than the nearest at mid-tune by more than twice the count's error. Every failure is of the first kind. The bands reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, so a target just above the top of the nearest band can lie within reach of the band above only, while that band is farther at mid-tune by more than twice the count's error. No band passes both rules there, so the row band_search_bench stays in signoff/pending (see the design notes' Band-select search).
+
+The flow (`make flow`, and the bench band_flow of the sign-off) is the kit's stock OpenROAD flow driven by gaito/flow.py with flow/config.mk and flow/band_search.sdc: clk_ref at 5 ns and fdiv at 4.0 ns, asynchronous to each other, a 5% derate, and the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each timed alone on the final database. Its DRC is the platform's KLayout deck without the chip-level density rules, which hold over windows larger than the block. `make search_tt` runs the logic in ngspice's d_cosim on the whole circuit at tt (runs/search_tt.md). Its 80 ns leave 1 ns for each band change, far short of the rail's settling, so both of its searches end on band 3.
+
 ## Set up and test
 
 ```
@@ -74,7 +110,7 @@ make test
 
 `make tt` is the main job: it draws the core, makes a Python environment in .venv with numpy, scipy, matplotlib and pytest, and runs the whole circuit at typical (band 2, vtune 0.6 V) on the extracted core. `make test` runs the measurement code's tests. CI (.ci/run) runs `make test`, `make layout` and then `signoff run` on every configuration in signoff/.
 
-The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending.
+The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending.
 
 ## Make targets
 
@@ -89,7 +125,10 @@ The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PY
 | `make pex` | the extracted core, and osc at tt on it |
 | `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
 | `make pn` | the phase-noise estimate at the four corners (with the plain-capacitor tail at tt), kept in runs/pn.md |
-| `make model` | the frequency model against a whole-circuit transient at the four corners, kept in runs/model.md |
+| `make model` | the frequency model against a whole-circuit transient at the four corners, kept in runs/model.md, and the band table of the band-select search's testbench |
+| `make search` | the band-select search's testbench in Icarus |
+| `make flow` | the band-select search through the stock OpenROAD flow, and doc/band_search.png |
+| `make search_tt` | the band-select search in ngspice's d_cosim on the whole circuit at tt, kept in runs/search_tt.md |
 | `make datasheet` | doc/datasheet.md and its plots from the output of `make corners` |
 
 The mismatch run on duty cycle (30 fixed seeds at tt) is part of `signoff run`. The benches dfdi, restart's hand runs, buffer_tran and varactor_cv are run by hand (`signoff sim signoff/gaito.toml BENCH --corner ...`); no row of the specification uses dfdi, buffer_tran or varactor_cv, so `signoff run` leaves them out.

@@ -264,7 +264,7 @@ gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L =
 | band bit 1, on (fF) | 78.8 | 86.2 | 71.2 | 86.2 |
 | extracted wiring (fF) | 59.8 | 59.8 | 59.8 | 59.8 |
 
-All figures are from the model bench of the last make corners (runs/corners.md, extracted core for the wiring and the transient, which is a 12 ns run of the tune bench's kind, trapezoidal at 2 ps from the 120 fC kick, with the hold from the corner's table); runs/model.md holds an earlier circuit's `make model`, which was not rerun. The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 1.06% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
+All figures are from the model bench of the last make corners (runs/corners.md, extracted core for the wiring and the transient, which is a 12 ns run of the tune bench's kind, trapezoidal at 2 ps from the 120 fC kick, with the hold from the corner's table); `make model` was rerun on this circuit, and runs/model.md gives the same errors within 0.01%. The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 1.06% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
 
 ## Phase noise
 
@@ -313,6 +313,24 @@ All figures of the table above are model estimates of the pn bench in the last m
 
 The core-current term and the pairs' flicker through the tank common mode lead at every corner, and both act at the offset, where no tail filter helps. The fourfold tail lowered the tail device's flicker (the td noise less the switch is 34.2 pA/√Hz at tt against 37.4 before, and in a hand run of fast's noise deck at one bias point, which printed each device's share, the tail's flicker was 27.4 of its 34.6 pA/√Hz, its channel noise 16.5 and its gate current 8.2), but the body-biased core moves more with its current: the td transfer at tt rose from -216 to -402 MHz/mA, so the core-current term reads -100.2 dBc/Hz at tt. At fast, -98 dBc/Hz needs the core-current term near -102.7, the tail's noise near 21 pA/√Hz (its flicker near 10 pA/√Hz, a channel about 2.7 times longer at equal W/L) or a transfer near -300 MHz/mA; neither was tried in this issue. The plain variant's td transfer is -247 MHz/mA against the filter's -402, so with this com the tail coil itself raises the carrier's sensitivity to the tail current, and the filter comes out 2.6 dB worse than the plain capacitor (tail_filter). com resonates at 0.82 to 0.85 of 2f0 (the .ac run of com's impedance at the mean bias point): moving the wells off com raised it from 0.75, but com still holds the pairs' source capacitance. Retuning the tail coil to 240 pH was tried on the first circuit (-95.4 against -97.8 dBc/Hz at tt) and the coil stays at 430 pH; the filter's retuning belongs to the tail-filter issue.
 
+## Band-select search
+
+The window follows from the smallest band step at mid-tune in the model's band table, 225 MHz between bands 1 and 2 at fast (1.62%). With N = 64 and the reference at 200 MHz a window of W cycles gives that step 0.0176·W counts, so the ten counts per count of error (±2) that the step needs call for W of at least 1140. W = 1536 gives 27 counts at 200 MHz and 35 at 156.25 MHz. SETTLE (1024 cycles, 5.1 µs at 200 MHz) takes a 0.5 V step of vtune to 3 mV at the testbench's 1 µs time constant, about 0.02% of the carrier at 0.7 GHz/V. The outside margins are the smallest reach of the outer bands in the table, 1.18% above mid-tune for band 0 at fast and 2.42% below it for band 3 at slow, rounded down to 3/256 and 6/256.
+
+The testbench (`make search`, run as it stands now) fails 45 of its 1321 searches, every one on the span rule: the chosen band is the nearest at mid-tune, and its span misses a target that another band holds. Of those, 39 have no band that meets both rules. The bands are lopsided, because the varactors flatten toward 1.1 V: they reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, while adjacent bands lie 1.6 to 2.4% apart. A target just above the top of a band's reach is then nearer that band at mid-tune, by more than the 4 counts that the testbench allows, and held by the band above alone. In the unperturbed table this happens for 13.82 GHz at slow_cold (band 3 reaches 13.815 GHz, band 2 is 4.1 counts farther at 200 MHz); the other failures come from the ±3% perturbation. No choice of band can pass those 39 searches, so the row band_search_bench stays in signoff/pending. The attempts, each on the same table:
+
+- Attempt 1, the nearest band by count, as planned (rtl/band_search.sv, `make search`): 45 failures, 39 of them beyond any choice.
+- Attempt 2, the nearest band with a charge of 1 to 3 counts against a band whose count lies below the target, which prefers the band that tunes down to the target (a Python estimate of the choice over the testbench's targets and perturbations with the count error drawn at random, four seeds, not a testbench run): 1 to 9 fewer span failures, and from 1 count up, nearest-rule failures (1 to 10 in 1312 searches) where the count error misled the charge.
+- Attempt 3, distances weighted 1.5 and 2 times above the count, for the same reason (the same estimate): 14 and 7 span failures, but 67 and 137 nearest-rule failures, since such a choice leaves the nearest band by more than the count's error by design.
+
+Only a more symmetric tuning range would remove the conflicts, which is the varactor work of the phase-noise redesign. The planted fault (tests/faults/band_search_skips_band3.patch) raises the testbench's failures to 309 (`make search` on a patched copy, run by hand), but signoff counts a fault as caught only on a check that passes without it, so it stays listed too.
+
+A band change pulls vsw down by about 0.3 V (0.877 to 0.569 V at tt, 0.930 to 0.634 V at slow_cold), because the band switch gates' inverters run from vsw, a diode-stack rail with little capacitance, and each gate change takes its charge from that rail. The band_step bench (benches/search_tt.toml, extracted core, band 2 to band 1 with both bits switching, 300 ns, by hand) gives vsw within 5 mV after 221 ns at tt and 224 ns at slow_cold, and the carrier within 0.01% after 206 and 222 ns. BAND_WAIT is 64 cycles (320 ns at 200 MHz). A decoupling capacitor on vsw would shorten the wait but was not added, because the bias block is not drawn yet.
+
+The first flow with the search's decisions unregistered missed setup by 0.67 ns at the slow library (1.08 V, 125 C): the Gray decode and subtraction, the distance and its comparison, and the outside limits each took more than a 5 ns cycle. Each now has a register of its own, which costs five reference cycles a search, and the flow closes with 0.227 ns at slow and 0.112 ns at fast.
+
+The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_cosim on the whole circuit at tt, with a 4 GHz reference, N = 2, 16 ns windows and 1 ns band waits, so that it fits in 77 ns. Both searches ended on band 3, because vsw had fallen to 0.55 V by the third window and the switches were half off, so bands 1 and 2 read about 14.55 GHz. The counts agree with the carrier measured over the same windows within 0.65 counts. The run shows the rail's settling, not the logic's choice, and a run long enough for 64-cycle waits at a realistic reference was not made.
+
 ## Design failures
 
 - Buffer tail starved. The load rppd measures 242 Ω, so vcmb sat 0.37 V below vdd and the 3 mA tail had no headroom. The tail was cut to a 20:1 copy (2 mA) and the vcmb replica to 10 load units at 0.1 mA, so the replica and the buffer's output common mode agree.
@@ -351,3 +369,5 @@ The core-current term and the pairs' flicker through the tank common mode lead a
 - The fourfold tail and its two-finger replica raised the tail regulation's unity-gain frequency at tt from 2.4 to 8.2 MHz and cut its phase margin to 54.8 degrees at tt and 57.1 at fast (tailloop, make corners), below the 60 degrees of the row tail_phase_margin. The Miller capacitor went from 6 to 18 pF, which gave 62.9, 68.4, 74.7 and 84.7 degrees at tt, fast, slow and slow_cold (tailloop by hand). 30 pF gave only 64.6 degrees at tt, so a second pole a few MHz up sets the margin; it was not traced.
 - The first make corners of the final circuit took 312 core-minutes and 53.9 minutes on 8 cores, against about 150 core-minutes: pn at every corner, the powerup bench and the longer reference runs added transients, and the fourfold tail and en switch brought the extracted core to 191 devices, one a drawn finger. The command benches now join identical parallel fingers into one instance with m (see Benches), which took the sign-off to 232 core-minutes; the rest is listed as sign_off_time in signoff/pending (see CI time).
 - With the fourfold tail the phase-noise estimate at fast came to -96.1 dBc/Hz against the -98 of the row phase_noise_corners (pn, make corners), worse than the -97.0 of the first tail. The wider tail lowered the tail device's flicker, but the body-biased core's carrier moves more with the core current (the td transfer at fast rose from -348 to -481 MHz/mA). Not mended in this issue; the row stays in signoff/pending (see Phase noise).
+- The band-select search's first testbench judged each search by the previous one's result. On the edge after start, done was still high from the last search, so the wait for done ended at once. The testbench now waits one more edge before it looks for done.
+- The outside output first compared each band's distance from the target with that band's own margin, and at slow it was raised for targets between bands 2 and 3 that band 3 reaches. It now looks at the highest and lowest counts only.
