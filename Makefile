@@ -140,7 +140,8 @@ search: setup
 # the band-select search through the stock OpenROAD flow in build/flow, and its picture in doc/
 flow: setup
 	$(PYTHON) -m gaito.flow
-	$${PYTHON_EXE:-python3} flow/plot.py build/flow/results/ihp-sg13g2/band_search/base/6_final.gds doc/band_search.png
+	$${PYTHON_EXE:-python3} layout/plot.py --metals --width 600 build/flow/results/ihp-sg13g2/band_search/base/6_final.gds \
+		doc/band_search.png
 
 # the band-select search in Icarus on the whole circuit at tt, targets in the middle of band 1 and
 # of band 2 run in parallel, kept in runs/ whether they pass or not

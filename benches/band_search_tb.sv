@@ -113,19 +113,12 @@ module band_search_tb;
     end
   endtask
 
-  // one search from a start edge to done; returns 0 when done never came
-  task automatic run_search(input int target_count, output bit finished);
-    realtime began;
-    int cycles;
-    @(posedge clk_ref);
-    target <= 16'(target_count);
-    start <= 1'b1;
-    began = $realtime;
-    @(posedge clk_ref);
-    start <= 1'b0;
+  task automatic start_search(input int target_count);
+    start_search(target_count);
+  endtask
 
-    // done falls on the edge that takes the start
-    @(posedge clk_ref);
+  task automatic run_until_done(output bit finished);
+    int cycles;
     cycles = 0;
     while (done !== 1'b1 && cycles < SEARCH_LIMIT_CYCLES) begin
       @(posedge clk_ref);
@@ -133,6 +126,17 @@ module band_search_tb;
     end
     finished = done === 1'b1;
     searches++;
+  endtask
+
+  // one search from a start edge to done; finished stays low when done never came
+  task automatic run_search(input int target_count, output bit finished);
+    realtime began;
+    began = $realtime;
+    start_search(target_count);
+
+    // done falls on the edge that takes the start
+    @(posedge clk_ref);
+    run_until_done(finished);
     if (finished && ($realtime - began) / 1000.0 > longest_us) longest_us = ($realtime - began) / 1000.0;
   endtask
 
@@ -262,8 +266,7 @@ module band_search_tb;
   // cases of defined behaviour, at tt with the 200 MHz reference
   task automatic special_cases;
     bit finished;
-    int target_count, cycles;
-    realtime began;
+    int target_count;
 
     ref_hz = 200e6;
     load_corner(0, 0);
@@ -271,31 +274,17 @@ module band_search_tb;
     // start while a search runs is ignored
     oscillator.vtune = 1.1;
     target_count = count_of(band_hz(1, 1));
-    @(posedge clk_ref);
-    target <= 16'(target_count);
-    start <= 1'b1;
-    began = $realtime;
-    @(posedge clk_ref) start <= 1'b0;
+    start_search(target_count);
     repeat (settle + 2 * window) @(posedge clk_ref);
-    target <= 16'(count_of(band_hz(3, 1)));
-    start <= 1'b1;
-    @(posedge clk_ref) start <= 1'b0;
-    cycles = 0;
-    while (done !== 1'b1 && cycles < SEARCH_LIMIT_CYCLES) begin
-      @(posedge clk_ref);
-      cycles++;
-    end
-    searches++;
-    judge("start while a search runs", band_hz(1, 1), target_count, done === 1'b1);
+    start_search(count_of(band_hz(3, 1)));
+    run_until_done(finished);
+    judge("start while a search runs", band_hz(1, 1), target_count, finished);
     if (band !== 2'd1) miss("start while a search runs: the second start changed the result");
     else $display("case start while a search runs: ignored, band 1");
 
     // reset in the middle of a window, then a whole search
     target_count = count_of(band_hz(0, 1));
-    @(posedge clk_ref);
-    target <= 16'(target_count);
-    start <= 1'b1;
-    @(posedge clk_ref) start <= 1'b0;
+    start_search(target_count);
     repeat (settle + window + window / 2) @(posedge clk_ref);
     #1.3 rst_n = 1'b0;
     #0.1 expect_reset_values("reset in the middle of a search");
@@ -309,10 +298,7 @@ module band_search_tb;
 
     // fdiv stopped in the middle of the first window
     target_count = count_of(band_hz(1, 1));
-    @(posedge clk_ref);
-    target <= 16'(target_count);
-    start <= 1'b1;
-    @(posedge clk_ref) start <= 1'b0;
+    start_search(target_count);
     repeat (settle + band_wait + window / 2) @(posedge clk_ref);
     oscillator.running = 0;
     run_until_done(finished);
@@ -320,10 +306,7 @@ module band_search_tb;
 
     // fdiv stopped a quarter into the last window
     oscillator.running = 1;
-    @(posedge clk_ref);
-    target <= 16'(target_count);
-    start <= 1'b1;
-    @(posedge clk_ref) start <= 1'b0;
+    start_search(target_count);
     repeat (settle + 4 * band_wait + 3 * (window + read_wait + 2) + window / 4) @(posedge clk_ref);
     oscillator.running = 0;
     run_until_done(finished);
@@ -345,17 +328,6 @@ module band_search_tb;
     // targets outside every band end on the nearest band, flagged
     outside_case("target below every band", 12.8e9, 3);
     outside_case("target above every band", 15.6e9, 0);
-  endtask
-
-  task automatic run_until_done(output bit finished);
-    int cycles;
-    cycles = 0;
-    while (done !== 1'b1 && cycles < SEARCH_LIMIT_CYCLES) begin
-      @(posedge clk_ref);
-      cycles++;
-    end
-    finished = done === 1'b1;
-    searches++;
   endtask
 
   task automatic outside_case(input string label, input real wanted_hz, input int expected);

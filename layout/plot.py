@@ -1,4 +1,4 @@
-"""Draw the core's GDS into a small PNG with the kit's layer colours."""
+"""Draw a GDS of the kit (the core, or the routed logic) into a small PNG with the kit's layer colours."""
 
 import argparse
 import os
@@ -8,6 +8,8 @@ import klayout.lay as lay
 
 # implant and marker layers would hide the wiring, so only these are drawn
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0), (31, 0)}
+# in routed logic the cells' wells, diffusion and poly would hide the routing too
+METALS = {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
 
 
 def main():
@@ -15,7 +17,9 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--metals", action="store_true", help="draw the metals and their vias only")
     args = parser.parse_args()
+    shown = METALS if args.metals else SHOWN
 
     view = lay.LayoutView()
     view.load_layout(str(args.gds), 0)
@@ -23,7 +27,7 @@ def main():
     view.load_layer_props(str(colours))
     view.max_hier()
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
