@@ -87,6 +87,7 @@ module band_search_tb;
   int failures = 0;
   int conflicts = 0;
   real longest_us = 0.0;
+  realtime started;
   int seed = 20261224;
 
   task automatic miss(input string what);
@@ -114,7 +115,11 @@ module band_search_tb;
   endtask
 
   task automatic start_search(input int target_count);
-    start_search(target_count);
+    @(posedge clk_ref);
+    target <= 16'(target_count);
+    start <= 1'b1;
+    started = $realtime;
+    @(posedge clk_ref) start <= 1'b0;
   endtask
 
   task automatic run_until_done(output bit finished);
@@ -130,14 +135,12 @@ module band_search_tb;
 
   // one search from a start edge to done; finished stays low when done never came
   task automatic run_search(input int target_count, output bit finished);
-    realtime began;
-    began = $realtime;
     start_search(target_count);
 
     // done falls on the edge that takes the start
     @(posedge clk_ref);
     run_until_done(finished);
-    if (finished && ($realtime - began) / 1000.0 > longest_us) longest_us = ($realtime - began) / 1000.0;
+    if (finished && ($realtime - started) / 1000.0 > longest_us) longest_us = ($realtime - started) / 1000.0;
   endtask
 
   // a search ends on a band whose span holds the target where any band's does, and on the band
