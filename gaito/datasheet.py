@@ -835,7 +835,7 @@ def render(sheet, run_command):
          "`band_flow/tt/command.log`"),
         ("routing, DRC and antenna violations (limit 0)", f"{flow['violations']:.0f}", ROUTED,
          "`band_flow/tt/command.log`"),
-        ("area (µm²)", f"{flow['area_um2']:.0f}", ROUTED, "`band_flow/tt/command.log`"),
+        ("die area (µm²)", f"{flow['area_um2']:.0f}", ROUTED, "`band_flow/tt/command.log`"),
         ("cells", f"{flow['cells']:.0f}", ROUTED, "`band_flow/tt/command.log`"),
     ]))
     out.append(f"![The routed band-select search]({LOGIC_PLOT})")

@@ -73,6 +73,8 @@ The table holds every row of the sign-off configuration with its limit and its v
 - extracted core: the core extracted from its layout (capacitance only), with the bias and buffer as schematics.
 - schematic: the bias block as a schematic, with a stand-in of the core's regulated parts.
 - model estimate: a model estimate, not a transient result.
+- RTL in Icarus: the band-select search's RTL in its testbench.
+- routed logic: the band-select search as the stock flow routes it.
 
 A value in bold misses its limit, and a row marked open is held in the pending list (see Open items). A stretch row is printed and gates nothing. An empty cell is a corner at which the row is not stated.
 
@@ -94,11 +96,11 @@ A value in bold misses its limit, and a row marked open is held in the pending l
 | `phase_noise_typical` | at most -104 dBc/Hz | **-96.467** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
 | `tail_filter` | at least 1.5 dB | **-2.6142** |  |  |  | **missed (stretch), open** | model estimate | `pn/tt` |
 | `model_agreement` | at most 1.5 % | 0.461 | 0.197 | 1.064 | 0.014 | met | model estimate | `model/<corner>` |
-| `band_search_bench` | at most 0 | not measured |  |  |  | not measured, open | model estimate |  |
-| `band_search_reset` | at most 0 | not measured |  |  |  | not measured, open | model estimate |  |
-| `band_flow_slack_slow` | at least 0 ns | not measured |  |  |  | not measured, open | routed logic |  |
-| `band_flow_slack_fast` | at least 0 ns | not measured |  |  |  | not measured, open | routed logic |  |
-| `band_flow_violations` | at most 0 | not measured |  |  |  | not measured, open | routed logic |  |
+| `band_search_bench` | at most 0 | **45** |  |  |  | **missed, open** | RTL in Icarus | `band_search/tt` |
+| `band_search_reset` | at most 0 | 0 |  |  |  | met | RTL in Icarus | `band_search/tt` |
+| `band_flow_slack_slow` | at least 0 ns | 0.2559 |  |  |  | met | routed logic | `band_flow/tt` |
+| `band_flow_slack_fast` | at least 0 ns | 0.1095 |  |  |  | met | routed logic | `band_flow/tt` |
+| `band_flow_violations` | at most 0 | 0 |  |  |  | met | routed logic | `band_flow/tt` |
 | `vvar_noise` | at most 2 nV/rtHz | 1.2255 | 1.1652 | 1.3636 | 0.8226 | met | schematic | `bias_noise/<corner>` |
 | `enable_kick` | at most 1.5 mV | 1.2053 | 1.1077 | 1.3215 | 1.1054 | met | schematic | `bias_kick/<corner>` |
 | `vvar_supply` | at most 50 mV/V | 4.5689 | 15.095 | 8.8773 | -4.1091 | met | schematic | `bias_dc/<corner>` |
@@ -206,6 +208,65 @@ The phase noise at 1 MHz offset is an estimate from the impulse sensitivity func
 | rb | -110.39 | -110.92 | -112.64 |
 | vvar | -122.37 | -122.86 | -126.12 |
 
+## Band-select search
+
+A frequency-locked loop outside the IP first picks the band and then closes on vtune. The band-select search (rtl/band_search.sv, synthesisable SystemVerilog) picks the band. It is clocked by the loop's reference and placed beside the oscillator, outside the drawn core.
+
+| port | direction | description |
+|---|---|---|
+| clk_ref | input | the loop's reference clock, 100 to 200 MHz |
+| rst_n | input | reset, asserted asynchronously and released synchronously in each clock domain |
+| start | input | a rising edge starts a search; synchronous to clk_ref, ignored while busy |
+| fdiv | input | the carrier divided by the loop's divider N (N = 64 gives 200 to 245 MHz) |
+| target[15:0] | input | the fdiv count that the wanted carrier gives in one window, taken at start |
+| band[1:0] | output | to b1 and b0; 2 after reset, after an error and while idle after reset |
+| hold_vtune | output | high while a search runs; the loop holds vtune at 0.6 V |
+| busy | output | a search runs |
+| done | output | the last search has ended and band holds its result |
+| error | output | the last search saw a count below MIN_COUNT and ended on band 2 |
+| outside | output | the last search's target lies beyond the reach of the highest or lowest band |
+
+| parameter | default | meaning |
+|---|---|---|
+| WINDOW | 1536 | reference cycles over which each band's fdiv edges are counted |
+| SETTLE | 1024 | reference cycles from hold_vtune rising to the first band, which the loop must bring vtune to 0.6 V in |
+| BAND_WAIT | 64 | reference cycles from a band change to its window |
+| READ_WAIT | 16 | reference cycles from a window's close to reading its count |
+| MIN_COUNT | WINDOW / 2 | a count below it ends the search on band 2 with error raised |
+| ABOVE_256, BELOW_256 | 3, 6 | outside is raised for a target above the highest count by more than ABOVE_256/256 of it, or below the lowest by more than BELOW_256/256 of it |
+
+On a start edge the search takes target, raises busy and hold_vtune, and waits SETTLE cycles for the loop to bring vtune from wherever a previous lock left it to 0.6 V. The loop must settle within 10 mV in that time (a first-order hold with a time constant up to 1.31 µs at 200 MHz). For each band in turn it then sets band, waits BAND_WAIT cycles, counts fdiv edges over WINDOW cycles and reads the count READ_WAIT cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz.
+
+The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable through a two-flop synchroniser, and the reference domain reads the count through another with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv stopped, the oscillator off, the divider held in reset) ends the search on band 2 with error raised, and a target beyond the outer bands ends on the nearest band with outside raised. A reset in the middle of a search returns every output to its reset value at once.
+
+The count of a window is f0 · WINDOW / (N · f_ref), and its error is at most ±2 counts (quantisation and the synchroniser). The target is the wanted carrier's count, rounded. With N = 64 the smallest step between adjacent bands at mid-tune (model estimate, model bench) is:
+
+| corner | smallest band step (MHz) | counts at 156.25 MHz | counts at 200 MHz | count error in % of the step |
+|---|---|---|---|---|
+| tt | 271 | 41.7 | 32.6 | 6.1 |
+| slow | 321 | 49.3 | 38.5 | 5.2 |
+| fast | 225 | 34.6 | 27.0 | 7.4 |
+| slow_cold | 310 | 47.7 | 37.2 | 5.4 |
+
+The testbench (benches/band_search_tb.sv in Icarus) drives the logic from a behavioural oscillator built on the model's band table (benches/band_table.txt, written by make model), with the reference at 156.25 and 200 MHz. It runs 41 targets over 13.6 to 14.4 GHz at each corner, again with every band moved by a fixed-seed random amount of up to ±3%, each from vtune at 0.1 and at 1.1 V, and the cases of defined behaviour above. A search fails when the chosen band's span at 0.1 to 1.1 V misses a target that another band's span holds, or when it ends on a band other than the nearest at mid-tune by more than twice the count error. The flow is the kit's stock OpenROAD flow at the kit's slow and fast libraries, with a 5% derate (make flow).
+
+| figure | value | source | run |
+|---|---|---|---|
+| searches | 1321 | RTL in Icarus | `band_search/tt/command.log` |
+| failed searches (limit 0) | **45** | RTL in Icarus | `band_search/tt/command.log` |
+| of those, searches that no band could pass | 39 | RTL in Icarus | `band_search/tt/command.log` |
+| longest search (µs) | 48.00 | RTL in Icarus | `band_search/tt/command.log` |
+| outputs unknown after reset (limit 0) | 0 | RTL in Icarus | `band_search/tt/command.log` |
+| worst setup and hold slack at slow (ns, limit 0) | 0.256 | routed logic | `band_flow/tt/command.log` |
+| worst setup and hold slack at fast (ns, limit 0) | 0.110 | routed logic | `band_flow/tt/command.log` |
+| routing, DRC and antenna violations (limit 0) | 0 | routed logic | `band_flow/tt/command.log` |
+| die area (µm²) | 71396 | routed logic | `band_flow/tt/command.log` |
+| cells | 2006 | routed logic | `band_flow/tt/command.log` |
+
+![The routed band-select search](band_search.png)
+
+*The band-select search as the flow routes it (routed logic, make flow), not part of the sign-off run.*
+
 ## Layout and area
 
 The drawn core measures 57.00 × 65.61 µm (3740 µm²). The box is the one that Magic reports when `make layout` draws the core (build/layout/magic.log), not a figure of the sign-off run. The coils are outside it.
@@ -224,17 +285,16 @@ Rows and checks held open:
 |---|---|
 | `gaito:spec:core_supply` | 17.7 %/V at slow_cold and 12.5 %/V at slow (push on the extracted core, make corners; 5.6 at tt, 6.3 at fast), after three attempts (the design notes' Headroom from body bias: 28.1, 19.8 and 20.1 %/V at slow_cold by hand). The replica's current is the hold over a 16 kohm resistor, so a rise of the pairs' common mode with the supply raises the hold and the regulated current with it (4.7 mV for the 60 mV step at slow_cold). A current sink in place of the resistor would cut that path but adds 10 to 20 dB of loop gain that the regulation's compensation cannot carry as built |
 | `gaito:spec:loop_gain` | 1.997 at slow_cold (loopgain on the extracted core at the DC point, make corners; 2.19 at slow, 3.04 at tt, 3.65 at fast), after three attempts (1.42, 1.77 and 2.01 by hand, design notes' Headroom from body bias). At the DC point both pairs' thresholds at -20 C fill the 1.14 V supply; more forward bias of the PMOS pair's wells raises the gain (2.013 at 0.72 of the tail level) but takes the well junction to 406 mV, above the 400 mV held for latch-up. The NMOS pair in an isolated p-well, the lever left, was not built |
-| `gaito:spec:phase_noise_corners` | -96.1 dBc/Hz at fast and -96.4 at tt (pn on the extracted core at the setting nearest 14 GHz, make corners; a model estimate; -98.9 at slow, -99.4 at slow_cold). Attempt 2, the fourfold tail, lowered the tail device's flicker but the body-biased core's df/dI rose (-547 MHz/mA at fast), and the core-current term (-98.6 at fast) and the pairs' flicker through the tank common mode (-101.7) lead. Meeting -98 at fast needs the tail's noise near 21 pA/rtHz against 34.6 (a channel about 2.7 times longer at equal W/L) or a lower df/dI; this is the phase-noise work of the tail-filter issue |
-| `gaito:spec:band_search_bench` | the band-select search (logic and its bench around the model) is not built yet |
-| `gaito:spec:band_search_reset` | the band-select search (logic and its reset test in Icarus) is not built yet |
-| `gaito:spec:band_flow_slack_slow` | the band-select search's logic has not been through the flow yet |
-| `gaito:spec:band_flow_slack_fast` | the band-select search's logic has not been through the flow yet |
-| `gaito:spec:band_flow_violations` | the band-select search's logic has not been through the flow yet |
+| `gaito:spec:phase_noise_corners` | -96.1 dBc/Hz at fast and -96.5 at tt (pn on the extracted core at the setting nearest 14 GHz, make corners; a model estimate; -98.9 at slow, -99.3 at slow_cold). Attempt 2, the fourfold tail, lowered the tail device's flicker but the body-biased core's df/dI rose (-547 MHz/mA at fast), and the core-current term (-98.6 at fast) and the pairs' flicker through the tank common mode (-101.7) lead. Meeting -98 at fast needs the tail's noise near 21 pA/rtHz against 34.6 (a channel about 2.7 times longer at equal W/L) or a lower df/dI; this is the phase-noise work of the tail-filter issue |
+| `gaito:spec:band_search_bench` | 45 failed searches of 1321 (band_search, the logic's testbench in Icarus around the model's band table; make search gives the same), each a target outside the chosen band's 0.1 to 1.1 V span that another band holds. 39 of them fail under any choice of band: the bands reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, so a target just above the nearest band's reach is held by the band above alone, which is farther at mid-tune by more than twice the count's error. Three attempts in the design notes' Band-select search; the lever left is a more symmetric tuning range, the varactor work of the phase-noise redesign |
+| `gaito:faults:band_search_skips_band3` | the planted logic fault raises band_search_bench's failures from 45 to 309 (make search on a patched copy, by hand), but that row fails without the fault too, so the fault is not counted as caught until band_search_bench is met |
 
 Parts not built and other open items:
 
 | item | reason |
 |---|---|
-| `phase_noise_typical` | stretch row, unmet: -96.4 dBc/Hz at tt against -104 (pn on the extracted core, make corners; a model estimate). The core-current term and the pairs' flicker through the tank common mode act at the offset, where no tail filter helps. Attempt 1 is the first extracted core (-98.0), attempt 2 retuned the tail coil to 240 pH (-95.4), and the body-biased core with the fourfold tail gives this figure |
+| `phase_noise_typical` | stretch row, unmet: -96.5 dBc/Hz at tt against -104 (pn on the extracted core, make corners; a model estimate). The core-current term and the pairs' flicker through the tank common mode act at the offset, where no tail filter helps. Attempt 1 is the first extracted core (-98.0), attempt 2 retuned the tail coil to 240 pH (-95.4), and the body-biased core with the fourfold tail gives this figure |
 | `tail_filter` | stretch row, unmet: -2.6 dB at tt against at least 1.5 (pn with a plain Ctf on com, make corners). com resonates near 0.8 of 2f0 with the pair's source capacitance, and the leading noise terms act at the offset, where the filter does nothing; retuning the tail coil to 2f0 made the estimate worse (240 pH, design notes' Phase noise) |
-| `band_search` | the band-select search for a frequency-locked loop (logic, its bench and its flow) is later work |
+| `sign_off_time` | 232 core-minutes of user time in make corners against about 150, 37.1 minutes on 8 cores; a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit. osc's 30 mismatch samples take 78 of them, each settling its own hold before its start-up run on the netlist as extracted, one device a drawn finger (design notes, CI time) |
+| `rv13_tail_coil_retune` | design-review fault RV-13: com resonates at 0.82 to 0.85 of 2f0 (pn, make corners); the tail coil chosen from a sweep is not built yet |
+| `rv18_phase_noise_budget` | design-review fault RV-18: the tank scaled by N = 2 with the pairs' flicker term budgeted at -109 dBc/Hz is not built yet |

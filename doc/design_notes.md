@@ -248,7 +248,7 @@ This issue's benches added pn at every corner, the powerup bench and two restart
 | model | 5.0 | |
 | tailloop, loopgain and the bias benches | 5.4 | |
 
-The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth.
+The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The band-select search then added its testbench (about 6 core-minutes in Icarus), the planted fault's rerun of it (about 6) and the flow (6.8 minutes on two threads), and the make corners of this commit took 41.7 minutes on 8 cores, the spec group 2221 s and its faults 279 s, and 250 core-minutes. On a machine with 2 cores that is about 125 minutes of simulation, past CI's 120-minute limit. signoff started the pn runs after osc's mismatch samples in this run (pn at tt at 15 minutes in), and pn at slow_cold, started last, set the end of the spec group. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth.
 
 ## Frequency model
 
@@ -317,7 +317,7 @@ The core-current term and the pairs' flicker through the tank common mode lead a
 
 The window follows from the smallest band step at mid-tune in the model's band table, 225 MHz between bands 1 and 2 at fast (1.62%). With N = 64 and the reference at 200 MHz a window of W cycles gives that step 0.0176·W counts, so the ten counts per count of error (±2) that the step needs call for W of at least 1140. W = 1536 gives 27 counts at 200 MHz and 35 at 156.25 MHz. SETTLE (1024 cycles, 5.1 µs at 200 MHz) takes a 0.5 V step of vtune to 3 mV at the testbench's 1 µs time constant, about 0.02% of the carrier at 0.7 GHz/V. The outside margins are the smallest reach of the outer bands in the table, 1.18% above mid-tune for band 0 at fast and 2.42% below it for band 3 at slow, rounded down to 3/256 and 6/256.
 
-The testbench (`make search`, run as it stands now) fails 45 of its 1321 searches, every one on the span rule: the chosen band is the nearest at mid-tune, and its span misses a target that another band holds. Of those, 39 have no band that meets both rules. The bands are lopsided, because the varactors flatten toward 1.1 V: they reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, while adjacent bands lie 1.6 to 2.4% apart. A target just above the top of a band's reach is then nearer that band at mid-tune, by more than the 4 counts that the testbench allows, and held by the band above alone. In the unperturbed table this happens for 13.82 GHz at slow_cold (band 3 reaches 13.815 GHz, band 2 is 4.1 counts farther at 200 MHz); the other failures come from the ±3% perturbation. No choice of band can pass those 39 searches, so the row band_search_bench stays in signoff/pending. The attempts, each on the same table:
+The testbench (`make search` on the logic as committed) fails 45 of its 1321 searches, every one on the span rule: the chosen band is the nearest at mid-tune, and its span misses a target that another band holds. Of those, 39 have no band that meets both rules. The bands are lopsided, because the varactors flatten toward 1.1 V: they reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, while adjacent bands lie 1.6 to 2.4% apart. A target just above the top of a band's reach is then nearer that band at mid-tune, by more than the 4 counts that the testbench allows, and held by the band above alone. In the unperturbed table this happens for 13.82 GHz at slow_cold (band 3 reaches 13.815 GHz, band 2 is 4.1 counts farther at 200 MHz); the other failures come from the ±3% perturbation. No choice of band can pass those 39 searches, so the row band_search_bench stays in signoff/pending. The attempts, each on the same table:
 
 - Attempt 1, the nearest band by count, as planned (rtl/band_search.sv, `make search`): 45 failures, 39 of them beyond any choice.
 - Attempt 2, the nearest band with a charge of 1 to 3 counts against a band whose count lies below the target, which prefers the band that tunes down to the target (a Python estimate of the choice over the testbench's targets and perturbations with the count error drawn at random, four seeds, not a testbench run): 1 to 9 fewer span failures, and from 1 count up, nearest-rule failures (1 to 10 in 1312 searches) where the count error misled the charge.
@@ -325,9 +325,9 @@ The testbench (`make search`, run as it stands now) fails 45 of its 1321 searche
 
 Only a more symmetric tuning range would remove the conflicts, which is the varactor work of the phase-noise redesign. The planted fault (tests/faults/band_search_skips_band3.patch) raises the testbench's failures to 309 (`make search` on a patched copy, run by hand), but signoff counts a fault as caught only on a check that passes without it, so it stays listed too.
 
-A band change pulls vsw down by about 0.3 V (0.877 to 0.569 V at tt, 0.930 to 0.634 V at slow_cold), because the band switch gates' inverters run from vsw, a diode-stack rail with little capacitance, and each gate change takes its charge from that rail. The band_step bench (benches/search_tt.toml, extracted core, band 2 to band 1 with both bits switching, 300 ns, by hand) gives vsw within 5 mV after 221 ns at tt and 224 ns at slow_cold, and the carrier within 0.01% after 206 and 222 ns. BAND_WAIT is 64 cycles (320 ns at 200 MHz). A decoupling capacitor on vsw would shorten the wait but was not added, because the bias block is not drawn yet.
+A band change pulls vsw down by about 0.3 V (0.877 to 0.569 V at tt, 0.930 to 0.634 V at slow_cold), because the band switch gates' inverters run from vsw, a diode-stack rail with little capacitance, and each gate change takes its charge from that rail. The band_step bench (benches/search_tt.toml, extracted core, band 2 to band 1 with both bits switching, 300 ns, by hand) gives vsw within 5 mV after 221 ns at tt and 224 ns at slow_cold, and the carrier within 0.01% after 206 and 222 ns. BAND_WAIT is 64 cycles (320 ns at 200 MHz). A decoupling capacitor on vsw would shorten the wait. It was not added, since the wait costs 0.6 µs of a 48 µs search.
 
-The first flow with the search's decisions unregistered missed setup by 0.67 ns at the slow library (1.08 V, 125 C): the Gray decode and subtraction, the distance and its comparison, and the outside limits each took more than a 5 ns cycle. Each now has a register of its own, which costs five reference cycles a search, and the flow closes with 0.227 ns at slow and 0.112 ns at fast.
+The first flow with the search's decisions unregistered missed setup by 0.67 ns at the slow library (1.08 V, 125 C), on paths through the Gray decode and subtraction, through the distance and its comparison, and through the outside limits. Each now has a register of its own, which costs five reference cycles a search, and the flow closes with 0.256 ns at slow and 0.110 ns at fast (`make flow`).
 
 The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_cosim on the whole circuit at tt, with a 4 GHz reference, N = 2, 16 ns windows and 1 ns band waits, so that it fits in 77 ns. Both searches ended on band 3, because vsw had fallen to 0.55 V by the third window and the switches were half off, so bands 1 and 2 read about 14.55 GHz. The counts agree with the carrier measured over the same windows within 0.65 counts. The run shows the rail's settling, not the logic's choice, and a run long enough for 64-cycle waits at a realistic reference was not made.
 
