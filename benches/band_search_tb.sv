@@ -157,8 +157,7 @@ module band_search_tb;
       miss($sformatf("%s: no done within %0d reference cycles", label, SEARCH_LIMIT_CYCLES));
       return;
     end
-    if (busy !== 1'b0 || hold_vtune !== 1'b0 || error !== 1'b0 || outside === 1'bx || band === 2'bxx
-        || band === 2'bx0 || band === 2'b0x || band === 2'bx1 || band === 2'b1x) begin
+    if (busy !== 1'b0 || hold_vtune !== 1'b0 || error !== 1'b0 || $isunknown(outside) || $isunknown(band)) begin
       miss($sformatf("%s: busy %b, hold_vtune %b, error %b, outside %b, band %b after done", label, busy,
                      hold_vtune, error, outside, band));
       return;
@@ -244,7 +243,7 @@ module band_search_tb;
   always @(outputs or reset_seen)
     if (reset_seen)
       for (int bit_index = 0; bit_index < 7; bit_index++)
-        if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_bits[bit_index] = 1'b1;
+        if ($isunknown(outputs[bit_index])) unknown_bits[bit_index] = 1'b1;
 
   task automatic reset_test;
     bit finished;

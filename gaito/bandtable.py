@@ -31,6 +31,30 @@ def text(tables):
     return "\n".join(lines) + "\n"
 
 
+def read(path):
+    """Carrier in GHz by corner, band and VTUNES point from a table that text() wrote."""
+    tables = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path} cannot be read ({error})") from None
+    for index, line in enumerate(lines, 1):
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            corner, band, carriers = fields[0], int(fields[1]), tuple(float(field) for field in fields[2:])
+        except (IndexError, ValueError):
+            raise InputError(f"{path}:{index}: expected a corner, a band and {len(VTUNES)} carriers") from None
+        if corner not in CORNERS or band not in BANDS or len(carriers) != len(VTUNES) or min(carriers) <= 0:
+            raise InputError(f"{path}:{index}: expected a corner, a band and {len(VTUNES)} carriers")
+        tables.setdefault(corner, {})[band] = carriers
+    for corner in CORNERS:
+        if set(tables.get(corner, {})) != set(BANDS):
+            raise InputError(f"{path}: {corner} does not hold every band")
+    return tables
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gaito.bandtable", description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, type=Path,

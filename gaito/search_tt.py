@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gaito import measure
+from gaito import bandtable, measure
 from gaito.osc import read_wrdata
 
 BENCH = "search_tt"
@@ -46,17 +46,9 @@ def parameters(deck):
 
 
 def model_carriers(path=BAND_TABLE, corner=CORNER):
-    """Carrier in Hz of each band at vtune 0.6 V from the model's band table, empty without one."""
-    found = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError:
-        return found
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 5 and fields[0] == corner and not line.startswith("#"):
-            found[int(fields[1])] = float(fields[3]) * 1e9
-    return found
+    """Carrier in Hz of each band at vtune 0.6 V from the model's band table."""
+    mid = bandtable.VTUNES.index(0.6)
+    return {band: carriers[mid] * 1e9 for band, carriers in bandtable.read(path)[corner].items()}
 
 
 def window_mean(t, x, start, stop):
@@ -306,7 +298,12 @@ def main(argv=None):
         signoff_log = Path(args.log).read_text(errors="replace")
     except OSError:
         signoff_log = ""
-    Path(args.out).write_text(report(runs, signoff_log, model_carriers()))
+    try:
+        model = model_carriers()
+    except bandtable.InputError as error:
+        print(f"search_tt: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(report(runs, signoff_log, model))
     print(f"{args.out}: {len(runs)} runs")
     return 0 if runs else 1
 

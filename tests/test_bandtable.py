@@ -51,3 +51,28 @@ def test_garbled_curve_fails(tmp_path):
     path = tmp_path / "run" / "tt" / "spec" / "model" / "tt" / "model_curves.csv"
     path.write_text(path.read_text().replace("0,0.60,", "0,0.60,x"))
     assert bandtable.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "table.txt")]) == 1
+
+
+def test_table_reads_back(tmp_path):
+    write_run(tmp_path / "run")
+    out = tmp_path / "table.txt"
+    assert bandtable.main(["--run", str(tmp_path / "run"), "--out", str(out)]) == 0
+    tables = bandtable.read(out)
+    assert tables["tt"][0] == (14.55, 14.8, 15.05)
+    assert tables["slow"][3] == (13.66, 13.91, 14.16)
+    assert sorted(tables) == sorted(bandtable.CORNERS)
+
+
+@pytest.mark.parametrize("old, new", [("tt 2 ", "tt 7 "), ("slow 1 ", "typical 1 "), (" 14.55000", " x")])
+def test_garbled_table_fails(tmp_path, old, new):
+    write_run(tmp_path / "run")
+    out = tmp_path / "table.txt"
+    bandtable.main(["--run", str(tmp_path / "run"), "--out", str(out)])
+    out.write_text(out.read_text().replace(old, new, 1))
+    with pytest.raises(bandtable.InputError):
+        bandtable.read(out)
+
+
+def test_committed_table_reads():
+    tables = bandtable.read(bandtable.Path(__file__).resolve().parents[1] / "benches" / "band_table.txt")
+    assert all(len(tables[corner]) == 4 for corner in bandtable.CORNERS)

@@ -371,3 +371,6 @@ The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_c
 - With the fourfold tail the phase-noise estimate at fast came to -96.1 dBc/Hz against the -98 of the row phase_noise_corners (pn, make corners), worse than the -97.0 of the first tail. The wider tail lowered the tail device's flicker, but the body-biased core's carrier moves more with the core current (the td transfer at fast rose from -348 to -481 MHz/mA). Not mended in this issue; the row stays in signoff/pending (see Phase noise).
 - The band-select search's first testbench judged each search by the previous one's result. On the edge after start, done was still high from the last search, so the wait for done ended at once. The testbench now waits one more edge before it looks for done.
 - The outside output first compared each band's distance from the target with that band's own margin, and at slow it was raised for targets between bands 2 and 3 that band 3 reaches. It now looks at the highest and lowest counts only.
+- The band-select search with its decisions unregistered missed setup by 0.67 ns at the slow library in the flow, on the Gray decode with its subtraction, the distance with its comparison and the outside limits. Each got a register of its own (see Band-select search).
+- A clean-up of the band-select testbench committed a start task that called itself in place of pulsing start. It was found by reading the change before any run used it, and the task now pulses start and notes the time of the edge.
+- Writing the testbench's check of the outputs after done as $isunknown of a concatenation failed 1314 of 1321 searches, because Icarus 13 returns 1 for $isunknown({outside, band}) with every bit known. Each output is now tested on its own.
