@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The en edge kicks the filtered vbp and cuts the core current for microseconds, while a bench that stops after 3 flat nanoseconds reports the reduced amplitude as final.
      - medium
      - The tail switch sits on the drain side, so the gate sees only the channel-charge change, and vbp carries 23.6 pF. osc judges start-up against the larger of its own settled amplitude and that of a run whose operating point has en high.
-     - Row enable_kick holds bias_kick's vbp step for 25 fC to 1.5 mV at every corner. osc writes osc_ref.txt and gaito.osc judges start-up against it.
+     - Row enable_kick holds bias_kick's vbp step for 25 fC to 1.5 mV at every corner; the charge is assumed into the bias with a stand-in core, and restart's vbp_short_mv gives the whole circuit's step, 3.56 to 8.26 mV (make corners). osc writes osc_ref.txt and gaito.osc judges start-up against it.
    * - R2-3
      - Centring the varactor step at vtune 0.6 V needs vvar above the supply at slow_cold, so the vvar feed leaves saturation and vvar follows vdd.
      - high

@@ -14,6 +14,7 @@ import numpy as np
 
 from gaito import measure, plots
 from gaito.osc import START_FILE, read_wrdata
+from gaito.tuning import PUSH_STEP
 
 EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
@@ -51,6 +52,7 @@ START_CORNERS = ("tt", "slow_cold")
 PN_CORNERS = {"tt": ("filter", "plain"), "slow": ("filter",)}
 RESONANCE_FIGURES = ("com_resonance_ghz", "com_resonance_to_2f0")
 POWERUP_FIGURES = ("bias_settle_us", "startup_ns", "powerup_ns")
+RESTART_FIGURE = "vbp_short_mv"
 PN_FILE = "pn_terms.csv"
 CURVES_FILE = "model_curves.csv"
 
@@ -73,6 +75,11 @@ SEARCH_FIGURES = ("searches", "failures", "conflicts", "search_us", "unknown_out
 FLOW_FIGURES = ("slack_slow_ns", "slack_fast_ns", "violations", "area_um2", "cells")
 REFERENCES_HZ = (156.25e6, 200e6)
 DIVIDER = 64
+
+# resistance and capacitance of the bias block's filters outside the regulation loop, nominal
+# values of cells/bias.spice
+VBP_FILTER = (4e6, 20e-12)
+VVAR_FILTER = (2e6, 13.5e-12)
 
 TUNING_PLOT = "datasheet_tuning.png"
 START_PLOT = "datasheet_startup.png"
@@ -447,6 +454,11 @@ def load_powerup(path):
     return figures["bias_settle_us"], figures["startup_ns"], figures["powerup_ns"] / 1e3
 
 
+def load_restart(path):
+    """vbp's change in mV over restart's 5 ns en-low interval, from a restart run's run.log."""
+    return log_figures(path, (RESTART_FIGURE,), "restart log")[RESTART_FIGURE]
+
+
 def load_start(path):
     data = read_wrdata(path, ("time", "tank"))
     try:
@@ -522,6 +534,7 @@ class Sheet:
     terms: dict
     resonance: dict
     powerup: dict
+    restart: dict
     area: tuple
     layout_log: str
     diagram: str
@@ -552,6 +565,7 @@ def collect(root, run, config, pending, layout_log, readme, top):
     terms = {name: load_terms(spec / "pn" / name / PN_FILE, variants) for name, variants in PN_CORNERS.items()}
     resonance = {name: load_resonance(spec / "pn" / name / "command.log") for name in PN_CORNERS}
     powerup = {name: load_powerup(spec / "powerup" / name / "post.log") for name in names}
+    restart = {name: load_restart(spec / "restart" / name / "run.log") for name in names}
 
     check_ports(root / top)
     parameters = load_parameters(root / LOGIC_SOURCE)
@@ -559,6 +573,7 @@ def collect(root, run, config, pending, layout_log, readme, top):
     flow = log_figures(spec / "band_flow" / "tt" / "command.log", FLOW_FIGURES, "band_flow log")
     return Sheet(parameters=parameters, search=search, flow=flow, run=str(run), rows=rows, corners=corners, values=values, status=status, pending=items,
                  open_rows=open_rows, tune=tune, curves=curves, starts=starts, terms=terms, resonance=resonance, powerup=powerup,
+                 restart=restart,
                  area=load_area(root / layout_log), layout_log=str(layout_log),
                  diagram=load_diagram(root / readme))
 
@@ -613,6 +628,72 @@ def status_text(sheet, row):
     if row.name in sheet.open_rows:
         text += ", open"
     return f"**{text}**" if text.startswith("missed") else text
+
+
+def time_constant_us(rc):
+    return rc[0] * rc[1] * 1e6
+
+
+def filter_parts(rc):
+    return f"{rc[0] / 1e6:g} MΩ and {rc[1] * 1e12:g} pF"
+
+
+def temperature_pairs(corners):
+    """(colder, hotter) pairs of corners that differ in temperature alone."""
+    return [(cold, hot) for cold in corners for hot in corners if cold.temp < hot.temp
+            and (cold.process, cold.vdd, cold.passives) == (hot.process, hot.vdd, hot.passives)]
+
+
+def row_notes(sheet, corners):
+    """Paragraphs beside the rows whose figure a user could read too widely."""
+    names = {row.name for row in sheet.rows}
+    out = []
+    if "enable_kick" in names:
+        kick = {name: values[0].value for name, values in sheet.values["enable_kick"].items() if values}
+        ratios = [sheet.restart[name] / kick[name] for name in corners if kick.get(name)]
+        out.append(f"The row enable_kick injects 25 fC into vbp of the bias block beside a stand-in of the core's "
+                   f"tail ({SCHEMATIC}, bias_kick). That charge is assumed, not what an enable couples in the "
+                   f"whole circuit, where starting and stopping the core moves the tail device's drain, whose "
+                   f"swing the tail device's gate-drain capacitance couples into vbp. The restart bench "
+                   f"({EXTRACTED}, `restart/<corner>/run.log` of make corners) prints the whole circuit's step "
+                   f"as {RESTART_FIGURE}: vbp's change from en falling, after 10 ns with en high, to en rising "
+                   f"5 ns later"
+                   + (f". It is {min(ratios):.1f} to {max(ratios):.1f} times the row's step." if ratios else "."))
+        lines = []
+        if kick:
+            lines.append(("vbp step for 25 fC into the bias, stand-in core (row enable_kick, mV)",
+                          *(f"{kick[name]:.2f}" if name in kick else "" for name in corners)))
+        lines.append(("vbp change over restart's 5 ns of en low, whole circuit (mV)",
+                      *(f"{sheet.restart[name]:.2f}" for name in corners)))
+        out.append(table(["figure", *corners], lines))
+    if "pushing" in names:
+        out.append(f"The row pushing is the settled change of the carrier with the supply. The push bench "
+                   f"({EXTRACTED}) takes the carrier at two supplies {PUSH_STEP * 1e3:.0f} mV apart, each with "
+                   f"the hold of the tail regulation settled and vbp at its operating point for that supply, so "
+                   f"the figure holds for supply changes slower than vbp's filter ({filter_parts(VBP_FILTER)}, "
+                   f"a corner near {1e3 / (2 * math.pi * time_constant_us(VBP_FILTER)):.0f} kHz). vbp is "
+                   f"filtered outside the regulation loop, so the regulation does not correct a faster supply "
+                   f"change: the tail current then follows the supply, and the carrier moves more than the row "
+                   f"says. No bench of the sign-off measures pushing above that corner.")
+    return out
+
+
+def temperature_note(sheet):
+    """How far the bands move with temperature, and what that asks of the search."""
+    drift = []
+    for cold, hot in temperature_pairs(sheet.corners):
+        shifts = [(sheet.tune[cold.name][band][end] - sheet.tune[hot.name][band][end]) * 1e3
+                  for band in BANDS for end in (0, 1)]
+        sizes = [abs(shift) for shift in shifts]
+        drift.append(f"between {cold.name} and {hot.name} ({cold.process}, {cold.vdd:g} V, {cold.temp:g} and "
+                     f"{hot.temp:g} °C) the ends of the bands' spans differ by {min(sizes):.0f} to "
+                     f"{max(sizes):.0f} MHz" + (f", every one lower at {hot.temp:g} °C"
+                                                 if all(shift > 0 for shift in shifts) else ""))
+    return ("A band picked at one temperature need not hold the target at another. The bands move with "
+            "temperature" + (f": {'; '.join(drift)} ({EXTRACTED}, tune bench, see Tuning)" if drift else "")
+            + ". A target near the edge of the picked band's 0.1 to 1.1 V span can leave it as the "
+            "temperature moves, and the loop then rails vtune and loses lock, so the search is run again "
+            "after the temperature has moved.")
 
 
 def render(sheet, run_command):
@@ -706,6 +787,7 @@ def render(sheet, run_command):
             conditions.append(f"{', '.join(row.corners)} only, because {row.reason}")
         lines.append((f"`{row.name}`", f"`{row.bench}.{row.figure}`", row.about, "; ".join(conditions)))
     out.append(table(["row", "figure", "definition", "conditions"], lines))
+    out += row_notes(sheet, corners)
 
     out.append("## Tuning")
     out.append("The band bits select one of four overlapping bands, and vtune (0.1 to 1.1 V) tunes the carrier "
@@ -732,11 +814,22 @@ def render(sheet, run_command):
     out.append("## Power-up")
     settle = max(values[0] for values in sheet.powerup.values())
     out.append("The bias runs whenever the supply is up, and while en is low it presets the hold of the tail "
-               "regulation to a tail level of its own, so the first enable after power-up starts the core as "
-               "any later one does. The sequence is: ramp the supply with en low, wait until the bias has "
-               f"settled ({settle:.0f} µs from the start of the ramp at the slowest corner), then raise en. "
-               "An en held high through the ramp also starts the core, but the carrier then moves while vbp "
-               "settles through its filter.")
+               "regulation to a tail level of its own, so the first enable after power-up starts the "
+               "oscillation as any later one does. The sequence is: ramp the supply with en low, wait until "
+               f"the bias has settled ({settle:.0f} µs from the start of the ramp at the slowest corner), then "
+               "raise en. An en held high through the ramp also starts the core, but the carrier then moves "
+               "while vbp settles through its filter.")
+    out.append("The carrier does not settle with the oscillation. Every en edge, the first after power-up as "
+               "any later one, moves vbp (see the row enable_kick under Performance) and, through the "
+               "varactors, vvar. Both return only through their filters outside the regulation loop, vbp "
+               f"with a time constant of {time_constant_us(VBP_FILTER):.0f} µs ({filter_parts(VBP_FILTER)}) "
+               f"and vvar with {time_constant_us(VVAR_FILTER):.0f} µs ({filter_parts(VVAR_FILTER)}), the bias "
+               "block's nominal values. The carrier settles with them, most of the way within about 100 µs of "
+               "each en edge (a little over one of vbp's time constants) and the rest over a few more. A band "
+               "search or a lock check made within that time works on a carrier that is still moving, and a "
+               "target near the edge of the picked band's reach can leave it, so either waits at least about "
+               "100 µs after en or tracks the drift. No bench of the sign-off follows the carrier over that "
+               "time.")
     out.append(f"The powerup bench ({EXTRACTED}, `powerup/<corner>/post.log` of make corners) ramps the supply "
                "from an all-zero state in 10 µs, with the reference, the logic pins and vtune following it. The "
                "bias settling time is the time from the start of the ramp after which vbp, vvar, vbr and the "
@@ -791,12 +884,17 @@ def render(sheet, run_command):
                f"target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes "
                f"{cycles} reference cycles, " + " and ".join(
                    f"{cycles / hz * 1e6:.1f} µs at {hz / 1e6:g} MHz" for hz in REFERENCES_HZ) + ".")
+    out.append("The carrier settles with vbp and vvar over about 100 µs after each enable (see Power-up), so "
+               "the loop starts a search at least that long after an en edge or tracks the drift. A search "
+               "started sooner counts a carrier that is still moving, and a target near the edge of the "
+               "picked band's reach can leave it.")
     out.append("The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable "
                "through a two-flop synchroniser, and the reference domain reads the count through another "
                "with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv "
                "stopped, the oscillator off, the divider held in reset) ends the search on band 2 with error "
                "raised, and a target beyond the outer bands ends on the nearest band with outside raised. A "
                "reset in the middle of a search returns every output to its reset value at once.")
+    out.append(temperature_note(sheet))
     lines = []
     for name in corners:
         mids = sorted(float(np.interp(0.6, *zip(*sheet.curves[name][band]))) for band in BANDS)

@@ -142,6 +142,7 @@ def test_real_configuration_is_read():
     (SPEC / "model" / "fast" / "model_curves.csv", "model_curves.csv"),
     (SPEC / "tune" / "slow_cold" / "command.log", "command.log"),
     (SPEC / "powerup" / "fast" / "post.log", "post.log"),
+    (SPEC / "restart" / "fast" / "run.log", "restart"),
     (SPEC / "osc" / "slow_cold" / "osc_start.txt", "osc_start.txt"),
     (Path("layout") / "magic.log", "magic.log"),
     (Path("doc") / "layout.png", "layout.png"),
@@ -189,6 +190,29 @@ def test_powerup_table_by_corner(project):
     assert "| bias settling from the start of the ramp (µs) | 500 | 600 | 700 | 800 |" in text
     assert "settled (800 µs from the start of the ramp" in text
     assert "| 90% amplitude from the start of the ramp, en high throughout (µs) | 330 | 380 | 430 | 480 |" in text
+
+
+def test_enable_kick_note_gives_the_whole_circuit_step(project):
+    assert generate(project) == 0
+    text = (project / "doc" / "datasheet.md").read_text()
+    assert "| vbp step for 25 fC into the bias, stand-in core (row enable_kick, mV) | 1.24 | 1.10 | 1.38 | 1.20 |" in text
+    assert "| vbp change over restart's 5 ns of en low, whole circuit (mV) | 6.20 | 4.40 | 8.30 | 3.60 |" in text
+    # 3.6 / 1.2 at slow_cold and 8.3 / 1.38 at fast
+    assert "It is 3.0 to 6.0 times the row's step." in text
+
+
+def test_missing_restart_figure_fails(project, capsys):
+    replace_line(project / SPEC / "restart" / "slow" / "run.log", "vbp_short_mv = 4.4\n", "")
+    fails(project, capsys, "vbp_short_mv is missing")
+
+
+def test_band_drift_with_temperature_from_tune(project):
+    assert generate(project) == 0
+    section = (project / "doc" / "datasheet.md").read_text().split("## Band-select search", 1)[1].split("\n## ", 1)[0]
+    # band 0 at 0.1 V: 14.2522 against 14.2322 GHz; band 3 at 1.1 V: 13.7942 against 13.7493 GHz
+    assert ("between slow_cold and slow (ss, 1.14 V, -20 and 85 °C) the ends of the bands' spans differ by "
+            "20 to 45 MHz, every one lower at 85 °C") in section
+    assert "the search is run again after the temperature has moved" in section
 
 
 def test_unmeasured_row_must_be_open(project, capsys):

@@ -37,6 +37,13 @@ unit = "GHz"
 about = "lowest carrier over the bands"
 
 [[spec]]
+name = "pushing"
+figure = "push.pushing_mhz_per_v"
+max = 150
+unit = "MHz/V"
+about = "carrier change per volt of supply"
+
+[[spec]]
 name = "phase_noise"
 figure = "pn.pn_dbc_hz"
 max = -98

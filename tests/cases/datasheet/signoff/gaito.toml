@@ -12,6 +12,13 @@ unit = "nV/rtHz"
 about = "varactor bias noise at 1 MHz"
 
 [[spec]]
+name = "enable_kick"
+figure = "bias_kick.vbp_step_mv"
+max = 1.5
+unit = "mV"
+about = "vbp step for an assumed 25 fC"
+
+[[spec]]
 name = "core_supply"
 figure = "push.core_pct_per_v"
 max = 10

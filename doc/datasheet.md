@@ -140,7 +140,7 @@ The rows are defined as follows.
 | `band_flow_slack_fast` | `band_flow.slack_fast_ns` | worst setup and hold slack of the routed logic at the kit's fast corner with a 5% derate | tt only, because the flow is a command that times the kit's slow and fast libraries itself |
 | `band_flow_violations` | `band_flow.violations` | routing, DRC and antenna violations of the routed logic | tt only, because the flow is a command that no analog corner bears on |
 | `vvar_noise` | `bias_noise.vvar_nv_1mhz` | noise of the varactor gate bias at 1 MHz, which tunes the carrier with the full tuning gain (about -120 dBc/Hz at 0.7 GHz/V) |  |
-| `enable_kick` | `bias_kick.vbp_step_mv` | step of the filtered tail gate bias for the 25 fC that an enable edge couples into it, about 1.5% of the core current |  |
+| `enable_kick` | `bias_kick.vbp_step_mv` | step of the filtered tail gate bias for 25 fC injected into the bias block beside a stand-in of the core, about 1.5% of the core current; the charge is assumed, not what an enable couples in the whole circuit, whose step at an en edge restart prints as vbp_short_mv |  |
 | `vvar_supply` | `bias_dc.dvvar_mv_per_v` | change of the varactor gate bias per volt of supply, 30 mV toward nominal |  |
 | `core_supply` | `push.core_pct_per_v` | change of the core current per volt of supply in steady oscillation |  |
 | `startup_band3` | `osc.startup_ns` | from enable to 90% of the final tank amplitude at the slowest setting, band 3 and vtune 0.1 V | band 3, stop_ns 22, vtune 0.1 |
@@ -151,6 +151,15 @@ The rows are defined as follows.
 | `restart_short` | `restart.restart_short_ns` | from enable to 90% of the final tank amplitude after en was low for 5 ns, from steady oscillation |  |
 | `restart_long` | `restart.restart_long_ns` | from enable to 90% of the final tank amplitude after an en-low interval long enough for the hold to leak to the en-low tail voltage |  |
 | `phase_noise_corners` | `pn.pn_dbc_hz` | at 1 MHz offset and the band and vtune nearest 14 GHz, at every corner, since the specification opens with -98 dBc/Hz without naming a corner (its binding row is at slow). A model estimate from the impulse sensitivity function and .noise, not a transient result |  |
+
+The row enable_kick injects 25 fC into vbp of the bias block beside a stand-in of the core's tail (schematic, bias_kick). That charge is assumed, not what an enable couples in the whole circuit, where starting and stopping the core moves the tail device's drain, whose swing the tail device's gate-drain capacitance couples into vbp. The restart bench (extracted core, `restart/<corner>/run.log` of make corners) prints the whole circuit's step as vbp_short_mv: vbp's change from en falling, after 10 ns with en high, to en rising 5 ns later. It is 3.2 to 6.2 times the row's step.
+
+| figure | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| vbp step for 25 fC into the bias, stand-in core (row enable_kick, mV) | 1.21 | 1.11 | 1.32 | 1.11 |
+| vbp change over restart's 5 ns of en low, whole circuit (mV) | 6.17 | 4.40 | 8.26 | 3.56 |
+
+The row pushing is the settled change of the carrier with the supply. The push bench (extracted core) takes the carrier at two supplies 60 mV apart, each with the hold of the tail regulation settled and vbp at its operating point for that supply, so the figure holds for supply changes slower than vbp's filter (4 MΩ and 20 pF, a corner near 2 kHz). vbp is filtered outside the regulation loop, so the regulation does not correct a faster supply change: the tail current then follows the supply, and the carrier moves more than the row says. No bench of the sign-off measures pushing above that corner.
 
 ## Tuning
 
@@ -179,7 +188,9 @@ The oscillation builds up from the tank's noise after en rises. Start-up is meas
 
 ## Power-up
 
-The bias runs whenever the supply is up, and while en is low it presets the hold of the tail regulation to a tail level of its own, so the first enable after power-up starts the core as any later one does. The sequence is: ramp the supply with en low, wait until the bias has settled (894 µs from the start of the ramp at the slowest corner), then raise en. An en held high through the ramp also starts the core, but the carrier then moves while vbp settles through its filter.
+The bias runs whenever the supply is up, and while en is low it presets the hold of the tail regulation to a tail level of its own, so the first enable after power-up starts the oscillation as any later one does. The sequence is: ramp the supply with en low, wait until the bias has settled (894 µs from the start of the ramp at the slowest corner), then raise en. An en held high through the ramp also starts the core, but the carrier then moves while vbp settles through its filter.
+
+The carrier does not settle with the oscillation. Every en edge, the first after power-up as any later one, moves vbp (see the row enable_kick under Performance) and, through the varactors, vvar. Both return only through their filters outside the regulation loop, vbp with a time constant of 80 µs (4 MΩ and 20 pF) and vvar with 27 µs (2 MΩ and 13.5 pF), the bias block's nominal values. The carrier settles with them, most of the way within about 100 µs of each en edge (a little over one of vbp's time constants) and the rest over a few more. A band search or a lock check made within that time works on a carrier that is still moving, and a target near the edge of the picked band's reach can leave it, so either waits at least about 100 µs after en or tracks the drift. No bench of the sign-off follows the carrier over that time.
 
 The powerup bench (extracted core, `powerup/<corner>/post.log` of make corners) ramps the supply from an all-zero state in 10 µs, with the reference, the logic pins and vtune following it. The bias settling time is the time from the start of the ramp after which vbp, vvar, vbr and the hold all stay within 1 mV of their final values.
 
@@ -237,7 +248,11 @@ A frequency-locked loop outside the IP first picks the band and then closes on v
 
 On a start edge the search takes target, raises busy and hold_vtune, and waits SETTLE cycles for the loop to bring vtune from wherever a previous lock left it to 0.6 V. The loop must settle within 10 mV in that time (a first-order hold with a time constant up to 1.31 µs at 200 MHz). For each band in turn it then sets band, waits BAND_WAIT cycles, counts fdiv edges over WINDOW cycles and reads the count READ_WAIT cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz.
 
+The carrier settles with vbp and vvar over about 100 µs after each enable (see Power-up), so the loop starts a search at least that long after an en edge or tracks the drift. A search started sooner counts a carrier that is still moving, and a target near the edge of the picked band's reach can leave it.
+
 The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable through a two-flop synchroniser, and the reference domain reads the count through another with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv stopped, the oscillator off, the divider held in reset) ends the search on band 2 with error raised, and a target beyond the outer bands ends on the nearest band with outside raised. A reset in the middle of a search returns every output to its reset value at once.
+
+A band picked at one temperature need not hold the target at another. The bands move with temperature: between slow_cold and slow (ss, 1.14 V, -20 and 85 °C) the ends of the bands' spans differ by 26 to 53 MHz, every one lower at 85 °C (extracted core, tune bench, see Tuning). A target near the edge of the picked band's 0.1 to 1.1 V span can leave it as the temperature moves, and the loop then rails vtune and loses lock, so the search is run again after the temperature has moved.
 
 The count of a window is f0 · WINDOW / (N · f_ref), and its error is at most ±2 counts (quantisation and the synchroniser). The target is the wanted carrier's count, rounded. With N = 64 the smallest step between adjacent bands at mid-tune (model estimate, model bench) is:
 
