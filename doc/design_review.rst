@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core, the phase-noise estimate and the band-select search; RV-13 and RV-18 belong to the tail filter and the phase-noise budget, which are not built yet, and their rows say so.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked concrete cases through it. Each fault is kept here with the test or run of this project that now covers it. Rows DR-1 to DR-10 come from the first review. Rows R2-1 to R2-3 come from a second reading of the plan and the specification, and were checked against the circuit as built. Rows RV-1 to RV-11 come from the review of the first circuit and of the revised plan, and rows RV-12 to RV-22 from the review of the extracted core, the phase-noise estimate and the band-select search; RV-13 and RV-18 belong to the tail filter and the phase-noise budget, which are not built yet, and their rows say so. Faults RV-23 to RV-30 come from the review of the body-biased core, the every-corner phase noise and the band-select search; none is built yet, so they have no row here, and each stands in the pending list with its reason.
 
 .. list-table::
    :header-rows: 1

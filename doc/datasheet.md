@@ -310,6 +310,14 @@ Parts not built and other open items:
 |---|---|
 | `phase_noise_typical` | stretch row, unmet: -96.5 dBc/Hz at tt against -104 (pn on the extracted core, make corners; a model estimate). The core-current term and the pairs' flicker through the tank common mode act at the offset, where no tail filter helps. Attempt 1 is the first extracted core (-98.0), attempt 2 retuned the tail coil to 240 pH (-95.4), and the body-biased core with the fourfold tail gives this figure |
 | `tail_filter` | stretch row, unmet: -2.6 dB at tt against at least 1.5 (pn with a plain Ctf on com, make corners). com resonates near 0.8 of 2f0 with the pair's source capacitance, and the leading noise terms act at the offset, where the filter does nothing; retuning the tail coil to 2f0 made the estimate worse (240 pH, design notes' Phase noise) |
-| `sign_off_time` | 232 core-minutes of user time in make corners against about 150, 37.1 minutes on 8 cores; a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit. osc's 30 mismatch samples take 78 of them, each settling its own hold before its start-up run on the netlist as extracted, one device a drawn finger (design notes, CI time) |
+| `sign_off_time` | 250 core-minutes of user time in make corners against about 150, 41.7 minutes on 8 cores; a machine with 2 cores would spend about 125 minutes in the simulation alone, past CI's 120-minute limit. osc's 30 mismatch samples take 78 of them, each settling its own hold before its start-up run on the netlist as extracted, one device a drawn finger, and the band-select search's testbench, its planted fault and its flow about 18 (design notes, CI time) |
 | `rv13_tail_coil_retune` | design-review fault RV-13: com resonates at 0.82 to 0.85 of 2f0 (pn, make corners); the tail coil chosen from a sweep is not built yet |
 | `rv18_phase_noise_budget` | design-review fault RV-18: the tank scaled by N = 2 with the pairs' flicker term budgeted at -109 dBc/Hz is not built yet |
+| `rv23_injected_transfers` | design-review fault RV-23: the tank low term carries the pairs' flicker by the tank nodes' mean impulse sensitivity, which pn's own common-mode injection shows reads low; carrying each low-frequency noise current by the transfer injected where it enters is not built yet |
+| `rv24_band_rule` | design-review fault RV-24: the band-select bench's two rules contradict each other for lopsided bands (gaito:spec:band_search_bench); the rule of the most margin inside the span is not built yet |
+| `rv25_enable_kick` | design-review fault RV-25: an en edge moves vbp by 3.56 to 8.26 mV in the whole circuit (restart's vbp_short_mv, make corners), while the row enable_kick injects an assumed 25 fC into the bias with a stand-in core; the row measured at the whole circuit's en edge, and vbp kept still by design, are not built yet |
+| `rv26_loop_gain_state` | design-review fault RV-26: loopgain measures the DC point with the hold following the idle tail, not the en-edge state (hold at its preset, vbp at its en-low value); not built yet |
+| `rv27_tail_flicker_trace` | design-review fault RV-27: the fourfold tail's width barely lowered its flicker while the core-current term rose; the trace of the transfers to the tank's parts and the tail's flicker taken from its channel length are not built yet |
+| `rv28_band_rail` | design-review fault RV-28: a band change pulls vsw down by about 0.3 V, and the carrier settles within 0.01% in 206 ns at tt and 222 ns at slow_cold (band_step, extracted core, run by hand); vsw decoupled or driven so that the carrier settles within 100 ns of a band change is not built yet |
+| `rv29_whole_area` | design-review fault RV-29: the datasheet gives the drawn core's area alone, while the undrawn bias block holds far more capacitor area; the whole IP's area, and a bias with its capacitance cut by design, are not built yet |
+| `rv30_carrier_after_enable` | design-review fault RV-30: after each enable the carrier settles with vbp and vvar over about 100 µs (the datasheet's Power-up); the carrier within 0.02% of its settled value within about 5 µs of the en edge, with its bench and row, is not built yet |
