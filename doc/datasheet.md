@@ -134,7 +134,7 @@ The rows are defined as follows.
 | `phase_noise_typical` | `pn.pn_dbc_hz` | at 1 MHz offset, an estimate from the impulse sensitivity function and .noise, not a transient result | tt only, because the specification states this goal at typical |
 | `tail_filter` | `pn.filter_gain_db` | phase-noise estimate at 1 MHz of a plain tail capacitor minus that of the tail filter | tt only, because the specification states this goal at typical |
 | `model_agreement` | `model.freq_error_pct` | magnitude of the model's frequency error against a transistor transient at mid-tune |  |
-| `band_search_bench` | `band_search.failures` | searches of the self-checking bench around the frequency model that end on a band other than the one nearest the target at mid-tune | tt only, because the logic's bench is a command that no analog corner bears on; it holds the model's band frequencies of every corner itself |
+| `band_search_bench` | `band_search.failures` | searches of the self-checking bench around the frequency model that leave the target outside the chosen band's 0.1 to 1.1 V span while another band holds it, or end on a band whose margin to its span's ends falls short of the best band's by more than twice the count's error | tt only, because the logic's bench is a command that no analog corner bears on; it holds the model's band frequencies of every corner itself |
 | `band_search_reset` | `band_search.unknown_outputs` | outputs of the logic that are unknown in Icarus after reset | tt only, because the logic's bench is a command that no analog corner bears on |
 | `band_flow_slack_slow` | `band_flow.slack_slow_ns` | worst setup and hold slack of the routed logic at the kit's slow corner with a 5% derate | tt only, because the flow is a command that times the kit's slow and fast libraries itself |
 | `band_flow_slack_fast` | `band_flow.slack_fast_ns` | worst setup and hold slack of the routed logic at the kit's fast corner with a 5% derate | tt only, because the flow is a command that times the kit's slow and fast libraries itself |
@@ -301,7 +301,7 @@ Rows and checks held open:
 | `gaito:spec:core_supply` | 17.7 %/V at slow_cold and 12.5 %/V at slow (push on the extracted core, make corners; 5.6 at tt, 6.3 at fast), after three attempts (the design notes' Headroom from body bias: 28.1, 19.8 and 20.1 %/V at slow_cold by hand). The replica's current is the hold over a 16 kohm resistor, so a rise of the pairs' common mode with the supply raises the hold and the regulated current with it (4.7 mV for the 60 mV step at slow_cold). A current sink in place of the resistor would cut that path but adds 10 to 20 dB of loop gain that the regulation's compensation cannot carry as built |
 | `gaito:spec:loop_gain` | 1.997 at slow_cold (loopgain on the extracted core at the DC point, make corners; 2.19 at slow, 3.04 at tt, 3.65 at fast), after three attempts (1.42, 1.77 and 2.01 by hand, design notes' Headroom from body bias). At the DC point both pairs' thresholds at -20 C fill the 1.14 V supply; more forward bias of the PMOS pair's wells raises the gain (2.013 at 0.72 of the tail level) but takes the well junction to 406 mV, above the 400 mV held for latch-up. The NMOS pair in an isolated p-well, the lever left, was not built |
 | `gaito:spec:phase_noise_corners` | -96.1 dBc/Hz at fast and -96.5 at tt (pn on the extracted core at the setting nearest 14 GHz, make corners; a model estimate; -98.9 at slow, -99.3 at slow_cold). Attempt 2, the fourfold tail, lowered the tail device's flicker but the body-biased core's df/dI rose (-547 MHz/mA at fast), and the core-current term (-98.6 at fast) and the pairs' flicker through the tank common mode (-101.7) lead. Meeting -98 at fast needs the tail's noise near 21 pA/rtHz against 34.6 (a channel about 2.7 times longer at equal W/L) or a lower df/dI; this is the phase-noise work of the tail-filter issue |
-| `gaito:spec:band_search_bench` | 45 failed searches of 1321 (band_search, the logic's testbench in Icarus around the model's band table; make search gives the same), each a target outside the chosen band's 0.1 to 1.1 V span that another band holds. 39 of them fail under any choice of band: the bands reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, so a target just above the nearest band's reach is held by the band above alone, which is farther at mid-tune by more than twice the count's error. Three attempts in the design notes' Band-select search; the lever left is a more symmetric tuning range, the varactor work of the phase-noise redesign |
+| `gaito:spec:band_search_bench` | 45 failed searches of 1321 (band_search, the logic's testbench in Icarus around the model's band table; make search gives the same), each a target outside the chosen band's 0.1 to 1.1 V span that another band holds. 39 of them fail under any choice of band: the bands reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, so a target just above the nearest band's reach is held by the band above alone, which is farther at mid-tune by more than twice the count's error. Three attempts in the design notes' Band-select search; the lever left is a more symmetric tuning range, the varactor work of the phase-noise redesign. The locked row now counts a search as failed when it leaves the target outside the chosen band's span while another band holds it, or ends on a band whose margin to its span's ends falls short of the best band's by more than twice the count's error; the testbench still judges the second kind by the nearest band at mid-tune; its 45 failures are all of the first kind, which both rules share, and the new second rule, in the logic and its testbench, is RV-24's work, not built yet |
 | `gaito:faults:band_search_skips_band3` | the planted logic fault raises band_search_bench's failures from 45 to 309 (make search on a patched copy, by hand), but that row fails without the fault too, so the fault is not counted as caught until band_search_bench is met |
 
 Parts not built and other open items:
@@ -314,7 +314,7 @@ Parts not built and other open items:
 | `rv13_tail_coil_retune` | design-review fault RV-13: com resonates at 0.82 to 0.85 of 2f0 (pn, make corners); the tail coil chosen from a sweep is not built yet |
 | `rv18_phase_noise_budget` | design-review fault RV-18: the tank scaled by N = 2 with the pairs' flicker term budgeted at -109 dBc/Hz is not built yet |
 | `rv23_injected_transfers` | design-review fault RV-23: the tank low term carries the pairs' flicker by the tank nodes' mean impulse sensitivity, which pn's own common-mode injection shows reads low; carrying each low-frequency noise current by the transfer injected where it enters is not built yet |
-| `rv24_band_rule` | design-review fault RV-24: the band-select bench's two rules contradict each other for lopsided bands (gaito:spec:band_search_bench); the rule of the most margin inside the span is not built yet |
+| `rv24_band_rule` | design-review fault RV-24: the band-select bench's two rules contradict each other for lopsided bands (gaito:spec:band_search_bench); the rule of the most margin inside the span, which the locked row now states, is not built yet in the logic or its testbench |
 | `rv25_enable_kick` | design-review fault RV-25: an en edge moves vbp by 3.56 to 8.26 mV in the whole circuit (restart's vbp_short_mv, make corners), while the row enable_kick injects an assumed 25 fC into the bias with a stand-in core; the row measured at the whole circuit's en edge, and vbp kept still by design, are not built yet |
 | `rv26_loop_gain_state` | design-review fault RV-26: loopgain measures the DC point with the hold following the idle tail, not the en-edge state (hold at its preset, vbp at its en-low value); not built yet |
 | `rv27_tail_flicker_trace` | design-review fault RV-27: the fourfold tail's width barely lowered its flicker while the core-current term rose; the trace of the transfers to the tank's parts and the tail's flicker taken from its channel length are not built yet |
