@@ -374,3 +374,4 @@ The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_c
 - The band-select search with its decisions unregistered missed setup by 0.67 ns at the slow library in the flow, on the Gray decode with its subtraction, the distance with its comparison and the outside limits. Each got a register of its own (see Band-select search).
 - A clean-up of the band-select testbench committed a start task that called itself in place of pulsing start. It was found by reading the change before any run used it, and the task now pulses start and notes the time of the edge.
 - Writing the testbench's check of the outputs after done as $isunknown of a concatenation failed 1314 of 1321 searches, because Icarus 13 returns 1 for $isunknown({outside, band}) with every bit known. Each output is now tested on its own.
+- The first CI run on a clean clone of this issue's documents failed at signoff lock: the locked limits had changed the definition of band_search_bench (the review's RV-24) after the last landing, and the project still held the old copy. The project's copy is now the locked one, and the pending list says that the testbench still judges by the old rule.
