@@ -885,9 +885,7 @@ def render(sheet, run_command):
                f"{cycles} reference cycles, " + " and ".join(
                    f"{cycles / hz * 1e6:.1f} µs at {hz / 1e6:g} MHz" for hz in REFERENCES_HZ) + ".")
     out.append("The carrier settles with vbp and vvar over about 100 µs after each enable (see Power-up), so "
-               "the loop starts a search at least that long after an en edge or tracks the drift. A search "
-               "started sooner counts a carrier that is still moving, and a target near the edge of the "
-               "picked band's reach can leave it.")
+               "the loop starts a search at least that long after an en edge or tracks the drift.")
     out.append("The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable "
                "through a two-flop synchroniser, and the reference domain reads the count through another "
                "with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv "

@@ -86,7 +86,7 @@ A frequency-locked loop outside the IP first picks the band and then closes on v
 | error | output | the last search saw a count below MIN_COUNT and ended on band 2 |
 | outside | output | the last search's target lies beyond the reach of the highest or lowest band |
 
-On a start edge the search raises busy and hold_vtune and waits SETTLE (1024) reference cycles. This is the loop's settling requirement. From wherever a previous lock left it, vtune must be within 10 mV of 0.6 V after 1024 reference cycles, which a first-order hold with a time constant up to 1.31 µs meets at 200 MHz. For each band in turn the search then sets band, waits BAND_WAIT (64) cycles for the band switch rail, counts fdiv edges over WINDOW (1536) cycles, and reads the count READ_WAIT (16) cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz. The target is the wanted carrier's count, f0 · 1536 / (64 · f_ref) rounded, 1672 for 13.93 GHz at 200 MHz. The carrier settles with vbp and vvar over about 100 µs after each enable (see Results), so the loop starts a search at least that long after an en edge or tracks the drift; a search started sooner counts a carrier that is still moving, and a target near the edge of the picked band's reach can leave it.
+On a start edge the search raises busy and hold_vtune and waits SETTLE (1024) reference cycles. This is the loop's settling requirement. From wherever a previous lock left it, vtune must be within 10 mV of 0.6 V after 1024 reference cycles, which a first-order hold with a time constant up to 1.31 µs meets at 200 MHz. For each band in turn the search then sets band, waits BAND_WAIT (64) cycles for the band switch rail, counts fdiv edges over WINDOW (1536) cycles, and reads the count READ_WAIT (16) cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz. The target is the wanted carrier's count, f0 · 1536 / (64 · f_ref) rounded, 1672 for 13.93 GHz at 200 MHz. The carrier settles with vbp and vvar over about 100 µs after each enable (see Results), so the loop starts a search at least that long after an en edge or tracks the drift.
 
 The count's error is at most ±2 counts (quantisation and the synchronisers). The smallest step between adjacent bands at mid-tune is 225 MHz, between bands 1 and 2 at fast (model, make model), which is 27 counts at 200 MHz and 35 at 156.25 MHz, so the error is at most 7.4% of the step. fdiv is counted in Gray code in its own domain, and the reference domain reads the count with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (half the window, so half the count of 12.8 GHz at 200 MHz) ends the search on band 2 with error raised, and a target beyond the outer bands ends on the nearest band with outside raised. A band change pulls vsw, the band switch rail of the bias block, down by about 0.3 V, and the carrier settles within 0.01% in 206 ns at tt and 222 ns at slow_cold (band_step, extracted core, run by hand), which BAND_WAIT covers.
 

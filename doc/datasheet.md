@@ -248,7 +248,7 @@ A frequency-locked loop outside the IP first picks the band and then closes on v
 
 On a start edge the search takes target, raises busy and hold_vtune, and waits SETTLE cycles for the loop to bring vtune from wherever a previous lock left it to 0.6 V. The loop must settle within 10 mV in that time (a first-order hold with a time constant up to 1.31 µs at 200 MHz). For each band in turn it then sets band, waits BAND_WAIT cycles, counts fdiv edges over WINDOW cycles and reads the count READ_WAIT cycles after the window closes. It keeps the band whose count is nearest the target, sets band to it, lowers hold_vtune and busy, and raises done. A search takes 7499 reference cycles, 48.0 µs at 156.25 MHz and 37.5 µs at 200 MHz.
 
-The carrier settles with vbp and vvar over about 100 µs after each enable (see Power-up), so the loop starts a search at least that long after an en edge or tracks the drift. A search started sooner counts a carrier that is still moving, and a target near the edge of the picked band's reach can leave it.
+The carrier settles with vbp and vvar over about 100 µs after each enable (see Power-up), so the loop starts a search at least that long after an en edge or tracks the drift.
 
 The fdiv edges are counted in Gray code in fdiv's own domain, gated by the window enable through a two-flop synchroniser, and the reference domain reads the count through another with no handshake, so a stopped fdiv cannot hang the search. A count below MIN_COUNT (fdiv stopped, the oscillator off, the divider held in reset) ends the search on band 2 with error raised, and a target beyond the outer bands ends on the nearest band with outside raised. A reset in the middle of a search returns every output to its reset value at once.
 
