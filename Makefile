@@ -68,7 +68,8 @@ signoff: setup layout
 		signoff run $$config || exit 1; \
 	done
 
-# the core's GDS from the kit's device generators, and its picture in doc/
+# the core's GDS from the kit's device generators, its wide-line spaces (which the kit's deck
+# misses between two wide lines), and its picture in doc/
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/core.gds
@@ -76,6 +77,7 @@ layout:
 		< /dev/null > build/layout/magic.log 2>&1 || { tail build/layout/magic.log; exit 1; }
 	test -s build/layout/core.gds || { tail build/layout/magic.log; exit 1; }
 	grep "^core:" build/layout/magic.log
+	$${PYTHON_EXE:-python3} layout/wide_space.py build/layout/core.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/core.gds doc/layout.png
 
 # the extracted core, then the whole circuit at typical on it

@@ -52,15 +52,21 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# the centre goes on the grid first, so that a square keeps its size where x or y lies halfway
+# between grid points (a via3 that rounds below its cut and border is left out of the gds)
 proc square {layer x y half} {
+    set x [grid $x]
+    set y [grid $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc m3 {y x1 x2} {
+    set y [grid $y]
     rect m3 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
 }
 
 proc m4 {x y1 y2} {
+    set x [grid $x]
     rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
 }
 
@@ -114,6 +120,8 @@ proc bus {y1 y2 x1 x2 columns {v1 ""} {v2 ""}} {
 # from a generator's 0.2 um gate bar (m2) up to m4; the m3 pad stays 0.21 um tall to clear
 # the device's bus below it
 proc gate_up {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect m3 [expr {$x - 0.35}] [expr {$y - 0.105}] [expr {$x + 0.35}] [expr {$y + 0.105}]
     cut 2 $x $y
     cut 3 $x $y
@@ -211,14 +219,16 @@ proc pair {type name y} {
         set j [expr {min(max($k, 0), $count)}]
         lappend nets [expr {$j % 2 ? "s" : [lindex $order [expr {min($j, $count - 1)}]]}]
     }
+    # the three buses are wider than 0.39 um, so they stand 0.24 um apart (M3.e); m gives the
+    # source's vias the length of each drain's
     set h [expr {$w / 2 - 0.135}]
-    set m [expr {($h - 0.21) / 3}]
+    set m [expr {($h - 0.24) / 3}]
     set x1 [expr {[lindex $columns 0] - 0.3}]
     set x2 [expr {[lindex $columns end] + 0.3}]
-    foreach net {b s a} y1 [list [expr {$m + 0.21}] [expr {-$m}] [expr {-$w / 2 - 0.37}]] \
-            y2 [list [expr {$w / 2 + 0.37}] $m [expr {-$m - 0.21}]] \
-            v1 [list [expr {$m + 0.26}] [expr {0.05 - $m}] [expr {0.05 - $h}]] \
-            v2 [list [expr {$h - 0.05}] [expr {$m - 0.05}] [expr {-$m - 0.26}]] {
+    foreach net {b s a} y1 [list [expr {$m + 0.24}] [expr {-$m}] [expr {-$w / 2 - 0.37}]] \
+            y2 [list [expr {$w / 2 + 0.37}] $m [expr {-$m - 0.24}]] \
+            v1 [list [expr {$m + 0.29}] [expr {0.05 - $m}] [expr {0.05 - $h}]] \
+            v2 [list [expr {$h - 0.05}] [expr {$m - 0.05}] [expr {-$m - 0.29}]] {
         set at {}
         foreach x $columns c $nets {if {$c eq $net} {lappend at $x}}
         bus [expr {$y + $y1}] [expr {$y + $y2}] $x1 $x2 $at [expr {$y + $v1}] [expr {$y + $v2}]
@@ -248,7 +258,7 @@ proc pair {type name y} {
         rect nwell [expr {-$reach - 0.7}] [expr {$y - $w / 2 - 0.6}] [expr {$reach + 0.7}] [expr {$y + $w / 2 + 0.6}]
     }
     # outer edges of the two drain buses
-    return [list [expr {$y - $w / 2 - 0.37}] [expr {$y - $m - 0.21}] [expr {$y + $m + 0.21}] [expr {$y + $w / 2 + 0.37}]]
+    return [list [expr {$y - $w / 2 - 0.37}] [expr {$y - $m - 0.24}] [expr {$y + $m + 0.24}] [expr {$y + $w / 2 + 0.37}]]
 }
 
 # fingers with joined gates, even columns on the upper bus and odd ones on the lower;
@@ -267,14 +277,15 @@ proc device {type name x y {split 1}} {
     }
     set x1 [expr {$x - [half $name] - 0.3}]
     set x2 [expr {$x + [half $name] + 0.3}]
+    # the two buses are wider than 0.39 um, so they stand 0.24 um apart (M3.e)
     if {$split} {
-        bus [expr {$y + 0.105}] [expr {$y + $h}] $x1 $x2 $evens
-        bus [expr {$y - $h}] [expr {$y - 0.105}] $x1 $x2 $odds
+        bus [expr {$y + 0.12}] [expr {$y + $h}] $x1 $x2 $evens
+        bus [expr {$y - $h}] [expr {$y - 0.12}] $x1 $x2 $odds
     } else {
         bus [expr {$y - $h}] [expr {$y + $h}] $x1 $x2 [concat $evens $odds]
     }
     return [list [expr {$y + $w / 2 + 0.22}] [expr {$y - $w / 2 - 0.22}] \
-                [expr {$y + ($h + 0.105) / 2}] [expr {$y - ($h + 0.105) / 2}] $x1 $x2]
+                [expr {$y + ($h + 0.12) / 2}] [expr {$y - ($h + 0.12) / 2}] $x1 $x2]
 }
 
 # fingers whose gates stay on metal 1; gives the gate contacts' centres and the columns

@@ -22,7 +22,7 @@ Gaito is a 14 GHz LC voltage-controlled oscillator hard IP on IHP SG13G2, built 
 
 ## Results
 
-Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push and pn at the band and vtune that push's search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core's area is 3751.2 µm² as `signoff run signoff/core.toml` reports it (the bounding box that Magic prints for the drawn cells, which the datasheet quotes, is 57.00 × 65.61 µm, 3740 µm²), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass.
+Every figure below is from `make corners` (`signoff run signoff/gaito.toml`, output kept in runs/corners.md and runs/corners.log), simulated in ngspice 45 with the kit's corner models. The core is extracted from its layout (capacitance only) and the bias and buffer are schematics; the top level adds its own estimated route capacitors. The osc bench runs at band 2 and vtune 0.6 V, and push and pn at the band and vtune that push's search puts within 100 MHz of 14 GHz. The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), fast (ff, 1.26 V, -20 C) and slow_cold (ss, 1.14 V, -20 C). The drawn core's area is 3751.2 µm² as `signoff run signoff/core.toml` reports it (the bounding box that Magic prints for the drawn cells, which the datasheet quotes, is 57.00 × 65.61 µm, 3740 µm²), and its DRC in the kit's KLayout deck and its LVS in Magic and Netgen pass. The kit's deck checks the wide-line space rules (M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5) only between a wide line and a narrow one, not between two wide lines, so `make layout` checks them as their text reads (layout/wide_space.py, with the kit's rule values), and the drawn core has no space short of them.
 
 | figure | limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout with its Python module ($PY
 | `make cv` | the large-signal tank capacitance against vtune at tt and slow_cold, drawn into doc/cv.png |
 | `make test` | the measurement code's tests |
 | `make signoff` | `signoff run` on every configuration |
-| `make layout` | the core's GDS from layout/core.tcl in Magic, and doc/layout.png |
+| `make layout` | the core's GDS from layout/core.tcl in Magic, its check of the wide-line space rules, and doc/layout.png |
 | `make pex` | the extracted core, and osc at tt on it |
 | `make crossings` | the shortest bench of each block at the corner crossings, kept in runs/crossings.md |
 | `make pn` | the phase-noise estimate at the four corners (with the plain-capacitor tail at tt), kept in runs/pn.md |
