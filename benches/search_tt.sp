@@ -1,7 +1,7 @@
 gaito whole circuit at tt with the band-select search in icarus on its band pins
 .include $ROOT/cells/gaito.spice
 .include $ROOT/benches/whole_circuit.sp
-.param bandlogic=1 target_ghz=14.19 stop_ns=77
+.param bandlogic=1 target_ghz=14.19 stop_ns=80
 .param refns=0.25 divide=2 window=64 settle=8 bandwait=4 readwait=4 resetns=0.5 startns=1
 .csparam targetghz={target_ghz} runstop={stop_ns} refperiod={refns} divider={divide}
 .csparam windowcycles={window} settlecycles={settle} bandcycles={bandwait} readcycles={readwait}

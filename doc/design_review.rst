@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The en edge kicks the filtered vbp and cuts the core current for microseconds, while a bench that stops after 3 flat nanoseconds reports the reduced amplitude as final.
      - medium
      - The tail switch sits on the drain side, so the gate sees only the channel-charge change, and vbp carries 23.6 pF. osc judges start-up against the larger of its own settled amplitude and that of a run whose operating point has en high.
-     - Row enable_kick holds bias_kick's vbp step for 25 fC to 1.5 mV at every corner; the charge is assumed into the bias with a stand-in core, and restart's vbp_short_mv gives the whole circuit's step, 3.56 to 8.26 mV (make corners). osc writes osc_ref.txt and gaito.osc judges start-up against it.
+     - Row enable_kick holds bias_kick's vbp step for 25 fC to 1.5 mV at every corner; the charge is assumed into the bias with a stand-in core, and restart's vbp_short_mv gives the whole circuit's step, 3.91 to 8.15 mV (make corners). osc writes osc_ref.txt and gaito.osc judges start-up against it.
    * - R2-3
      - Centring the varactor step at vtune 0.6 V needs vvar above the supply at slow_cold, so the vvar feed leaves saturation and vvar follows vdd.
      - high
@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - RV-12
      - At slow and slow_cold the tail has 65 to 95 mV across it in oscillation, so the core current moves 27.5 and 28.1 %/V with the supply, the DC loop gain is 1.65 and 1.42, band 3 at 0.1 V starts in 17.3 ns at slow_cold and a restart after a long en-low interval takes 10.9 ns.
      - high
-     - The PMOS pair's wells moved to vnw, 0.73 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. startup_band3 (7.33 ns at slow_cold at worst) and restart_long (4.52 ns at slow) are met at every corner. loop_gain reaches 1.997 at slow_cold and core_supply 17.7 %/V at slow_cold and 12.5 at slow after three attempts, and both stay in signoff/pending with these figures (make corners, extracted core); the NMOS pair in an isolated p-well was not built.
+     - The PMOS pair's wells moved to vnw, 0.73 of the tail level, about 0.25 V of forward bias below com; the tail and en switch were made four times wider; the hold is preset while en is low. startup_band3 (7.37 ns at slow_cold at worst) and restart_long (4.50 ns at slow) are met at every corner. loop_gain reaches 2.00001 at slow_cold, at its limit with no margin to speak of. core_supply reaches 17.9 %/V at slow_cold and 12.5 at slow after three attempts and stays in signoff/pending with these figures (make corners, extracted core); the NMOS pair in an isolated p-well was not built.
      - Rows core_supply, loop_gain, startup_band3 and restart_long at every corner in make corners; osc prints tail_vsd_mv; the attempts are in the design notes (Headroom from body bias).
    * - RV-13
      - com holds about 137 fF with the n-well diode, so the 430 pH tail coil resonates at 0.75 of 2f0, and the filter estimate is worse than a plain capacitor.

@@ -44,19 +44,19 @@ The loopgain bench compares the real part of the tank admittance with en high an
 
 | figure | tt | slow | fast | slow_cold | run |
 |---|---|---|---|---|---|
-| small-signal loop gain at the DC point | 3.04 | 2.19 | 3.65 | 1.997 | loopgain |
-| tank parallel resistance (Ω, differential) | 548 | 509 | 594 | 531 | loopgain |
+| small-signal loop gain at the DC point | 3.05 | 2.19 | 3.66 | 2.00001 | loopgain |
+| tank parallel resistance (Ω, differential) | 549 | 509 | 595 | 531 | loopgain |
 | mean tail VSD in oscillation (mV) | 252 | 141 | 354 | 110 | osc |
-| core current (mA) | 1.26 | 1.19 | 1.32 | 1.22 | osc |
-| settled tank amplitude (mV, differential peak) | 769 | 723 | 800 | 798 | osc |
+| core current (mA) | 1.23 | 1.16 | 1.33 | 1.24 | osc |
+| settled tank amplitude (mV, differential peak) | 769 | 723 | 801 | 799 | osc |
 | hold of the tail regulation (V) | 0.931 | 0.987 | 0.882 | 1.021 | osc |
 | mean forward bias of the PMOS pair's sources on com against vnw (mV) | 246 | 256 | 241 | 265 | osc |
-| peak forward bias of the well junctions, en low to steady oscillation (mV) | 389 | 365 | 369 | 396 | osc, row well_forward_bias |
+| peak forward bias of the well junctions, en low to steady oscillation (mV) | 389 | 365 | 370 | 396 | osc, row well_forward_bias |
 | supply current with en low (mA) | 0.511 | 0.499 | 0.525 | 0.497 | osc |
-| start-up at band 2, 0.6 V (ns) | 3.01 | 4.53 | 2.35 | 4.43 | osc |
-| start-up at band 3, 0.1 V (ns) | 3.68 | 6.91 | 2.90 | 7.33 | osc, row startup_band3 |
+| start-up at band 2, 0.6 V (ns) | 3.00 | 4.51 | 2.35 | 4.41 | osc |
+| start-up at band 3, 0.1 V (ns) | 3.67 | 6.75 | 2.90 | 7.37 | osc, row startup_band3 |
 
-The loop gain of the plan (at least 3 at slow_cold) and the project row (at least 2) are missed at slow_cold only, by 0.003. At the DC point of a core that does not oscillate both pairs' thresholds at -20 C fill most of the 1.14 V supply, and the pairs sit near weak inversion. The one lever left inside this issue's bounds was more forward bias of the PMOS pair's wells, and it is bounded by the 400 mV held for latch-up (see Headroom from body bias and the design failures). The row stays in signoff/pending with its best figure after three attempts.
+The loop gain of the plan (at least 3 at slow_cold) is missed there, and the project row (at least 2) is met at slow_cold by 0.00001, no margin to speak of: with the devices' drain and source buses 0.03 µm closer (against the kit's M3.e) the same make corners gave 1.997. At the DC point of a core that does not oscillate both pairs' thresholds at -20 C fill most of the 1.14 V supply, and the pairs sit near weak inversion. The one lever left inside this issue's bounds was more forward bias of the PMOS pair's wells, and it is bounded by the 400 mV held for latch-up (see Headroom from body bias and the design failures).
 
 ## Headroom from body bias
 
@@ -69,19 +69,19 @@ Attempt 3 kept the body bias and made the tail source and its en switch four tim
 | row (limit) | corner | attempt 1 | attempt 2 | attempt 3 |
 |---|---|---|---|---|
 | loop_gain (at least 2) | slow | 1.65 | 1.94 | 2.19 |
-| loop_gain | slow_cold | 1.42 | 1.77 | 1.997 |
+| loop_gain | slow_cold | 1.42 | 1.77 | 2.00001 |
 | core_supply (at most 10 %/V) | slow | 27.5 | 17.2 | 12.5 |
-| core_supply | slow_cold | 28.1 | 19.8 | 17.7 |
-| startup_band3 (at most 10 ns) | slow | 9.70 | 7.02 | 6.91 |
-| startup_band3 | slow_cold | 17.31 | 7.89 | 7.33 |
-| restart_long (at most 10 ns) | slow | 9.49 | 4.4 to 4.8 | 4.52 |
-| restart_long | slow_cold | 10.90 | 4.4 to 4.8 | 4.42 |
+| core_supply | slow_cold | 28.1 | 19.8 | 17.9 |
+| startup_band3 (at most 10 ns) | slow | 9.70 | 7.02 | 6.75 |
+| startup_band3 | slow_cold | 17.31 | 7.89 | 7.37 |
+| restart_long (at most 10 ns) | slow | 9.49 | 4.4 to 4.8 | 4.50 |
+| restart_long | slow_cold | 10.90 | 4.4 to 4.8 | 4.41 |
 | mean tail VSD in oscillation (mV) | slow | 94 | 126 | 141 |
 | mean tail VSD in oscillation (mV) | slow_cold | 67 | 93 | 110 |
 
 Attempt 2's figures are from build/att2 runs of loopgain, osc and push by hand, and attempt 3's from the last make corners on the final circuit (runs/corners.md): the well bias at 0.73 of the tail level, the 18 pF Miller capacitor and the 521 pH coil. By-hand runs of attempt 3 before the well bias went from 0.72 to 0.73 of the tail level gave a loop gain of 2.01 at slow_cold and a core_supply of 20.1 %/V there. The preset brought restart_long within its limit in attempt 2 already, because a long en-low interval now leaves the hold at the tail level instead of the en-low tail voltage.
 
-core_supply still misses at slow and slow_cold after attempt 3 (12.5 and 17.7 %/V), and loop_gain at slow_cold (1.997). The push runs show why the loop cannot hold the current: the replica's current is the hold over the 16 kΩ sink resistor, so when the hold rises with the pairs' common mode (4.7 mV for the 60 mV step at slow_cold) the regulated current rises by the same fraction, and the core current's own rise feeds back through the pairs' common mode (0.32 V/mA there). This amplifies the small difference between the replica's share and the tail's share by about 1.6. A current sink in place of the resistor would remove that gain but raises the regulation's loop gain by 10 to 20 dB, which the phase margin row (60 degrees, 74.6 at fast before) cannot carry without a redesign of the amplifier's compensation. The NMOS pair in the kit's isolated p-well was not tried: its deep n-well needs 2.2 µm of p-well to the vnw well and 3.2 µm between deep n-wells, which would reopen the core's floorplan. The row stays in signoff/pending with its best figure after three attempts.
+core_supply still misses at slow and slow_cold after attempt 3 (12.5 and 17.9 %/V), and loop_gain meets its row at slow_cold with no margin (2.00001). The push runs show why the loop cannot hold the current: the replica's current is the hold over the 16 kΩ sink resistor, so when the hold rises with the pairs' common mode (4.7 mV for the 60 mV step at slow_cold) the regulated current rises by the same fraction, and the core current's own rise feeds back through the pairs' common mode (0.32 V/mA there). This amplifies the small difference between the replica's share and the tail's share by about 1.6. A current sink in place of the resistor would remove that gain but raises the regulation's loop gain by 10 to 20 dB, which the phase margin row (60 degrees, 74.6 at fast before) cannot carry without a redesign of the amplifier's compensation. The NMOS pair in the kit's isolated p-well was not tried: its deep n-well needs 2.2 µm of p-well to the vnw well and 3.2 µm between deep n-wells, which would reopen the core's floorplan. The row stays in signoff/pending with its best figure after three attempts.
 
 ## Bias
 
@@ -143,16 +143,16 @@ Attempt 3 held the replica drain at the real tail node, sensed through 200 kΩ a
 
 | corner | band, vtune (V) | pushing (MHz/V) | core current (mA, first and second supply) | core current change (%/V) |
 |---|---|---|---|---|
-| tt | 2, 0.600 | 18.7 | 1.208, 1.204 | 5.6 |
-| slow | 2, 0.770 | 14.7 | 1.156, 1.165 | 12.5 |
-| fast | 2, 0.600 | 46.0 | 1.262, 1.257 | 6.3 |
-| slow_cold | 2, 0.600 | 37.0 | 1.224, 1.237 | 17.7 |
+| tt | 2, 0.600 | 18.7 | 1.209, 1.205 | 5.6 |
+| slow | 2, 0.750 | 12.8 | 1.156, 1.165 | 12.5 |
+| fast | 2, 0.600 | 46.7 | 1.262, 1.257 | 6.3 |
+| slow_cold | 2, 0.600 | 38.9 | 1.224, 1.237 | 17.9 |
 
 ## Loop gain and the band bank
 
 The band switches now see vsw (0.82 to 0.94 V) on their gates instead of vdd, so their on-resistance rose and Rp fell from 741 to 609 Ω at tt. Doubling both switches restored it (731 Ω). The tail was doubled to 160/0.3 µm to raise the DC current at slow, and the gate resistors were set to 10 kΩ of rppd as a middle point between their noise and the tank loading. The loopgain bench then gives 3.39 at tt, 2.04 at slow, 5.27 at fast and 1.81 at slow_cold (`signoff sim signoff/gaito.toml loopgain`, schematic, before the band capacitors were enlarged), so slow_cold is still short of 2. A 240 µm tail gave only 1.93 there, because at the DC point the pairs sit in weak inversion under a stack that fills the supply. The band capacitors were enlarged by about 27% (5.2 and 7.2 µm squares) and the tank coil moved to 590 pH, which put band 3 at 0.1 V at 13.21 GHz at slow_cold and band 0 at 1.1 V at 14.65 GHz at fast (hand-run transients, schematic).
 
-Rb then went to 3 kΩ of rppd for its noise (RV-5), and with the regulated tail, the body bias and the extracted core the DC loop gain is as the table of Measured values gives (1.997 to 3.65, make corners).
+Rb then went to 3 kΩ of rppd for its noise (RV-5), and with the regulated tail, the body bias and the extracted core the DC loop gain is as the table of Measured values gives (2.00001 to 3.66, make corners).
 
 ## Tuning range and margins
 
@@ -160,12 +160,12 @@ tune runs each band at vtune 0.1 and 1.1 V at every corner (make corners, extrac
 
 | corner | lowest carrier (GHz) | margin below 13.6 GHz | highest carrier (GHz) | margin above 14.4 GHz | smallest overlap (MHz) |
 |---|---|---|---|---|---|
-| tt | 13.312 | 2.1% | 14.743 | 2.4% | 236 |
-| slow | 13.228 | 2.7% | 14.808 | 2.8% | 186 |
-| fast | 13.357 | 1.8% | 14.645 | 1.7% | 280 |
-| slow_cold | 13.269 | 2.4% | 14.839 | 3.0% | 202 |
+| tt | 13.323 | 2.0% | 14.763 | 2.5% | 235 |
+| slow | 13.239 | 2.7% | 14.829 | 3.0% | 185 |
+| fast | 13.368 | 1.7% | 14.664 | 1.8% | 279 |
+| slow_cold | 13.280 | 2.4% | 14.860 | 3.2% | 201 |
 
-At tt, band 2 runs from 13.593 GHz at 0.1 V to 14.137 GHz at 1.1 V, a mean tuning gain of 0.54 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.935 GHz.
+At tt, band 2 runs from 13.606 GHz at 0.1 V to 14.152 GHz at 1.1 V, a mean tuning gain of 0.55 GHz/V, and osc's nominal setting (band 2, 0.6 V) gives 13.949 GHz.
 
 ## Tail regulation loop
 
@@ -189,9 +189,9 @@ restart (the last make corners, extracted core) gives the start-up from en rise 
 
 | case | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| en low for 5 ns, from steady oscillation (ns) | 2.95 | 4.28 | 2.41 | 4.34 |
-| vbp change over those 5 ns (mV) | 6.2 | 4.4 | 8.3 | 3.6 |
-| after a long en-low interval (ns) | 2.97 | 4.52 | 2.35 | 4.42 |
+| en low for 5 ns, from steady oscillation (ns) | 2.95 | 4.26 | 2.41 | 4.33 |
+| vbp change over those 5 ns (mV) | 5.9 | 4.1 | 8.1 | 3.9 |
+| after a long en-low interval (ns) | 2.96 | 4.50 | 2.34 | 4.41 |
 | hold at the end of a long en-low interval (V) | 0.950 | 0.989 | 0.882 | 1.023 |
 
 While en is low the hold is preset through a PMOS switch to the tail level of the bias block, so after a long interval it sits at that level instead of leaking to the en-low tail voltage, as it did before the preset (0.639 V at tt and 0.827 V at slow_cold, which took the restart at slow_cold to 10.9 ns). The level lies 1 to 19 mV above the settled hold (the table's last row against the hold of Measured values), so the restart after a long interval takes about as long as the start-up from a settled hold. The run starts from the operating point with en low, which the preset now fixes.
@@ -203,14 +203,14 @@ The powerup bench (benches/powerup.sp, gaito/powerup.py) starts the whole circui
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
 | bias settling from the start of the ramp (µs) | 571 | 691 | 425 | 894 |
-| start-up from the en edge after it (ns, row startup_powerup) | 3.58 | 6.07 | 2.64 | 6.00 |
+| start-up from the en edge after it (ns, row startup_powerup) | 3.57 | 6.05 | 2.64 | 5.99 |
 | 90% amplitude from the start of the ramp, en high throughout (µs) | 395 | 404 | 300 | 424 |
 
 The bias settling is set by vbp's 2 kHz filter and the hold's preset, so a system waits about 1 ms after the supply is up before it raises en, which the datasheet's Power-up section states. With en high through the ramp the core starts once the bias is up, and the carrier moves while vbp settles.
 
 ## Core current to frequency
 
-On the first regulated circuit, before the body bias and the fourfold tail, dfdi (run by hand: `signoff sim signoff/gaito.toml dfdi --corner tt,slow` and `--corner fast,slow_cold`, extracted core) steps the hold by ±3 mV at band 2 and 0.6 V, since a resistor in the bias, not the reference, now sets the core current: the carrier moves -332 MHz/mA at tt (1.243 to 1.256 mA, 13.976 to 13.972 GHz), -225 MHz/mA at slow, -411 MHz/mA at fast and -305 MHz/mA at slow_cold. The first circuit gave -600 to -735 MHz/mA. tt and fast stay above the 300 MHz/mA aimed at in RV-2. vvar moves at most 0.08 mV between the two runs, so the figure is the pairs' and the tail node's own, not the varactor bias. Which parts of the tank cause the rest (varactor_cv at two amplitudes) was not run on this circuit. On the final circuit pn prints df/dI from hold steps of both signs at the setting nearest 14 GHz: -488, -380, -546 and -361 MHz/mA at tt, slow, fast and slow_cold (make corners), about half again the first circuit's; which parts of the tank carry the rise was not traced (see Phase noise).
+On the first regulated circuit, before the body bias and the fourfold tail, dfdi (run by hand: `signoff sim signoff/gaito.toml dfdi --corner tt,slow` and `--corner fast,slow_cold`, extracted core) steps the hold by ±3 mV at band 2 and 0.6 V, since a resistor in the bias, not the reference, now sets the core current: the carrier moves -332 MHz/mA at tt (1.243 to 1.256 mA, 13.976 to 13.972 GHz), -225 MHz/mA at slow, -411 MHz/mA at fast and -305 MHz/mA at slow_cold. The first circuit gave -600 to -735 MHz/mA. tt and fast stay above the 300 MHz/mA aimed at in RV-2. vvar moves at most 0.08 mV between the two runs, so the figure is the pairs' and the tail node's own, not the varactor bias. Which parts of the tank cause the rest (varactor_cv at two amplitudes) was not run on this circuit. On the final circuit pn prints df/dI from hold steps of both signs at the setting nearest 14 GHz: -451, -447, -517 and -358 MHz/mA at tt, slow, fast and slow_cold (make corners), about half again the first circuit's; which parts of the tank carry the rise was not traced (see Phase noise).
 
 ## Mismatch
 
@@ -219,16 +219,16 @@ The mismatch run of the last make corners (30 fixed seeds at tt, osc at band 2 a
 | figure | least | greatest | standard deviation |
 |---|---|---|---|
 | hold (V) | 0.922 | 0.939 | 0.005 |
-| core current (mA) | 1.189 | 1.296 | 0.024 |
-| carrier (GHz) | 13.908 | 13.965 | 0.015 |
-| duty cycle (%) | 49.27 | 50.44 | 0.33 |
+| core current (mA) | 1.207 | 1.306 | 0.028 |
+| carrier (GHz) | 13.922 | 13.979 | 0.015 |
+| duty cycle (%) | 49.26 | 50.44 | 0.34 |
 | start-up (ns) | 2.83 | 3.46 | 0.16 |
 
-The core current spreads by 1.9% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run. Start-up at band 3 and 0.1 V under 12 mismatch samples at slow_cold, where the loop gain is smallest, was run once outside CI (`signoff sim signoff/gaito.toml osc --corner slow_cold --samples 12 --at band=3 --at vtune=0.1 --at stop_ns=22`, extracted core, fixed seeds): the samples start in 5.94 to 6.87 ns against 7.33 ns for the nominal die, their holds settle at 1.022 to 1.034 V, the wells' forward bias peaks at 378 to 387 mV, and the duty cycle stays within 48.96 to 50.05%. The samples use the kit's mismatch library for ss, whose mean devices differ a little from the ss corner's, which may be why every sample starts faster than the nominal die. The same run reports function_tt as missed at 13.26 GHz, because that row is defined at band 2 and 0.6 V and this run is at band 3 and 0.1 V.
+The core current spreads by 2.3% (one standard deviation) and the carrier by 15 MHz. Which devices cause the current's spread was not run. Start-up at band 3 and 0.1 V under 12 mismatch samples at slow_cold, where the loop gain is smallest, was run once outside CI (`signoff sim signoff/gaito.toml osc --corner slow_cold --samples 12 --at band=3 --at vtune=0.1 --at stop_ns=22`, extracted core, fixed seeds): the samples start in 5.94 to 6.87 ns against 7.33 ns for the nominal die, their holds settle at 1.022 to 1.034 V, the wells' forward bias peaks at 378 to 387 mV, and the duty cycle stays within 48.96 to 50.05%. The samples use the kit's mismatch library for ss, whose mean devices differ a little from the ss corner's, which may be why every sample starts faster than the nominal die. The same run reports function_tt as missed at 13.26 GHz, because that row is defined at band 2 and 0.6 V and this run is at band 3 and 0.1 V.
 
 ## Crossings
 
-`make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, on the final circuit, and kept the result in runs/crossings.md. Every row holds at every crossing. The carrier at band 2 and 0.6 V stays between 13.89 and 14.00 GHz, start-up takes at most 4.43 ns (7.33 ns at band 3 and 0.1 V, slow_cold), vvar moves at most 21.7 mV/V (slow_fast_passives), and the wells' forward bias peaks at 396 mV (slow_cold) against the 400 mV held for latch-up.
+`make crossings` ran bias_dc, bias_kick, buffer_tran and osc (extracted core) at slow_cold and at the crossings fast_hot_low (ff, 1.14 V, 85 C), slow_fast_passives (ss with bcs passives, 1.14 V, 85 C) and fast_slow_passives (ff with wcs passives, 1.26 V, -20 C), outside CI, on the final circuit, and kept the result in runs/crossings.md. Every row holds at every crossing. The carrier at band 2 and 0.6 V stays between 13.90 and 14.02 GHz, start-up takes at most 4.41 ns (7.37 ns at band 3 and 0.1 V, slow_cold), vvar moves at most 21.7 mV/V (slow_fast_passives), and the wells' forward bias peaks at 396 mV (slow_cold) against the 400 mV held for latch-up.
 
 ## CI time
 
@@ -248,7 +248,7 @@ This issue's benches added pn at every corner, the powerup bench and two restart
 | model | 5.0 | |
 | tailloop, loopgain and the bias benches | 5.4 | |
 
-The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The band-select search then added its testbench (about 6 core-minutes in Icarus), the planted fault's rerun of it (about 6) and the flow (6.8 minutes on two threads), and the make corners of this commit took 41.7 minutes on 8 cores, the spec group 2221 s and its faults 279 s, and 250 core-minutes. On a machine with 2 cores that is about 125 minutes of simulation, past CI's 120-minute limit. CI on a clean clone of that commit took 39 minutes 30 seconds and 247 core-minutes, with the gaito spec group at 2064 s and its faults at 252 s, and on the clean-up after it 42 minutes 1 second and 262 core-minutes (2205 and 262 s). signoff started the pn runs after osc's mismatch samples in this run (pn at tt at 15 minutes in), and pn at slow_cold, started last, set the end of the spec group. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth. CI on a clean clone of the commit that copies the locked limits' new definition of band_search_bench, with no circuit or bench changed, took 33 minutes 40 seconds and 213 core-minutes (user and system time), with the gaito spec group at 1730 s and its faults at 246 s, and on the documents' last commit 31 minutes 6 seconds and 197 core-minutes (1629 and 200 s), still above the 150 aimed at.
+The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The band-select search then added its testbench (about 6 core-minutes in Icarus), the planted fault's rerun of it (about 6) and the flow (6.8 minutes on two threads), and the make corners of this commit took 41.7 minutes on 8 cores, the spec group 2221 s and its faults 279 s, and 250 core-minutes. On a machine with 2 cores that is about 125 minutes of simulation, past CI's 120-minute limit. CI on a clean clone of that commit took 39 minutes 30 seconds and 247 core-minutes, with the gaito spec group at 2064 s and its faults at 252 s, and on the clean-up after it 42 minutes 1 second and 262 core-minutes (2205 and 262 s). signoff started the pn runs after osc's mismatch samples in this run (pn at tt at 15 minutes in), and pn at slow_cold, started last, set the end of the spec group. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth. CI on a clean clone of the commit that copies the locked limits' new definition of band_search_bench, with no circuit or bench changed, took 33 minutes 40 seconds and 213 core-minutes (user and system time), with the gaito spec group at 1730 s and its faults at 246 s, and on the documents' last commit 31 minutes 6 seconds and 197 core-minutes (1629 and 200 s), still above the 150 aimed at. On the drawing with its buses spaced for M3.e, two make corners took 43.4 minutes and 269 core-minutes (spec group 2269 s, faults 300 s) and 37.7 minutes and 224 core-minutes (1992 and 263 s), the second with make model's new band table and partly beside make search_tt on two cores; the second's run folders give osc's mismatch samples 93.4 core-minutes, osc at the corners 21.9, pn 35.5, tune 19.4, powerup 16.1, restart 12.8, push 11.7, model 4.1, the band-select search's testbench 5.1 and its flow 5.5. The two runs' figures agree in every row but band_search_bench, which follows the band table; what made the first run 45 core-minutes slower was not traced.
 
 ## Frequency model
 
@@ -256,15 +256,15 @@ gaito/model.py gives the carrier as f = sqrt(1/(L·C) − (R/L)²)/2π, with L =
 
 | figure | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| model carrier at band 2, 0.6 V (GHz) | 13.914 | 13.909 | 13.861 | 13.997 |
-| transient carrier (GHz) | 13.978 | 13.882 | 14.010 | 13.995 |
-| error (%, limit 1.5) | 0.46 | 0.20 | 1.06 | 0.01 |
-| pairs (fF a side) | 243.7 | 232.4 | 257.7 | 231.6 |
+| model carrier at band 2, 0.6 V (GHz) | 13.928 | 13.923 | 13.875 | 14.012 |
+| transient carrier (GHz) | 13.992 | 13.896 | 14.024 | 14.010 |
+| error (%, limit 1.5) | 0.46 | 0.20 | 1.07 | 0.02 |
+| pairs (fF a side) | 243.7 | 232.5 | 257.8 | 231.6 |
 | varactor branch (fF) | 46.2 | 50.1 | 43.7 | 44.8 |
 | band bit 1, on (fF) | 78.8 | 86.2 | 71.2 | 86.2 |
-| extracted wiring (fF) | 59.8 | 59.8 | 59.8 | 59.8 |
+| extracted wiring (fF) | 58.9 | 58.9 | 58.9 | 58.9 |
 
-All figures are from the model bench of the last make corners (runs/corners.md, extracted core for the wiring and the transient, which is a 12 ns run of the tune bench's kind, trapezoidal at 2 ps from the 120 fC kick, with the hold from the corner's table); `make model` was rerun on this circuit, and runs/model.md gives the same errors within 0.01%. The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 1.06% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
+All figures are from the model bench of the last make corners (runs/corners.md, extracted core for the wiring and the transient, which is a 12 ns run of the tune bench's kind, trapezoidal at 2 ps from the 120 fC kick, with the hold from the corner's table); `make model` was rerun on this circuit, and runs/model.md gives the same figures. The pairs hold almost half of the tank, about twice the plan's budget. The remaining error, the model low by 1.07% at fast, comes from the pairs: with the extracted pair devices (drawn diffusions and dummies) in place of the table's, the pairs' block gives about 12 fF less a side at fast, which the model cannot see because it takes device sizes only from its table. Away from mid-tune the model is looser: at the ends of the tuning range it differs from the tune bench's transients by up to about 1% (band 0 at 1.1 V at fast, doc/datasheet_tuning.png), because the pairs' share and the varactor's large-signal curve move with the swing there. That choice of sizes is deliberate, so that a layout that differs from the design (the planted fault draws bit 1's capacitors at 6.2 instead of 7.2 µm) moves the transient by about 1.8% but not the model, and the model row fails.
 
 ## Phase noise
 
@@ -280,23 +280,23 @@ The pn bench (gaito/pn.py, `signoff sim signoff/gaito.toml pn --corner NAME`) ma
 
 | term | tt, filter | tt, plain Ctf | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| tank, at f0 | -105.6 | -106.2 | -104.8 | -106.0 | -106.6 |
-| tank low, pairs' flicker through the common mode | -100.6 | -103.1 | -103.0 | -101.7 | -102.6 |
-| tail, near 2f0 | -127.0 | -132.3 | -128.8 | -126.7 | -131.3 |
-| core current, through the td transfer | -100.2 | -104.5 | -104.3 | -98.6 | -105.7 |
-| en switch | -129.6 | -142.7 | -134.2 | -131.7 | -135.6 |
-| vtune's 1 kΩ source | -111.7 | -111.5 | -114.5 | -113.1 | -112.1 |
-| Rb | -110.4 | -110.9 | -112.6 | -112.3 | -111.3 |
-| vvar | -122.4 | -122.9 | -126.1 | -122.2 | -126.2 |
-| sum (dBc/Hz) | **-96.5** | -99.1 | -98.9 | **-96.1** | -99.3 |
-| band, vtune (V) | 2, 0.600 | 2, 0.600 | 2, 0.769 | 2, 0.600 | 2, 0.600 |
-| carrier (GHz, gear at 2 ps) | 13.911 | 13.863 | 13.958 | 13.944 | 13.932 |
-| tank amplitude (mV, differential peak) | 741 | 769 | 715 | 761 | 788 |
-| local tuning gain of vtune (GHz/V) | 0.90 | | 0.60 | 0.84 | 0.94 |
-| td transfer (MHz/mA) and its share of the core current | -402, 0.85 | -247, 0.89 | -262, 0.73 | -481, 0.88 | -227, 0.63 |
-| df/dI from the hold steps (MHz/mA of core current) | -488 | | -380 | -546 | -361 |
-| td transfer over its share (MHz/mA) | -472 | | -357 | -543 | -362 |
-| tank low transfer from the mean sensitivity, against the common-mode injection (MHz/mA) | -159, -209 | | -116, -177 | -147, -240 | -129, -156 |
+| tank, at f0 | -105.6 | -106.2 | -105.1 | -105.9 | -106.6 |
+| tank low, pairs' flicker through the common mode | -100.9 | -102.8 | -101.7 | -100.6 | -102.1 |
+| tail, near 2f0 | -127.5 | -133.7 | -129.2 | -127.1 | -133.0 |
+| core current, through the td transfer | -100.3 | -104.1 | -103.3 | -98.5 | -105.1 |
+| en switch | -142.4 | -148.9 | -135.7 | -130.0 | -160.8 |
+| vtune's 1 kΩ source | -111.5 | -111.8 | -113.7 | -113.0 | -112.1 |
+| Rb | -110.4 | -110.9 | -111.8 | -112.4 | -111.6 |
+| vvar | -122.3 | -122.8 | -125.3 | -122.4 | -126.4 |
+| sum (dBc/Hz) | **-96.6** | -98.9 | -98.0 | **-95.7** | -98.9 |
+| band, vtune (V) | 2, 0.600 | 2, 0.600 | 2, 0.749 | 2, 0.600 | 2, 0.600 |
+| carrier (GHz, gear at 2 ps) | 13.925 | 13.877 | 13.959 | 13.958 | 13.946 |
+| tank amplitude (mV, differential peak) | 742 | 770 | 714 | 762 | 787 |
+| local tuning gain of vtune (GHz/V) | 0.92 | | 0.65 | 0.84 | 0.94 |
+| td transfer (MHz/mA) and its share of the core current | -398, 0.90 | -260, 0.89 | -294, 0.71 | -488, 0.90 | -245, 0.64 |
+| df/dI from the hold steps (MHz/mA of core current) | -451 | | -447 | -517 | -358 |
+| td transfer over its share (MHz/mA) | -443 | | -417 | -540 | -382 |
+| tank low transfer from the mean sensitivity, against the common-mode injection (MHz/mA) | -154, -222 | | -135, -152 | -166, -253 | -136, -146 |
 | tail current noise less the en switch at 1 MHz (pA/√Hz) | 34.2 | 33.9 | 33.0 | 34.6 | 32.2 |
 | com's resonance against 2f0 | 0.84 | | 0.82 | 0.85 | 0.84 |
 
@@ -305,31 +305,31 @@ Attempts on the row phase_noise_corners (at most -98 dBc/Hz at every corner), ea
 | attempt | circuit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
 | 1 | wells on com, the first tail (160/0.3 µm) | -99.3 | -101.5 | -97.0 | -103.0 |
-| 2 | wells on vnw at 0.73 of the tail level, the fourfold tail (640/0.3 µm) | -96.5 | -98.9 | -96.1 | -99.3 |
+| 2 | wells on vnw at 0.73 of the tail level, the fourfold tail (640/0.3 µm) | -96.6 | -98.0 | -95.7 | -98.9 |
 
-Attempt 1's figures are those that signoff/pending held before this circuit; a third attempt (a longer tail channel or a lower df/dI) was not made.
+Attempt 1's figures are those that signoff/pending held before this circuit, and attempt 2's are from the last make corners; with the devices' drain and source buses drawn 0.03 µm closer (against the kit's M3.e) the same make corners gave -96.5, -98.9, -96.1 and -99.3. A third attempt (a longer tail channel or a lower df/dI) was not made.
 
-All figures of the table above are model estimates of the pn bench in the last make corners (runs/corners.md, extracted core). The plain variant runs without the consistency checks (hold steps and the common-mode injection), so its df/dI and tank transfer are not printed. The locked phase-noise row (at most -98 dBc/Hz at slow) holds with 0.9 dB to spare. The project row phase_noise_corners misses at tt and fast, and the goal of -104 at tt is missed by 7.5 dB; both stay in signoff/pending.
+All figures of the table above are model estimates of the pn bench in the last make corners (runs/corners.md, extracted core). The plain variant runs without the consistency checks (hold steps and the common-mode injection), so its df/dI and tank transfer are not printed. The locked phase-noise row (at most -98 dBc/Hz at slow) holds by 0.04 dB, no margin to speak of: the estimate at slow moved by 0.85 dB between the two drawings above, at a vtune 20 mV apart, so a small change of the drawn core can take it across the limit. The project row phase_noise_corners misses at tt and fast, and the goal of -104 at tt is missed by 7.4 dB; both stay in signoff/pending.
 
-The core-current term and the pairs' flicker through the tank common mode lead at every corner, and both act at the offset, where no tail filter helps. The fourfold tail lowered the tail device's flicker (the td noise less the switch is 34.2 pA/√Hz at tt against 37.4 before, and in a hand run of fast's noise deck at one bias point, which printed each device's share, the tail's flicker was 27.4 of its 34.6 pA/√Hz, its channel noise 16.5 and its gate current 8.2), but the body-biased core moves more with its current: the td transfer at tt rose from -216 to -402 MHz/mA, so the core-current term reads -100.2 dBc/Hz at tt. At fast, -98 dBc/Hz needs the core-current term near -102.7, the tail's noise near 21 pA/√Hz (its flicker near 10 pA/√Hz, a channel about 2.7 times longer at equal W/L) or a transfer near -300 MHz/mA; neither was tried in this issue. The plain variant's td transfer is -247 MHz/mA against the filter's -402, so with this com the tail coil itself raises the carrier's sensitivity to the tail current, and the filter comes out 2.6 dB worse than the plain capacitor (tail_filter). com resonates at 0.82 to 0.85 of 2f0 (the .ac run of com's impedance at the mean bias point): moving the wells off com raised it from 0.75, but com still holds the pairs' source capacitance. Retuning the tail coil to 240 pH was tried on the first circuit (-95.4 against -97.8 dBc/Hz at tt) and the coil stays at 430 pH; the filter's retuning belongs to the tail-filter issue.
+The core-current term and the pairs' flicker through the tank common mode lead at every corner, and both act at the offset, where no tail filter helps. The fourfold tail lowered the tail device's flicker (the td noise less the switch is 34.2 pA/√Hz at tt against 37.4 before, and in a hand run of fast's noise deck at one bias point, which printed each device's share, the tail's flicker was 27.4 of its 34.6 pA/√Hz, its channel noise 16.5 and its gate current 8.2), but the body-biased core moves more with its current: the td transfer at tt rose from -216 to -398 MHz/mA, so the core-current term reads -100.3 dBc/Hz at tt. At fast, -98 dBc/Hz needs the core-current term near -104.7, the tail's noise near 17 pA/√Hz, below the 18.4 pA/√Hz that its channel noise and gate current alone gave in that hand run, or a transfer near -240 MHz/mA; neither was tried in this issue. The plain variant's td transfer is -260 MHz/mA against the filter's -398, so with this com the tail coil itself raises the carrier's sensitivity to the tail current, and the filter comes out 2.3 dB worse than the plain capacitor (tail_filter). com resonates at 0.82 to 0.85 of 2f0 (the .ac run of com's impedance at the mean bias point): moving the wells off com raised it from 0.75, but com still holds the pairs' source capacitance. Retuning the tail coil to 240 pH was tried on the first circuit (-95.4 against -97.8 dBc/Hz at tt) and the coil stays at 430 pH; the filter's retuning belongs to the tail-filter issue.
 
 ## Band-select search
 
-The window follows from the smallest band step at mid-tune in the model's band table, 225 MHz between bands 1 and 2 at fast (1.62%). With N = 64 and the reference at 200 MHz a window of W cycles gives that step 0.0176·W counts, so the ten counts per count of error (±2) that the step needs call for W of at least 1140. W = 1536 gives 27 counts at 200 MHz and 35 at 156.25 MHz. SETTLE (1024 cycles, 5.1 µs at 200 MHz) takes a 0.5 V step of vtune to 3 mV at the testbench's 1 µs time constant, about 0.02% of the carrier at 0.7 GHz/V. The outside margins are the smallest reach of the outer bands in the table, 1.18% above mid-tune for band 0 at fast and 2.42% below it for band 3 at slow, rounded down to 3/256 and 6/256.
+The window follows from the smallest band step at mid-tune in the model's band table, 227 MHz between bands 1 and 2 at fast (1.64%). With N = 64 and the reference at 200 MHz a window of W cycles gives that step 0.0177·W counts, so the ten counts per count of error (±2) that the step needs call for W of at least 1130. W = 1536 gives 27 counts at 200 MHz and 35 at 156.25 MHz. SETTLE (1024 cycles, 5.1 µs at 200 MHz) takes a 0.5 V step of vtune to 3 mV at the testbench's 1 µs time constant, about 0.02% of the carrier at 0.7 GHz/V. The outside margins are the smallest reach of the outer bands in the table, 1.18% above mid-tune for band 0 at fast and 2.42% below it for band 3 at slow, rounded down to 3/256 and 6/256.
 
-The testbench (`make search` on the logic as committed) fails 45 of its 1321 searches, every one on the span rule: the chosen band is the nearest at mid-tune, and its span misses a target that another band holds. Of those, 39 have no band that meets both rules. The bands are lopsided, because the varactors flatten toward 1.1 V: they reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, while adjacent bands lie 1.6 to 2.4% apart. A target just above the top of a band's reach is then nearer that band at mid-tune, by more than the 4 counts that the testbench allows, and held by the band above alone. In the unperturbed table this happens for 13.82 GHz at slow_cold (band 3 reaches 13.815 GHz, band 2 is 4.1 counts farther at 200 MHz); the other failures come from the ±3% perturbation. No choice of band can pass those 39 searches, so the row band_search_bench stays in signoff/pending. The attempts, each on the same table:
+The testbench (`make search` on the logic as committed) fails 42 of its 1321 searches, every one on the span rule: the chosen band is the nearest at mid-tune, and its span misses a target that another band holds. Of those, 33 have no band that meets both rules. The bands are lopsided, because the varactors flatten toward 1.1 V: they reach 0.9 to 1.9% above their mid-tune carrier and 2.4 to 3.1% below it, while adjacent bands lie 1.6 to 2.5% apart. A target just above the top of a band's reach can then be nearer that band at mid-tune by more than the 4 counts that the testbench allows, and held by the band above alone. Every such search comes from the ±3% perturbation. In the unperturbed table the search misses 13.84 GHz at slow_cold, which band 3 does not reach (13.828 GHz at 1.1 V); band 2, 2.5 counts farther at mid-tune at 200 MHz, holds it and would meet both rules. No choice of band can pass those 33 searches, so the row band_search_bench stays in signoff/pending. The attempts; 2 and 3 were estimated on the band table that make model wrote before the drawn core's buses were spaced for M3.e, whose bands lay about 14 MHz lower:
 
-- Attempt 1, the nearest band by count, as planned (rtl/band_search.sv, `make search`): 45 failures, 39 of them beyond any choice.
+- Attempt 1, the nearest band by count, as planned (rtl/band_search.sv, `make search`): 42 failures, 33 of them beyond any choice, on the last make model's table (45 and 39 on the table before the drawn core's buses were spaced for M3.e).
 - Attempt 2, the nearest band with a charge of 1 to 3 counts against a band whose count lies below the target, which prefers the band that tunes down to the target (a Python estimate of the choice over the testbench's targets and perturbations with the count error drawn at random, four seeds, not a testbench run): 1 to 9 fewer span failures, and from 1 count up, nearest-rule failures (1 to 10 in 1312 searches) where the count error misled the charge.
 - Attempt 3, distances weighted 1.5 and 2 times above the count, for the same reason (the same estimate): 14 and 7 span failures, but 67 and 137 nearest-rule failures, since such a choice leaves the nearest band by more than the count's error by design.
 
-Only a more symmetric tuning range would remove the conflicts, which is the varactor work of the phase-noise redesign. The planted fault (tests/faults/band_search_skips_band3.patch) raises the testbench's failures to 309 (`make search` on a patched copy, run by hand), but signoff counts a fault as caught only on a check that passes without it, so it stays listed too.
+Only a more symmetric tuning range would remove the conflicts, which is the varactor work of the phase-noise redesign. The planted fault (tests/faults/band_search_skips_band3.patch) raises the testbench's failures to 317 (`make search` on a patched copy, run by hand), but signoff counts a fault as caught only on a check that passes without it, so it stays listed too.
 
 A band change pulls vsw down by about 0.3 V (0.877 to 0.569 V at tt, 0.930 to 0.634 V at slow_cold), because the band switch gates' inverters run from vsw, a diode-stack rail with little capacitance, and each gate change takes its charge from that rail. The band_step bench (benches/search_tt.toml, extracted core, band 2 to band 1 with both bits switching, 300 ns, by hand) gives vsw within 5 mV after 221 ns at tt and 224 ns at slow_cold, and the carrier within 0.01% after 206 and 222 ns. BAND_WAIT is 64 cycles (320 ns at 200 MHz). A decoupling capacitor on vsw would shorten the wait. It was not added, since the wait costs 0.6 µs of a 48 µs search.
 
 The first flow with the search's decisions unregistered missed setup by 0.67 ns at the slow library (1.08 V, 125 C), on paths through the Gray decode and subtraction, through the distance and its comparison, and through the outside limits. Each now has a register of its own, which costs five reference cycles a search, and the flow closes with 0.256 ns at slow and 0.110 ns at fast (`make flow`).
 
-The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_cosim on the whole circuit at tt, with a 4 GHz reference, N = 2, 16 ns windows and 1 ns band waits, so that it fits in 77 ns. Both searches ended on band 3, because vsw had fallen to 0.55 V by the third window and the switches were half off, so bands 1 and 2 read about 14.55 GHz. The counts agree with the carrier measured over the same windows within 0.65 counts. The run shows the rail's settling, not the logic's choice, and a run long enough for 64-cycle waits at a realistic reference was not made.
+The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_cosim on the whole circuit at tt, with a 4 GHz reference, N = 2, 16 ns windows and 1 ns band waits, so that it ends within an 80 ns run (done at 77.6 ns). Both searches ended on band 3, because vsw had fallen to 0.55 V by the third window and the switches were half off, so bands 1 and 2 read about 14.57 GHz. The counts agree with the carrier measured over the same windows within 0.65 counts. The run shows the rail's settling, not the logic's choice, and a run long enough for 64-cycle waits at a realistic reference was not made.
 
 ## Design failures
 
@@ -376,3 +376,4 @@ The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_c
 - Writing the testbench's check of the outputs after done as $isunknown of a concatenation failed 1314 of 1321 searches, because Icarus 13 returns 1 for $isunknown({outside, band}) with every bit known. Each output is now tested on its own.
 - The first CI run on a clean clone of this issue's documents failed at signoff lock: the locked limits had changed the definition of band_search_bench (the review's RV-24) after the last landing, and the project still held the old copy. The project's copy is now the locked one, and the pending list says that the testbench still judges by the old rule.
 - The drawn core broke the kit's rule M3.e at ten places: the drain and source buses of the band switches, the en switch, the tail, their replicas and both pairs stood 0.21 µm apart, and both buses of each are wider than 0.39 µm, which asks for 0.24 µm over a run of more than 1 µm. The kit's KLayout deck checks that rule only between a wide line and a narrow one, so the sign-off's DRC passed the core. The buses now stand 0.24 µm apart, and `make layout` checks the wide-line space rules of Metal1 to Metal5 itself (layout/wide_space.py). Moving the buses put a via3's centre halfway between grid points; rounded, the cut's square fell below its size, Magic left the cut out, and LVS found both band switches open from their plates. Every square and line is now centred on the grid before it is drawn.
+- make search_tt's 77 ns run ended before the search did once the drawn core's buses were spaced for M3.e: in d_cosim each window after the first began one reference cycle later than in the run before (band 1 at 22.645 against 22.395 ns), and done would have come at 77.6 ns. The run is now 80 ns.

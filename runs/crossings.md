@@ -4,17 +4,17 @@ Corners: slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives. Rows that
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| the whole circuit oscillates in the specified range at its nominal band and tuning voltage | at least 13.6, at most 14.4 | 13.89 | GHz | fast_hot_low | 13.89 | 14.001 | met on the schematic |
-| the whole circuit oscillates on the tank's fundamental at its nominal band and tuning voltage | at least 12.6, at most 15.4 | 13.89 | GHz | fast_hot_low | 13.89 | 14.001 | met on the schematic |
-| peak-to-peak change of the settled tank amplitude, so no squegging or common-mode oscillation | at most 3 | 0.10492 | % | slow_cold | 0.040686 | 0.10492 | met on the schematic |
-| from enable to 90% of the final tank amplitude | at most 10 | 4.4255 | ns | slow_cold | 3.198 | 4.4255 | met on the schematic |
-| differential buffer output into a copy of its own input pair and 20 fF per side | at least 300 | 659.98 | mVpp | slow_cold | 659.98 | 714.02 | met on the schematic |
-| differential duty cycle of the buffer output, untrimmed | at least 48, at most 52 | 49.754 | % | slow_cold | 49.754 | 49.93 | met on the schematic |
-| average supply current of the oscillating circuit, bias and buffer included | at most 12 | 3.7172 | mA | slow_fast_passives | 3.4009 | 3.7172 | met on the schematic |
-| step of the filtered tail gate bias for the 25 fC that an enable edge couples into it, about 1.5% of the core current | at most 1.5 | 1.3296 | mV | slow_fast_passives | 1.1021 | 1.3296 | met on the schematic |
+| the whole circuit oscillates in the specified range at its nominal band and tuning voltage | at least 13.6, at most 14.4 | 13.904 | GHz | fast_hot_low | 13.904 | 14.015 | met on the schematic |
+| the whole circuit oscillates on the tank's fundamental at its nominal band and tuning voltage | at least 12.6, at most 15.4 | 13.904 | GHz | fast_hot_low | 13.904 | 14.015 | met on the schematic |
+| peak-to-peak change of the settled tank amplitude, so no squegging or common-mode oscillation | at most 3 | 0.096968 | % | slow_cold | 0.044394 | 0.096968 | met on the schematic |
+| from enable to 90% of the final tank amplitude | at most 10 | 4.4142 | ns | slow_cold | 3.1869 | 4.4142 | met on the schematic |
+| differential buffer output into a copy of its own input pair and 20 fF per side | at least 300 | 659.66 | mVpp | slow_cold | 659.66 | 713.59 | met on the schematic |
+| differential duty cycle of the buffer output, untrimmed | at least 48, at most 52 | 49.752 | % | slow_cold | 49.752 | 49.928 | met on the schematic |
+| average supply current of the oscillating circuit, bias and buffer included | at most 12 | 3.7162 | mA | slow_fast_passives | 3.4022 | 3.7162 | met on the schematic |
+| step of the filtered tail gate bias for 25 fC injected into the bias block beside a stand-in of the core, about 1.5% of the core current; the charge is assumed, not what an enable couples in the whole circuit, whose step at an en edge restart prints as vbp_short_mv | at most 1.5 | 1.3296 | mV | slow_fast_passives | 1.1021 | 1.3296 | met on the schematic |
 | change of the varactor gate bias per volt of supply, 30 mV toward nominal | at most 50 | 21.721 | mV/V | slow_fast_passives | -4.1091 | 21.721 | met on the schematic |
-| from enable to 90% of the final tank amplitude at the slowest setting, band 3 and vtune 0.1 V | at most 10 | 7.3258 | ns | slow_cold band=3 stop_ns=22 vtune=0.1 | 3.8687 | 7.3258 | met on the schematic |
-| largest forward bias of the pmos pair's well junctions (com and the tank nodes against vnw) from en low through start-up to steady oscillation, held below the latch-up bound | at most 400 | 396.03 | mV | slow_cold | 298.96 | 396.03 | met on the schematic |
+| from enable to 90% of the final tank amplitude at the slowest setting, band 3 and vtune 0.1 V | at most 10 | 7.3735 | ns | slow_cold band=3 stop_ns=22 vtune=0.1 | 3.8547 | 7.3735 | met on the schematic |
+| largest forward bias of the pmos pair's well junctions (com and the tank nodes against vnw) from en low through start-up to steady oscillation, held below the latch-up bound | at most 400 | 396.02 | mV | slow_cold | 298.88 | 396.02 | met on the schematic |
 
 Rows missed or not measured, and runs that failed:
 

@@ -12,7 +12,7 @@ The search of rtl/band_search.sv runs in Icarus inside ngspice, with benches/sea
 | Settle, band wait, read wait | 8, 4 and 4 reference cycles |
 | One count | 125 MHz |
 | Adjacent bands (2% at 14 GHz) | 2.2 counts |
-| Run length | 77 ns at a 2 ps step |
+| Run length | 80 ns at a 2 ps step |
 
 The target in counts is the target carrier times the window over N, rounded. In the count tables the carrier is measured over the same window from the rising zero crossings of the buffer output, and the carrier times the window over N is the count it would give without quantisation. vsw is the rail that feeds the band switch gates and plates, and g0 and g1 are the switch gates; each is the mean over the window.
 
@@ -20,8 +20,8 @@ The target in counts is the target carrier times the window over N, rounded. In 
 
 | Target (GHz) | Target count | Chosen band | Band at pins | Nearest band by carrier | Nearest band by model | Search | done (ns) | error | outside | Wall time (s) | Analysis time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 14.19 | 114 | 3 | 3 | 3 | 1 | fail | 76.395 | 0 | 0 | 458 | 456 |
-| 13.91 | 111 | 3 | 3 | 3 | 2 | fail | 76.395 | 0 | 1 | 462 | 460 |
+| 14.19 | 114 | 3 | 3 | 3 | 1 | fail | 77.645 | 0 | 0 | 561 | 560 |
+| 13.91 | 111 | 3 | 3 | 3 | 2 | fail | 77.645 | 0 | 1 | 552 | 550 |
 
 The nearest band by carrier uses the carriers measured in the run's windows, and the nearest band by model uses the tt carriers at 0.6 V of benches/band_table.txt, which hold for a band whose switches have settled. The search passes when the chosen band is the nearest by model. The wall time runs from the start of ngspice to the last line of its log, and the two runs shared the machine and ran in parallel. The analysis time is ngspice's own for the transient.
 
@@ -29,12 +29,12 @@ The nearest band by carrier uses the carriers measured in the run's windows, and
 
 | Band | Window (ns) | Count | Count - target | Carrier (GHz) | Carrier x window / N | Model at 0.6 V (GHz) | vsw (V) | g0 (V) | g1 (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 4.145 to 20.145 | 116 | +2 | 14.4747 | 115.80 | 14.4719 | 0.644 | -0.002 | 0.839 |
-| 1 | 22.395 to 38.395 | 117 | +3 | 14.5441 | 116.35 | 14.1851 | 0.571 | 0.274 | 0.276 |
-| 2 | 40.645 to 56.645 | 116 | +2 | 14.5610 | 116.49 | 13.9136 | 0.551 | 0.613 | 0.034 |
-| 3 | 58.895 to 74.896 | 114 | +0 | 14.2339 | 113.88 | 13.6395 | 0.616 | 0.605 | 0.556 |
+| 0 | 4.145 to 20.145 | 116 | +2 | 14.4929 | 115.94 | 14.4906 | 0.644 | -0.002 | 0.839 |
+| 1 | 22.645 to 38.645 | 117 | +3 | 14.5630 | 116.50 | 14.2012 | 0.571 | 0.275 | 0.262 |
+| 2 | 41.145 to 57.145 | 116 | +2 | 14.5796 | 116.64 | 13.9276 | 0.551 | 0.613 | 0.022 |
+| 3 | 59.645 to 75.645 | 114 | +0 | 14.2516 | 114.01 | 13.6515 | 0.616 | 0.604 | 0.555 |
 
-vsw was 0.875 V before the first band change, fell to 0.546 V at 48.6 ns and ended at 0.700 V.
+vsw was 0.875 V before the first band change, fell to 0.546 V at 49.2 ns and ended at 0.715 V.
 
 Run folder: build/search_tt/spec/search_tt/tt_target_ghz_14.19.
 
@@ -46,12 +46,12 @@ Errors and failures in the run:
 
 | Band | Window (ns) | Count | Count - target | Carrier (GHz) | Carrier x window / N | Model at 0.6 V (GHz) | vsw (V) | g0 (V) | g1 (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 4.145 to 20.145 | 116 | +5 | 14.4747 | 115.80 | 14.4719 | 0.644 | -0.002 | 0.839 |
-| 1 | 22.395 to 38.395 | 117 | +6 | 14.5441 | 116.35 | 14.1851 | 0.571 | 0.274 | 0.276 |
-| 2 | 40.645 to 56.645 | 116 | +5 | 14.5610 | 116.49 | 13.9136 | 0.551 | 0.613 | 0.034 |
-| 3 | 58.895 to 74.896 | 114 | +3 | 14.2339 | 113.88 | 13.6395 | 0.616 | 0.605 | 0.556 |
+| 0 | 4.145 to 20.145 | 116 | +5 | 14.4929 | 115.94 | 14.4906 | 0.644 | -0.002 | 0.839 |
+| 1 | 22.645 to 38.645 | 117 | +6 | 14.5630 | 116.50 | 14.2012 | 0.571 | 0.275 | 0.262 |
+| 2 | 41.145 to 57.145 | 116 | +5 | 14.5796 | 116.64 | 13.9276 | 0.551 | 0.613 | 0.022 |
+| 3 | 59.645 to 75.645 | 114 | +3 | 14.2516 | 114.01 | 13.6515 | 0.616 | 0.604 | 0.555 |
 
-vsw was 0.875 V before the first band change, fell to 0.546 V at 48.6 ns and ended at 0.700 V.
+vsw was 0.875 V before the first band change, fell to 0.546 V at 49.2 ns and ended at 0.715 V.
 
 Run folder: build/search_tt/spec/search_tt/tt_target_ghz_13.91.
 
@@ -62,8 +62,8 @@ Errors and failures in the run:
 ## signoff sim
 
 ```
-search_tt tt target_ghz=14.19: target_count=114, band0_open_ns=4.145, band0_close_ns=20.145, band0_count=116, band1_open_ns=22.395, band1_close_ns=38.395, band1_count=117, band2_open_ns=40.645, band2_close_ns=56.645, band2_count=116, band3_open_ns=58.895, band3_close_ns=74.896, band3_count=114, done_ns=76.395, chosen_band=3, error=0, outside=0, pin_band=3, done_pin_ns=76.431
-search_tt tt target_ghz=13.91: target_count=111, band0_open_ns=4.145, band0_close_ns=20.145, band0_count=116, band1_open_ns=22.395, band1_close_ns=38.395, band1_count=117, band2_open_ns=40.645, band2_close_ns=56.645, band2_count=116, band3_open_ns=58.895, band3_close_ns=74.896, band3_count=114, done_ns=76.395, chosen_band=3, error=0, outside=1, pin_band=3, done_pin_ns=76.431
+search_tt tt target_ghz=14.19: target_count=114, band0_open_ns=4.145, band0_close_ns=20.145, band0_count=116, band1_open_ns=22.645, band1_close_ns=38.645, band1_count=117, band2_open_ns=41.145, band2_close_ns=57.145, band2_count=116, band3_open_ns=59.645, band3_close_ns=75.645, band3_count=114, done_ns=77.645, chosen_band=3, error=0, outside=0, pin_band=3, done_pin_ns=77.681
+search_tt tt target_ghz=13.91: target_count=111, band0_open_ns=4.145, band0_close_ns=20.145, band0_count=116, band1_open_ns=22.645, band1_close_ns=38.645, band1_count=117, band2_open_ns=41.145, band2_close_ns=57.145, band2_count=116, band3_open_ns=59.645, band3_close_ns=75.645, band3_count=114, done_ns=77.645, chosen_band=3, error=0, outside=1, pin_band=3, done_pin_ns=77.681
 Not a sign-off. Schematic of bias, buffer; runs in build/search_tt/spec
-signoff sim exited 0 after 464 s
+signoff sim exited 0 after 564 s
 ```
