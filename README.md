@@ -54,7 +54,7 @@ Figures in bold miss their limit and are listed in signoff/pending with their re
 
 The row enable_kick (bias_kick, the bias block as a schematic) injects 25 fC into vbp beside a stand-in of the core's tail; that charge is assumed, not what an enable couples in the whole circuit, where starting and stopping the core moves the tail device's drain and its gate-drain capacitance couples the swing into vbp. The restart bench (extracted core, make corners) prints the whole circuit's step as vbp_short_mv, vbp's change from en falling to en rising 5 ns later: 3.91 mV at slow_cold to 8.15 mV at fast, 3.5 to 6.2 times the row's step at the same corner. Every en edge moves vbp and, through the varactors, vvar, and both return only through their filters outside the regulation loop, vbp with a time constant of 80 µs (4 MΩ and 20 pF) and vvar with 27 µs (2 MΩ and 13.5 pF), the bias block's nominal values. The carrier settles with them over about 100 µs after each enable, so a band search or a lock check waits that long or tracks the drift; no bench of the sign-off follows the carrier over that time. The pushing figure is the settled change: the push bench takes the carrier at two supplies 60 mV apart, each with the hold of the tail regulation settled and vbp at its operating point for that supply. It holds for supply changes slower than vbp's filter, whose corner lies near 2 kHz. vbp is filtered outside the regulation loop, so the regulation does not correct a faster supply change, the tail current then follows the supply, and the carrier moves more than the figure says; no bench of the sign-off measures that.
 
-The last make corners took 37.7 minutes on this machine's 8 cores (the spec group 1992 s, its faults 263 s) and 224 core-minutes of user time (`/usr/bin/time make corners`), and the one before it, on the same drawing and with the band table before make model was rerun, 43.4 minutes and 269 core-minutes, against the 150 aimed at, so on a machine with 2 cores its simulation alone would take about 112 to 135 minutes, at or past CI's 120-minute limit. osc's 30 mismatch samples take 93 of the last run's core-minutes, since each settles its own hold in up to three reference runs before its start-up run, and the deck benches (osc, restart, powerup, tailloop, loopgain and the bias benches), which signoff runs on the netlist as extracted, 148 in all. The analog command benches (pn, tune, push, model) take 71, on the netlist with its parallel fingers joined, and the band-select search about 16 (its testbench and the planted fault's rerun of it about 5 each, the flow about 6 minutes on two threads). The design notes' CI time section gives the split. The overrun stays in signoff/pending as sign_off_time. CI runs the same sign-off with signoff/core.toml beside it. On clean clones of the commit with the band-select search's results and of the clean-up after it, it took 39 minutes 30 seconds and 247 core-minutes, and 42 minutes 1 second and 262 core-minutes, on the same 8 cores (the gaito spec group 2064 and 2205 s), against the 30 minutes aimed at. On clean clones of the commit that copies the locked limits' new definition of band_search_bench and of the documents' last commit, with no circuit or bench changed, it took 33 minutes 40 seconds and 213 core-minutes, and 31 minutes 6 seconds and 197 core-minutes, of user and system time (the gaito spec group 1730 and 1629 s), still above the 150 aimed at.
+The last make corners took 37.7 minutes on this machine's 8 cores (the spec group 1992 s, its faults 263 s) and 224 core-minutes of user time (`/usr/bin/time make corners`), and the one before it, on the same drawing and with the band table before make model was rerun, 43.4 minutes and 269 core-minutes, against the 150 aimed at, so on a machine with 2 cores its simulation alone would take about 112 to 135 minutes, at or past CI's 120-minute limit. osc's 30 mismatch samples take 93 of the last run's core-minutes, since each settles its own hold in up to three reference runs before its start-up run, and the deck benches (osc, restart, powerup, tailloop, loopgain and the bias benches), which signoff runs on the netlist as extracted, 148 in all. The analog command benches (pn, tune, push, model) take 71, on the netlist with its parallel fingers joined, and the band-select search about 16 (its testbench and the planted fault's rerun of it about 5 each, the flow about 6 minutes on two threads). The design notes' CI time section gives the split. The overrun stays in signoff/pending as sign_off_time. CI runs the same sign-off with signoff/core.toml beside it. On clean clones of the commit with the band-select search's results and of the clean-up after it, it took 39 minutes 30 seconds and 247 core-minutes, and 42 minutes 1 second and 262 core-minutes, on the same 8 cores (the gaito spec group 2064 and 2205 s), against the 30 minutes aimed at. On clean clones of the commit that copies the locked limits' new definition of band_search_bench and of the documents' last commit, with no circuit or bench changed, it took 33 minutes 40 seconds and 213 core-minutes, and 31 minutes 6 seconds and 197 core-minutes, of user and system time (the gaito spec group 1730 and 1629 s), still above the 150 aimed at. On a clean clone of the commit that reruns the corners on the core drawn for M3.e, it took 33 minutes 39 seconds and 208 core-minutes (the gaito spec group 1704 s, its faults 265 s), still above the 150 aimed at.
 
 ## Ports
 

@@ -248,7 +248,7 @@ This issue's benches added pn at every corner, the powerup bench and two restart
 | model | 5.0 | |
 | tailloop, loopgain and the bias benches | 5.4 | |
 
-The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The band-select search then added its testbench (about 6 core-minutes in Icarus), the planted fault's rerun of it (about 6) and the flow (6.8 minutes on two threads), and the make corners of this commit took 41.7 minutes on 8 cores, the spec group 2221 s and its faults 279 s, and 250 core-minutes. On a machine with 2 cores that is about 125 minutes of simulation, past CI's 120-minute limit. CI on a clean clone of that commit took 39 minutes 30 seconds and 247 core-minutes, with the gaito spec group at 2064 s and its faults at 252 s, and on the clean-up after it 42 minutes 1 second and 262 core-minutes (2205 and 262 s). signoff started the pn runs after osc's mismatch samples in this run (pn at tt at 15 minutes in), and pn at slow_cold, started last, set the end of the spec group. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth. CI on a clean clone of the commit that copies the locked limits' new definition of band_search_bench, with no circuit or bench changed, took 33 minutes 40 seconds and 213 core-minutes (user and system time), with the gaito spec group at 1730 s and its faults at 246 s, and on the documents' last commit 31 minutes 6 seconds and 197 core-minutes (1629 and 200 s), still above the 150 aimed at. On the drawing with its buses spaced for M3.e, two make corners took 43.4 minutes and 269 core-minutes (spec group 2269 s, faults 300 s) and 37.7 minutes and 224 core-minutes (1992 and 263 s), the second with make model's new band table and partly beside make search_tt on two cores; the second's run folders give osc's mismatch samples 93.4 core-minutes, osc at the corners 21.9, pn 35.5, tune 19.4, powerup 16.1, restart 12.8, push 11.7, model 4.1, the band-select search's testbench 5.1 and its flow 5.5. The two runs' figures agree in every row but band_search_bench, which follows the band table; what made the first run 45 core-minutes slower was not traced.
+The figures are each run folder's span of file times, summed by bench. 232 core-minutes is half again the 150 aimed at: a machine with 2 cores would spend about 116 minutes in the simulation alone, at the edge of CI's 120-minute limit, so the overrun stays in signoff/pending (sign_off_time). The deck benches take 145 core-minutes on the netlist as signoff extracts it, one device a drawn finger, and the mismatch samples cannot be joined since each finger draws its own deviation. Two CI runs of the last commits (.ci/run on a clean clone, empty HOME, 8 cores) took 35 minutes 43 seconds and 226 core-minutes, and 38 minutes 24 seconds and 237 core-minutes, with the gaito spec group at 1958 and 2059 s, against the 30 minutes aimed at. The band-select search then added its testbench (about 6 core-minutes in Icarus), the planted fault's rerun of it (about 6) and the flow (6.8 minutes on two threads), and the make corners of this commit took 41.7 minutes on 8 cores, the spec group 2221 s and its faults 279 s, and 250 core-minutes. On a machine with 2 cores that is about 125 minutes of simulation, past CI's 120-minute limit. CI on a clean clone of that commit took 39 minutes 30 seconds and 247 core-minutes, with the gaito spec group at 2064 s and its faults at 252 s, and on the clean-up after it 42 minutes 1 second and 262 core-minutes (2205 and 262 s). signoff started the pn runs after osc's mismatch samples in this run (pn at tt at 15 minutes in), and pn at slow_cold, started last, set the end of the spec group. The levers left are fewer reference runs a mismatch sample (each settles its own hold from the nominal die's, up to three runs) and a tail and en switch drawn in fewer, wider fingers, which would cut the extracted core's device count by about a fifth. CI on a clean clone of the commit that copies the locked limits' new definition of band_search_bench, with no circuit or bench changed, took 33 minutes 40 seconds and 213 core-minutes (user and system time), with the gaito spec group at 1730 s and its faults at 246 s, and on the documents' last commit 31 minutes 6 seconds and 197 core-minutes (1629 and 200 s), still above the 150 aimed at. On the drawing with its buses spaced for M3.e, two make corners took 43.4 minutes and 269 core-minutes (spec group 2269 s, faults 300 s) and 37.7 minutes and 224 core-minutes (1992 and 263 s), the second with make model's new band table and partly beside make search_tt on two cores; the second's run folders give osc's mismatch samples 93.4 core-minutes, osc at the corners 21.9, pn 35.5, tune 19.4, powerup 16.1, restart 12.8, push 11.7, model 4.1, the band-select search's testbench 5.1 and its flow 5.5. The two runs' figures agree in every row but band_search_bench, which follows the band table; what made the first run 45 core-minutes slower was not traced. CI on a clean clone of the commit with those reruns took 33 minutes 39 seconds and 208 core-minutes of user and system time (the gaito spec group 1704 s, its faults 265 s).
 
 ## Frequency model
 
