@@ -375,5 +375,5 @@ The mixed-signal run (`make search_tt`, runs/search_tt.md) puts the logic in d_c
 - A clean-up of the band-select testbench committed a start task that called itself in place of pulsing start. It was found by reading the change before any run used it, and the task now pulses start and notes the time of the edge.
 - Writing the testbench's check of the outputs after done as $isunknown of a concatenation failed 1314 of 1321 searches, because Icarus 13 returns 1 for $isunknown({outside, band}) with every bit known. Each output is now tested on its own.
 - The first CI run on a clean clone of this issue's documents failed at signoff lock: the locked limits had changed the definition of band_search_bench (the review's RV-24) after the last landing, and the project still held the old copy. The project's copy is now the locked one, and the pending list says that the testbench still judges by the old rule.
-- The drawn core broke the kit's rule M3.e at ten places: the drain and source buses of the band switches, the en switch, the tail, their replicas and both pairs stood 0.21 µm apart, and both buses of each are wider than 0.39 µm, which asks for 0.24 µm over a run of more than 1 µm. The kit's KLayout deck checks that rule only between a wide line and a narrow one, so the sign-off's DRC passed the core. The buses now stand 0.24 µm apart, and `make layout` checks the wide-line space rules of Metal1 to Metal5 itself (layout/wide_space.py). Moving the buses put a via3's centre halfway between grid points; rounded, the cut's square fell below its size, Magic left the cut out, and LVS found both band switches open from their plates. Every square and line is now centred on the grid before it is drawn.
+- The drawn core broke the kit's rule M3.e at ten places: the drain and source buses of the band switches, the en switch, the tail, their replicas and both pairs stood 0.21 µm apart, and both buses of each are wider than 0.39 µm, which asks for 0.24 µm over a run of more than 1 µm. The kit's KLayout deck checks that rule only between a wide line and a narrow one, so the sign-off's DRC passed the core. The buses now stand 0.24 µm apart, and `make layout` checks the wide-line space rules of Metal1 to Metal5 itself (layout/wide_space.py). Moving the buses put a via3's centre halfway between grid points; rounded, the cut's square fell below its size, Magic left the cut out, and LVS found both band switches open from their plates. The procs that draw squares (cuts and via stacks), m3 and m4 lines and gate pads now put their centre on the grid first.
 - make search_tt's 77 ns run ended before the search did once the drawn core's buses were spaced for M3.e: in d_cosim each window after the first began one reference cycle later than in the run before (band 1 at 22.645 against 22.395 ns), and done would have come at 77.6 ns. The run is now 80 ns.
